@@ -1,0 +1,79 @@
+import math
+import re
+
+from gaulay.errors import InputError
+from gaulay.tech import GRID, MIM, MOS
+
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
+
+
+def mos_device(name, argument="device"):
+    if name not in MOS:
+        raise InputError(argument, f"{name!r} is not a MOS device of the kit; known are {', '.join(sorted(MOS))}")
+    return MOS[name]
+
+
+def mim_device(name, argument="device"):
+    if name not in MIM:
+        raise InputError(argument, f"{name!r} is not a MIM capacitor of the kit; known are {', '.join(sorted(MIM))}")
+    return MIM[name]
+
+
+def number(value, argument):
+    if isinstance(value, bool):
+        raise InputError(argument, f"{value!r} is not a number")
+    try:
+        result = float(value)
+    except (TypeError, ValueError):
+        raise InputError(argument, f"{value!r} is not a number") from None
+    if not math.isfinite(result):
+        raise InputError(argument, f"{value!r} is not a finite number")
+    return result
+
+
+def on_grid(value, argument):
+    steps = value / GRID
+    if abs(steps - round(steps)) > 1e-6:
+        raise InputError(argument, f"{value:g} um is off the {GRID} um manufacturing grid")
+    return round(round(steps) * GRID, 3)
+
+
+def length(device, value, argument="l"):
+    value = number(value, argument)
+    if value < device.min_length - 1e-9:
+        raise InputError(argument, f"{value:g} um is under the kit's minimum length of {device.min_length:g} um for {device.name}")
+    if value > device.max_length + 1e-9:
+        raise InputError(argument, f"{value:g} um is over the kit's maximum length of {device.max_length:g} um for {device.name}")
+    return on_grid(value, argument)
+
+
+def fingers(value, argument="fingers"):
+    if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+        raise InputError(argument, f"{value!r} is not a positive whole number")
+    return value
+
+
+def width(device, value, count, argument="w"):
+    value = number(value, argument)
+    finger = value / count
+    if finger < device.min_width - 1e-9:
+        raise InputError(argument, f"{value:g} um over {count} fingers gives {finger:g} um a finger, "
+                                   f"under the kit's minimum width of {device.min_width:g} um for {device.name}")
+    steps = finger / GRID
+    if abs(steps - round(steps)) > 1e-6:
+        raise InputError(argument, f"{value:g} um over {count} fingers gives {finger:g} um a finger, off the {GRID} um grid")
+    return round(round(steps) * GRID, 3)
+
+
+def capacitance(value, argument="c"):
+    """A capacitance in farads, from a number or a string such as 5p or 5e-12."""
+    if isinstance(value, str):
+        match = re.fullmatch(r"\s*([0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)\s*([fpnu]?)F?\s*", value)
+        if not match:
+            raise InputError(argument, f"{value!r} is not a capacitance")
+        result = float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+    else:
+        result = number(value, argument)
+    if not math.isfinite(result) or result <= 0:
+        raise InputError(argument, f"{value!r} is not a positive capacitance")
+    return result

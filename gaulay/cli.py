@@ -1,0 +1,113 @@
+import argparse
+import os
+import sys
+
+from gaulay.errors import InputError
+
+# generator arguments whose command-line flag has another name
+FLAGS = {"device": "dev", "fingers_n": "fingers-n", "fingers_p": "fingers-p"}
+
+
+def _mos(options):
+    from gaulay.devices.mos import mos
+    return mos(options.dev, options.w, options.l, options.fingers)
+
+
+def _mim(options):
+    from gaulay.devices.mim import mim
+    return mim(options.dev, options.c)
+
+
+def _tap(options):
+    from gaulay.devices.tap import tap
+    return tap(options.kind, options.width, options.height, ring=options.ring, thick_oxide=options.thick_oxide)
+
+
+def _via(options):
+    from gaulay.devices.via import via_stack
+    return via_stack(options.bottom, options.top, options.width, options.height)
+
+
+def _contact(options):
+    from gaulay.devices.contact import contact
+    return contact(options.base, options.width, options.height)
+
+
+def _stage(options):
+    from gaulay.blocks.xcp_stage import xcp_stage
+    return xcp_stage(wn=options.wn, wp=options.wp, fingers_n=options.fingers_n, fingers_p=options.fingers_p,
+                     ln=options.ln, lp=options.lp, cfly=options.cfly)
+
+
+def _command(group, name, description, build):
+    command = group.add_parser(name, help=description)
+    command.add_argument("-o", "--output", help="output stem; default build/NAME")
+    command.set_defaults(build=build)
+    return command
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="gaulay", description="SKY130 layout generators of gaulay")
+    kinds = top.add_subparsers(dest="kind", required=True)
+
+    device = kinds.add_parser("device", help="one device or layout piece")
+    devices = device.add_subparsers(dest="generator", required=True)
+
+    command = _command(devices, "mos", "MOS transistor with fingers", _mos)
+    command.add_argument("--dev", required=True)
+    command.add_argument("--w", required=True, help="total width, um")
+    command.add_argument("--l", required=True, help="length, um")
+    command.add_argument("--fingers", type=int, default=1)
+
+    command = _command(devices, "mim", "MIM unit capacitor", _mim)
+    command.add_argument("--dev", default="cap_mim_m3_1")
+    command.add_argument("--c", required=True, help="capacitance, such as 5p")
+
+    command = _command(devices, "tap", "tap strip or ring", _tap)
+    command.add_argument("--kind", required=True)
+    command.add_argument("--width", type=float, required=True)
+    command.add_argument("--height", type=float, required=True)
+    command.add_argument("--strip", dest="ring", action="store_false")
+    command.add_argument("--thick-oxide", action="store_true")
+
+    command = _command(devices, "via", "via stack", _via)
+    command.add_argument("--bottom", required=True)
+    command.add_argument("--top", required=True)
+    command.add_argument("--width", type=float, required=True)
+    command.add_argument("--height", type=float, required=True)
+
+    command = _command(devices, "contact", "licon array with li", _contact)
+    command.add_argument("--base", required=True)
+    command.add_argument("--width", type=float, required=True)
+    command.add_argument("--height", type=float, required=True)
+
+    cell = kinds.add_parser("cell", help="a cell of the pump")
+    cells = cell.add_subparsers(dest="generator", required=True)
+    command = _command(cells, "xcp_stage", "one cross-coupled pump stage", _stage)
+    command.add_argument("--wn", type=float, default=40.0, help="native charge switch width, um")
+    command.add_argument("--wp", type=float, default=80.0, help="transfer switch width, um")
+    command.add_argument("--fingers-n", type=int, default=8)
+    command.add_argument("--fingers-p", type=int, default=8)
+    command.add_argument("--ln", type=float, default=0.5)
+    command.add_argument("--lp", type=float, default=0.35)
+    command.add_argument("--cfly", default="5p")
+    return top
+
+
+def main(argv=None):
+    options = parser().parse_args(argv)
+    try:
+        drawn = options.build(options)
+    except InputError as error:
+        flag = FLAGS.get(error.argument, error.argument)
+        print(f"gaulay: argument --{flag}: {error.detail}", file=sys.stderr)
+        return 2
+    from gaulay.draw import write
+    stem = options.output or os.path.join("build", drawn.name)
+    write(drawn, stem)
+    print(f"gaulay: wrote {stem}.gds, {stem}.spice and {stem}.pins")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,46 @@
+import gdstk
+
+from gaulay import netlist
+from gaulay.draw import Box, Pin, cuts, finish, rect
+from gaulay.errors import InputError
+from gaulay.tech import rule, snap
+
+# base layer, implant, and the enclosure of licon by the base
+BASES = {
+    "poly": ("poly", None, rule("licon.8a")),
+    "ndiff": ("diff", "nsdm", rule("licon.5c")),
+    "pdiff": ("diff", "psdm", rule("licon.5c")),
+    "ptap": ("tap", "psdm", rule("licon.7")),
+    "ntap": ("tap", "nsdm", rule("licon.7")),
+}
+
+
+def draw_contacts(cell, box):
+    """Licons filling box, and the li over them, enclosed along the long side."""
+    placed = cuts(cell, "licon", box, rule("licon.1"), rule("licon.2"))
+    row = Box(min(c.x0 for c in placed), min(c.y0 for c in placed), max(c.x1 for c in placed), max(c.y1 for c in placed))
+    if row.width >= row.height:
+        li = row.grow(rule("li.5"), 0)
+    else:
+        li = row.grow(0, rule("li.5"))
+    return rect(cell, "li", li)
+
+
+def contact(base, width, height):
+    if base not in BASES:
+        raise InputError("base", f"{base!r} is not a contact base; known are {', '.join(BASES)}")
+    layer, implant, enclosure = BASES[base]
+    side = rule("licon.1") + 2 * enclosure
+    for argument, value in (("width", width), ("height", height)):
+        if not isinstance(value, (int, float)) or value < side - 1e-9:
+            raise InputError(argument, f"{value!r} is under the {side:g} um that one licon on {base} needs")
+    width, height = snap(width), snap(height)
+    name = f"contact_{base}_{width:g}x{height:g}".replace(".", "p")
+    cell = gdstk.Cell(name)
+    outline = rect(cell, layer, Box(0, 0, width, height))
+    if implant:
+        rect(cell, implant, outline.grow(rule("nsd/psd.5a")))
+    if base == "poly":
+        rect(cell, "npc", outline.grow(rule("licon.15")))
+    li = draw_contacts(cell, outline.grow(-enclosure))
+    return finish(cell, [Pin("net", "li", li)], netlist.single_net(name, "net"))

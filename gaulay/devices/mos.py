@@ -1,0 +1,104 @@
+import gdstk
+
+from gaulay import arguments, netlist
+from gaulay.draw import Box, Pin, cuts, finish, rect
+from gaulay.tech import rule, snap, snap_up, source_drain_length
+
+GATE_CONTACT_GAP = 0.40
+ENDCAP = 0.15
+SOURCE_BUS_GAP = 0.60
+SOURCE_BUS_HEIGHT = 0.50
+
+
+def name_of(device, w, l, fingers):
+    return f"{device.name}_w{w:g}_l{l:g}_f{fingers}".replace(".", "p")
+
+
+def mos(device, w, l, fingers=1):
+    device = arguments.mos_device(device)
+    l = arguments.length(device, l)
+    fingers = arguments.fingers(fingers)
+    finger = arguments.width(device, w, fingers)
+    w = round(finger * fingers, 3)
+    name = name_of(device, w, l, fingers)
+    cell = gdstk.Cell(name)
+    strip = source_drain_length()
+    pitch = strip + l
+    length = snap(fingers * l + (fingers + 1) * strip)
+    contact = rule("licon.1")
+    mcon = rule("ct.1")
+    metal_strip = snap_up(mcon + 2 * rule("m1.5"))
+
+    # diffusion, gates and gate bar
+    diffusion = rect(cell, "diff", Box(0, 0, length, finger))
+    bar_bottom = snap(finger + GATE_CONTACT_GAP - rule("licon.8a"))
+    bar_top = snap(finger + GATE_CONTACT_GAP + contact + rule("licon.8a"))
+    for index in range(fingers):
+        x0 = snap(strip + index * pitch)
+        rect(cell, "poly", Box(x0, -ENDCAP, snap(x0 + l), bar_top))
+
+    # gate contacts, one above each finger
+    gate_contacts = []
+    contact_bottom = snap(finger + GATE_CONTACT_GAP)
+    for index in range(fingers):
+        centre = strip + index * pitch + l / 2
+        x0 = snap(centre - contact / 2)
+        gate_contacts.append(rect(cell, "licon", Box(x0, contact_bottom, snap(x0 + contact), snap(contact_bottom + contact))))
+    gate_row = Box(gate_contacts[0].x0, contact_bottom, gate_contacts[-1].x1, snap(contact_bottom + contact))
+    bar_left = min(strip, snap(gate_row.x0 - rule("licon.8a")))
+    bar_right = max(snap(length - strip), snap(gate_row.x1 + rule("licon.8a")))
+    rect(cell, "poly", Box(bar_left, bar_bottom, bar_right, bar_top))
+    rect(cell, "npc", gate_row.grow(rule("licon.15")))
+    gate_li = rect(cell, "li", gate_row.grow(rule("li.5"), 0))
+    cuts(cell, "mcon", gate_li, mcon, rule("ct.2"))
+    gate_metal = rect(cell, "met1", gate_li.grow(rule("m1.5"), rule("m1.4")))
+
+    # source and drain strips
+    sources, drains = [], []
+    for index in range(fingers + 1):
+        centre = index * pitch + strip / 2
+        column = Box(snap(centre - contact / 2), rule("licon.5c"), snap(centre + contact / 2), snap(finger - rule("licon.5c")))
+        placed = cuts(cell, "licon", column, contact, rule("licon.2"))
+        li = rect(cell, "li", Box(column.x0, snap(placed[0].y0 - rule("li.5")), column.x1, snap(placed[-1].y1 + rule("li.5"))))
+        vias = cuts(cell, "mcon", Box(li.x0, li.y0, li.x1, li.y1), mcon, rule("ct.2"))
+        metal = Box(snap(centre - metal_strip / 2), snap(vias[0].y0 - rule("m1.5")),
+                    snap(centre + metal_strip / 2), snap(vias[-1].y1 + rule("m1.5")))
+        (sources if index % 2 == 0 else drains).append(metal)
+
+    # source bus on met1 below the gates
+    bus_top = -SOURCE_BUS_GAP
+    source_bus = Box(sources[0].x0, snap(bus_top - SOURCE_BUS_HEIGHT), sources[-1].x1, bus_top)
+    rect(cell, "met1", source_bus)
+    for metal in sources:
+        rect(cell, "met1", Box(metal.x0, bus_top, metal.x1, metal.y1))
+
+    # drain bus on met2 over the diffusion
+    via = rule("via.1a")
+    drain_vias = []
+    for metal in drains:
+        rect(cell, "met1", metal)
+        column = Box(metal.x0, snap(metal.y0 + rule("via.5a")), metal.x1, snap(metal.y1 - rule("via.5a")))
+        column = Box(snap(metal.x0 + (metal.width - via) / 2), column.y0, snap(metal.x0 + (metal.width + via) / 2), column.y1)
+        drain_vias += cuts(cell, "via", column, via, rule("via.2"))
+    drain_bus = Box(snap(min(v.x0 for v in drain_vias) - rule("m2.5")), snap(min(v.y0 for v in drain_vias) - rule("m2.4")),
+                    snap(max(v.x1 for v in drain_vias) + rule("m2.5")), snap(max(v.y1 for v in drain_vias) + rule("m2.4")))
+    rect(cell, "met2", drain_bus)
+
+    # implants and markers
+    active = Box(0, -ENDCAP, length, bar_top)
+    rect(cell, "nsdm" if device.polarity == "n" else "psdm", diffusion.grow(rule("nsd/psd.5a")))
+    if device.thick_oxide:
+        rect(cell, "hvi", active.grow(rule("hvdifftap.22")))
+    if device.polarity == "n" and device.thick_oxide:
+        rect(cell, "hvntm", diffusion.grow(rule("hvntm.3")))
+    marker = active.grow(rule("lvtn.4b"))
+    if device.low_threshold:
+        rect(cell, "lvtn", marker)
+    if device.native:
+        rect(cell, "lvid", diffusion.grow(0.1))
+    if device.polarity == "p":
+        rect(cell, "nwell", marker.grow(rule("lvtn.10")))
+
+    pins = [Pin("d", "met2", drain_bus), Pin("g", "met1", gate_metal), Pin("s", "met1", source_bus)]
+    circuit = netlist.mos_fingers(name, device, w, l, fingers)
+    return finish(cell, pins, circuit, {"diffusion": diffusion})

@@ -1,0 +1,61 @@
+import gdstk
+
+from gaulay import netlist
+from gaulay.devices.contact import draw_contacts
+from gaulay.devices.via import CUT_RULES
+from gaulay.draw import Box, Pin, cuts, finish, rect
+from gaulay.errors import InputError
+from gaulay.tech import rule, snap, snap_up
+
+KINDS = {"ptap": "psdm", "ntap": "nsdm"}
+
+
+def strip_width():
+    return snap_up(rule("licon.1") + 2 * rule("licon.7"))
+
+
+def _sides(width, height, strip):
+    return [
+        Box(0, 0, width, strip),
+        Box(0, snap(height - strip), width, height),
+        Box(0, strip, strip, snap(height - strip)),
+        Box(snap(width - strip), strip, width, snap(height - strip)),
+    ]
+
+
+def tap(kind, width, height, ring=True, thick_oxide=False):
+    """A tap strip, or a ring of tap whose outer edge is width by height, with li and met1 over its contacts."""
+    if kind not in KINDS:
+        raise InputError("kind", f"{kind!r} is not a tap; known are {', '.join(KINDS)}")
+    strip = strip_width()
+    least = 3 * strip + rule("difftap.3") if ring else strip
+    for argument, value in (("width", width), ("height", height)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or value < least - 1e-9:
+            raise InputError(argument, f"{value!r} is under the {least:g} um that a {kind} {'ring' if ring else 'strip'} needs")
+    width, height = snap(width), snap(height)
+    name = f"{kind}_{'ring' if ring else 'strip'}_{width:g}x{height:g}{'_hv' if thick_oxide else ''}".replace(".", "p")
+    cell = gdstk.Cell(name)
+    mcon, space, _ = CUT_RULES["mcon"]
+    metal = snap_up(mcon + 2 * rule("m1.5"))
+    outer = Box(0, 0, width, height)
+    sides = _sides(width, height, strip) if ring else [outer]
+    metals = []
+    for index, side in enumerate(sides):
+        rect(cell, "tap", side)
+        rect(cell, KINDS[kind], side.grow(rule("nsd/psd.5b")))
+        li = draw_contacts(cell, side.grow(-rule("licon.7")))
+        # side strips keep their mcons a cut space clear of the corner ones
+        keep = li if index < 2 else li.grow(0, -space)
+        cuts(cell, "mcon", keep, mcon, space)
+        if side.width >= side.height:
+            centre = side.center[1]
+            band = Box(side.x0, snap(centre - metal / 2), side.x1, snap(centre + metal / 2))
+        else:
+            centre = side.center[0]
+            band = Box(snap(centre - metal / 2), 0, snap(centre + metal / 2), height)
+        metals.append(rect(cell, "met1", band))
+    if kind == "ntap":
+        rect(cell, "nwell", outer.grow(rule("difftap.10")))
+    if thick_oxide:
+        rect(cell, "hvi", outer.grow(rule("hvdifftap.22")))
+    return finish(cell, [Pin("tap", "met1", metals[0])], netlist.single_net(name, "tap"))

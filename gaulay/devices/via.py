@@ -1,0 +1,54 @@
+import gdstk
+
+from gaulay import netlist
+from gaulay.draw import Box, Pin, cuts, finish, rect
+from gaulay.errors import InputError
+from gaulay.tech import CUTS, ROUTING, rule, snap
+
+# cut size, cut spacing, and the enclosure of the cut by the metal on either side,
+# taken as the larger one-side rule so that every edge passes
+CUT_RULES = {
+    "mcon": (rule("ct.1"), rule("ct.2"), max(rule("li.5"), rule("m1.5"))),
+    "via": (rule("via.1a"), rule("via.2"), max(rule("via.5a"), rule("m2.5"))),
+    "via2": (rule("via2.1a"), rule("via2.2"), max(rule("via2.5"), rule("m3.4"))),
+    "via3": (rule("via3.1"), rule("via3.2"), max(rule("via3.5"), rule("m4.3"))),
+}
+
+
+def layers_between(bottom, top):
+    for argument, layer in (("bottom", bottom), ("top", top)):
+        if layer not in ROUTING:
+            raise InputError(argument, f"{layer!r} is not a routing layer; known are {', '.join(ROUTING)}")
+    first, last = ROUTING.index(bottom), ROUTING.index(top)
+    if first >= last:
+        raise InputError("top", f"{top} is not above {bottom}")
+    return ROUTING[first:last + 1]
+
+
+def draw_vias(cell, bottom, top, box):
+    """Metal of every layer from bottom to top over box, with a cut array between each pair."""
+    layers = layers_between(bottom, top)
+    for layer in layers:
+        rect(cell, layer, box)
+    for layer in layers[:-1]:
+        cut = CUTS[layer]
+        size, space, margin = CUT_RULES[cut]
+        cuts(cell, cut, box.grow(-margin), size, space)
+    return box
+
+
+def minimum_side(bottom, top):
+    layers = layers_between(bottom, top)
+    return max(CUT_RULES[CUTS[layer]][0] + 2 * CUT_RULES[CUTS[layer]][2] for layer in layers[:-1])
+
+
+def via_stack(bottom, top, width, height):
+    side = minimum_side(bottom, top)
+    for argument, value in (("width", width), ("height", height)):
+        if not isinstance(value, (int, float)) or value < side - 1e-9:
+            raise InputError(argument, f"{value!r} is under the {side:g} um that one cut from {bottom} to {top} needs")
+    width, height = snap(width), snap(height)
+    name = f"via_{bottom}_{top}_{width:g}x{height:g}".replace(".", "p")
+    cell = gdstk.Cell(name)
+    box = draw_vias(cell, bottom, top, Box(0, 0, width, height))
+    return finish(cell, [Pin("net", top, box)], netlist.single_net(name, "net"))

@@ -1,0 +1,84 @@
+from gaulay.tech import source_drain_length
+
+
+def number(value):
+    return f"{value:.6g}"
+
+
+class Subcircuit:
+    def __init__(self, name, ports):
+        self.name = name
+        self.ports = list(ports)
+        self.lines = []
+        self.children = []
+
+    def mos(self, name, device, drain, gate, source, body, w, l, drain_area, source_area,
+            drain_perimeter, source_perimeter):
+        self.lines.append(
+            f"X{name} {drain} {gate} {source} {body} {device.model} w={number(w)} l={number(l)} "
+            f"ad={number(drain_area)} as={number(source_area)} "
+            f"pd={number(drain_perimeter)} ps={number(source_perimeter)}")
+
+    def mim(self, name, device, top, bottom, w, l):
+        self.lines.append(f"X{name} {top} {bottom} {device.model} w={number(w)} l={number(l)}")
+
+    def instance(self, name, child, nets):
+        if len(nets) != len(child.ports):
+            raise ValueError(f"{child.name} takes {len(child.ports)} nets, not {len(nets)}")
+        if child not in self.children:
+            self.children.append(child)
+        self.lines.append(f"X{name} {' '.join(nets)} {child.name}")
+
+    def definitions(self):
+        done = []
+        for child in self.children:
+            for definition in child.definitions():
+                if definition not in done:
+                    done.append(definition)
+        own = "\n".join([f".subckt {self.name} {' '.join(self.ports)}", *self.lines, f".ends {self.name}"])
+        if own not in done:
+            done.append(own)
+        return done
+
+    def text(self):
+        return "\n\n".join(self.definitions()) + "\n"
+
+
+def mos_fingers(name, device, w, l, fingers):
+    """One device line per finger, with the diffusion area and perimeter each finger owns.
+
+    The perimeter includes the gate edges, as the kit's models expect. An inner
+    strip is shared by two fingers, and each takes half of it.
+    """
+    finger = w / fingers
+    strip = source_drain_length()
+    circuit = Subcircuit(name, ["d", "g", "s", "b"])
+    for index in range(fingers):
+        left_outer = index == 0
+        right_outer = index == fingers - 1
+        left = _strip(strip, finger, left_outer)
+        right = _strip(strip, finger, right_outer)
+        if index % 2 == 0:
+            source, drain = left, right
+        else:
+            drain, source = left, right
+        circuit.mos(f"{index}", device, "d", "g", "s", "b", finger, l,
+                    drain[0], source[0], drain[1], source[1])
+    return circuit
+
+
+def _strip(length, finger, outer):
+    area, perimeter = length * finger, 2 * (length + finger)
+    if outer:
+        return area, perimeter
+    return area / 2, perimeter / 2
+
+
+def mim_unit(name, device, w, l):
+    circuit = Subcircuit(name, ["top", "bottom"])
+    circuit.mim("0", device, "top", "bottom", w, l)
+    return circuit
+
+
+def single_net(name, port):
+    return Subcircuit(name, [port])

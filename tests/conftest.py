@@ -1,0 +1,21 @@
+import os
+
+import pytest
+
+from gaulay.blocks.xcp_stage import xcp_stage
+from gaulay.draw import write
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+@pytest.fixture(scope="session")
+def stage(tmp_path_factory):
+    drawn = xcp_stage()
+    stem = str(tmp_path_factory.mktemp("stage") / "xcp_stage")
+    write(drawn, stem)
+    return drawn, stem
+
+
+def case(name):
+    with open(os.path.join(CASES, name)) as stream:
+        return stream.read()

@@ -1,0 +1,59 @@
+import pytest
+
+from gaulay.blocks.xcp_stage import xcp_stage
+from gaulay.cli import main
+from gaulay.devices.mim import mim
+from gaulay.devices.mos import mos
+from gaulay.errors import InputError
+
+CASES = [
+    (lambda: mos("nokit", 40, 0.5, 8), "device"),
+    (lambda: mim("nokit", "5p"), "device"),
+    (lambda: mos("nfet_03v3_nvt", 40, 0.495, 8), "l"),
+    (lambda: mos("pfet_01v8_lvt", 80, 0.345, 8), "l"),
+    (lambda: mos("nfet_03v3_nvt", 3.32, 0.5, 8), "w"),
+    (lambda: mim("cap_mim_m3_1", "-5p"), "c"),
+    (lambda: mim("cap_mim_m3_1", 0), "c"),
+    (lambda: mim("cap_mim_m3_1", "five"), "c"),
+    (lambda: mim("cap_mim_m3_1", float("nan")), "c"),
+    (lambda: mim("cap_mim_m3_1", None), "c"),
+    (lambda: mim("cap_mim_m3_1", "1f"), "c"),
+    (lambda: xcp_stage(wn=3.0), "wn"),
+    (lambda: xcp_stage(lp=0.3), "lp"),
+    (lambda: xcp_stage(cfly="-5p"), "cfly"),
+]
+
+
+@pytest.mark.parametrize("build, argument", CASES)
+def test_generator_names_argument(build, argument):
+    with pytest.raises(InputError) as error:
+        build()
+    assert error.value.argument == argument
+    assert str(error.value).startswith(f"argument {argument}:")
+
+
+COMMANDS = [
+    (["device", "mos", "--dev", "nokit", "--w", "40", "--l", "0.5", "--fingers", "8"], "--dev"),
+    (["device", "mim", "--dev", "nokit", "--c", "5p"], "--dev"),
+    (["device", "mos", "--dev", "nfet_03v3_nvt", "--w", "40", "--l", "0.45", "--fingers", "8"], "--l"),
+    (["device", "mos", "--dev", "pfet_01v8_lvt", "--w", "2", "--l", "0.35", "--fingers", "8"], "--w"),
+    (["device", "mim", "--c=-5p"], "--c"),
+    (["device", "mim", "--c", "0"], "--c"),
+    (["device", "mim", "--c", "5 picofarads"], "--c"),
+    (["cell", "xcp_stage", "--wn", "1"], "--wn"),
+    (["cell", "xcp_stage", "--cfly", "nan"], "--cfly"),
+]
+
+
+@pytest.mark.parametrize("arguments, flag", COMMANDS)
+def test_command_names_argument_and_writes_nothing(tmp_path, capsys, arguments, flag):
+    folder = tmp_path / "out"
+    assert main(arguments + ["-o", str(folder / "cell")]) == 2
+    assert f"argument {flag}:" in capsys.readouterr().err
+    assert not folder.exists() or not any(folder.iterdir())
+
+
+def test_good_command_writes_all_three(tmp_path):
+    stem = tmp_path / "out" / "unit"
+    assert main(["device", "mim", "--c", "5p", "-o", str(stem)]) == 0
+    assert sorted(path.name for path in stem.parent.iterdir()) == ["unit.gds", "unit.pins", "unit.spice"]

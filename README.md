@@ -1,0 +1,47 @@
+# gaulay
+
+gaulay is a Python package that draws SKY130 layout with gdstk, and the home of xcp5, the stage-trimmable charge pump of a thermoelectric harvester front end. Each generator returns its cell, its pins on labelled metal and a SPICE subcircuit written apart from the drawing code, so that LVS compares two independent descriptions. The first signed-off cell is xcp_stage, one cross-coupled stage of the pump.
+
+## Setting up a fresh machine
+
+Two commands, run from a clone of the repository, do everything. Each creates the Python environment in `.venv` on its first run.
+
+| command | what it does |
+|---|---|
+| `make signoff` | builds the stage cell into `build/` and signs it off with `signoff run signoff/xcp5.toml` |
+| `make test` | builds the stage cell, runs the tests, runs the sign-off whole and prints the open items of `signoff/pending` |
+
+CI runs `.ci/run`, which installs what is missing and calls `make test` with an empty home folder.
+
+## What the machine needs
+
+| tool | use |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS and extraction of every cell against the locked specification |
+| ngspice | the MIM unit's capacitance by the kit's model, in the tests |
+| Magic, Netgen, KLayout | called by `signoff` |
+| sky130A under `$PDK_ROOT` | layer map, rule deck and device models |
+| Python 3.10 or newer | the package, with gdstk, numpy, klayout and pytest from PyPI |
+
+`signoff` is a tool this project needs and does not contain. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is on the list in `signoff/pending`, which CI prints.
+
+## Generators
+
+The generators are called from Python or from the command line. Without `-o`, a cell goes to `build/NAME.gds` with `build/NAME.spice` and `build/NAME.pins` beside it.
+
+    gaulay device mos --dev nfet_03v3_nvt --w 40 --l 0.5 --fingers 8
+    gaulay device mim --c 5p
+    gaulay device tap --kind ptap --width 20 --height 10 --thick-oxide
+    gaulay device via --bottom met1 --top met4 --width 1 --height 1
+    gaulay cell xcp_stage --wn 40 --wp 80 -o build/xcp_stage
+
+A device the kit lacks, a size under the kit's minimum or a capacitance that is not a positive number stops the command with a message that names the argument, and nothing is written.
+
+## Repository
+
+| folder | contents |
+|---|---|
+| `gaulay/` | technology, devices, blocks, checks, netlist writer and command line |
+| `signoff/` | sign-off configurations, the locked limits and the pending list |
+| `tests/` | pytest, with the project's own inputs in `tests/cases` |
+| `doc/` | the stage cell's reference page and the design review table |
