@@ -47,6 +47,14 @@ def length(device, value, argument="l"):
     return on_grid(value, argument)
 
 
+def extent(value, least, argument, purpose):
+    """A width or height in um, on the grid and at least what the purpose needs."""
+    value = number(value, argument)
+    if value < least - 1e-9:
+        raise InputError(argument, f"{value:g} um is under the {least:g} um that {purpose} needs")
+    return on_grid(value, argument)
+
+
 def fingers(value, argument="fingers"):
     if isinstance(value, bool) or not isinstance(value, int) or value < 1:
         raise InputError(argument, f"{value!r} is not a positive whole number")

@@ -1,7 +1,7 @@
 import math
 import os
 import tempfile
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import gdstk
 
@@ -62,17 +62,10 @@ class Drawn:
     pins: list
     circuit: object
     extent: Box = None
-    parts: dict = field(default_factory=dict)
 
     @property
     def spice(self):
         return self.circuit.text()
-
-    def pin(self, name):
-        for pin in self.pins:
-            if pin.name == name:
-                return pin
-        raise KeyError(f"{self.name} has no pin {name}")
 
 
 def rect(cell, layer, box):
@@ -124,12 +117,12 @@ def place(parent, child, dx, dy, mirror=False):
     return {pin.name: pin.moved(dx, dy) for pin in pins}, extent.moved(dx, dy)
 
 
-def finish(cell, pins, circuit, parts=None):
+def finish(cell, pins, circuit):
     for pin in pins:
         label(cell, pin)
     (x0, y0), (x1, y1) = cell.bounding_box()
     extent = Box(snap(x0), snap(y0), snap(x1), snap(y1))
-    return Drawn(cell.name, cell, list(pins), circuit, extent, parts or {})
+    return Drawn(cell.name, cell, list(pins), circuit, extent)
 
 
 def flat_cell(drawn):

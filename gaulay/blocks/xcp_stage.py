@@ -7,7 +7,7 @@ from gaulay.devices.tap import tap, strip_width
 from gaulay.devices.via import draw_vias
 from gaulay.draw import Box, Pin, finish, place, rect
 from gaulay.errors import InputError
-from gaulay.tech import snap
+from gaulay.tech import rule, snap, snap_up
 
 PORTS = ["vin", "vout", "clk1", "clk2", "a", "b", "ngate_a", "ngate_b", "pgate_a", "pgate_b", "well", "vss"]
 
@@ -21,7 +21,9 @@ STACK_SIDE = 1.0
 PLATE_GAP = 2.0
 CAP_CLEARANCE = 3.0
 STUB_LENGTH = 1.0
+STUB_INSET = 0.3
 PIN_SIDE = 0.5
+VIA_PAD = snap_up(rule("via.1a") + 2 * rule("via.5a"))
 
 
 def _riser(cell, layer, x, y0, y1):
@@ -48,14 +50,16 @@ def _row(cell, devices, kind, thick_oxide, x0, y_top):
         inner = inner.union(box)
     outer = inner.grow(RING_CLEARANCE + strip_width())
     ring = tap(kind, outer.width, outer.height, ring=True, thick_oxide=thick_oxide)
-    ring_pins, ring_box = place(cell, ring, outer.x0, outer.y0)
+    ring_pins, _ = place(cell, ring, outer.x0, outer.y0)
     return placed, ring_pins["tap"], outer
 
 
 def _gate_stub(cell, gate, y_bottom):
     """Via from a gate bar down to a met2 stub that ends at y_bottom."""
-    x = snap(gate.box.x0 + 0.3)
-    via_box = Box(snap(x - 0.16), snap(gate.box.center[1] - 0.16), snap(x + 0.16), snap(gate.box.center[1] + 0.16))
+    x = snap(gate.box.x0 + STUB_INSET)
+    y = gate.box.center[1]
+    half = VIA_PAD / 2
+    via_box = Box(snap(x - half), snap(y - half), snap(x + half), snap(y + half))
     draw_vias(cell, "met1", "met2", via_box)
     stub = _riser(cell, "met2", x, via_box.y1, y_bottom)
     return Box(stub.x0, y_bottom, stub.x1, snap(y_bottom + PIN_SIDE))
@@ -76,7 +80,7 @@ def xcp_stage(wn=40, wp=80, fingers_n=8, fingers_p=8, ln=0.5, lp=0.35, cfly=5e-1
     cell = gdstk.Cell("xcp_stage")
 
     # device rows, mirrored so that the gates face the bottom edge
-    n_devices, vss_pin, n_ring = _row(cell, [nmos, nmos], "ptap", True, 6.0, 0.0)
+    n_devices, vss_pin, n_ring = _row(cell, [nmos, nmos], "ptap", True, 0.0, 0.0)
     p_devices, well_pin, p_ring = _row(cell, [pmos, pmos], "ntap", False, n_ring.x1 + RING_GAP, 0.0)
     ring_top = max(n_ring.y1, p_ring.y1)
     ring_bottom = min(n_ring.y0, p_ring.y0)

@@ -1,9 +1,9 @@
 import gdstk
 
-from gaulay import netlist
+from gaulay import arguments, netlist
 from gaulay.draw import Box, Pin, cuts, finish, rect
 from gaulay.errors import InputError
-from gaulay.tech import rule, snap
+from gaulay.tech import rule
 
 # base layer, implant, and the enclosure of licon by the base
 BASES = {
@@ -31,10 +31,9 @@ def contact(base, width, height):
         raise InputError("base", f"{base!r} is not a contact base; known are {', '.join(BASES)}")
     layer, implant, enclosure = BASES[base]
     side = rule("licon.1") + 2 * enclosure
-    for argument, value in (("width", width), ("height", height)):
-        if not isinstance(value, (int, float)) or value < side - 1e-9:
-            raise InputError(argument, f"{value!r} is under the {side:g} um that one licon on {base} needs")
-    width, height = snap(width), snap(height)
+    purpose = f"one licon on {base}"
+    width = arguments.extent(width, side, "width", purpose)
+    height = arguments.extent(height, side, "height", purpose)
     name = f"contact_{base}_{width:g}x{height:g}".replace(".", "p")
     cell = gdstk.Cell(name)
     outline = rect(cell, layer, Box(0, 0, width, height))

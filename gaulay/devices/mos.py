@@ -4,10 +4,14 @@ from gaulay import arguments, netlist
 from gaulay.draw import Box, Pin, cuts, finish, rect
 from gaulay.tech import rule, snap, snap_up, source_drain_length
 
+# The gate contacts sit this far past the diffusion edge. The li of the strips
+# ends 0.02 um past that edge, so li.3 and licon.14 both hold with room to spare.
 GATE_CONTACT_GAP = 0.40
-ENDCAP = 0.15
 SOURCE_BUS_GAP = 0.60
 SOURCE_BUS_HEIGHT = 0.50
+# LVID has no DRC rule. LVS needs it over the gate to tell the 3.3 V native
+# device from the 5 V one, and Magic draws it this far past the gate.
+NATIVE_MARKER = 0.10
 
 
 def name_of(device, w, l, fingers):
@@ -35,7 +39,7 @@ def mos(device, w, l, fingers=1):
     bar_top = snap(finger + GATE_CONTACT_GAP + contact + rule("licon.8a"))
     for index in range(fingers):
         x0 = snap(strip + index * pitch)
-        rect(cell, "poly", Box(x0, -ENDCAP, snap(x0 + l), bar_top))
+        rect(cell, "poly", Box(x0, -rule("poly.8"), snap(x0 + l), bar_top))
 
     # gate contacts, one above each finger
     gate_contacts = []
@@ -60,7 +64,7 @@ def mos(device, w, l, fingers=1):
         column = Box(snap(centre - contact / 2), rule("licon.5c"), snap(centre + contact / 2), snap(finger - rule("licon.5c")))
         placed = cuts(cell, "licon", column, contact, rule("licon.2"))
         li = rect(cell, "li", Box(column.x0, snap(placed[0].y0 - rule("li.5")), column.x1, snap(placed[-1].y1 + rule("li.5"))))
-        vias = cuts(cell, "mcon", Box(li.x0, li.y0, li.x1, li.y1), mcon, rule("ct.2"))
+        vias = cuts(cell, "mcon", li, mcon, rule("ct.2"))
         metal = Box(snap(centre - metal_strip / 2), snap(vias[0].y0 - rule("m1.5")),
                     snap(centre + metal_strip / 2), snap(vias[-1].y1 + rule("m1.5")))
         (sources if index % 2 == 0 else drains).append(metal)
@@ -77,15 +81,15 @@ def mos(device, w, l, fingers=1):
     drain_vias = []
     for metal in drains:
         rect(cell, "met1", metal)
-        column = Box(metal.x0, snap(metal.y0 + rule("via.5a")), metal.x1, snap(metal.y1 - rule("via.5a")))
-        column = Box(snap(metal.x0 + (metal.width - via) / 2), column.y0, snap(metal.x0 + (metal.width + via) / 2), column.y1)
+        column = Box(snap(metal.x0 + (metal.width - via) / 2), snap(metal.y0 + rule("via.5a")),
+                     snap(metal.x0 + (metal.width + via) / 2), snap(metal.y1 - rule("via.5a")))
         drain_vias += cuts(cell, "via", column, via, rule("via.2"))
     drain_bus = Box(snap(min(v.x0 for v in drain_vias) - rule("m2.5")), snap(min(v.y0 for v in drain_vias) - rule("m2.4")),
                     snap(max(v.x1 for v in drain_vias) + rule("m2.5")), snap(max(v.y1 for v in drain_vias) + rule("m2.4")))
     rect(cell, "met2", drain_bus)
 
     # implants and markers
-    active = Box(0, -ENDCAP, length, bar_top)
+    active = Box(0, -rule("poly.8"), length, bar_top)
     rect(cell, "nsdm" if device.polarity == "n" else "psdm", diffusion.grow(rule("nsd/psd.5a")))
     if device.thick_oxide:
         rect(cell, "hvi", active.grow(rule("hvdifftap.22")))
@@ -95,10 +99,10 @@ def mos(device, w, l, fingers=1):
     if device.low_threshold:
         rect(cell, "lvtn", marker)
     if device.native:
-        rect(cell, "lvid", diffusion.grow(0.1))
+        rect(cell, "lvid", diffusion.grow(NATIVE_MARKER))
     if device.polarity == "p":
         rect(cell, "nwell", marker.grow(rule("lvtn.10")))
 
     pins = [Pin("d", "met2", drain_bus), Pin("g", "met1", gate_metal), Pin("s", "met1", source_bus)]
     circuit = netlist.mos_fingers(name, device, w, l, fingers)
-    return finish(cell, pins, circuit, {"diffusion": diffusion})
+    return finish(cell, pins, circuit)

@@ -1,6 +1,6 @@
 import gdstk
 
-from gaulay import netlist
+from gaulay import arguments, netlist
 from gaulay.devices.contact import draw_contacts
 from gaulay.devices.via import CUT_RULES
 from gaulay.draw import Box, Pin, cuts, finish, rect
@@ -29,10 +29,9 @@ def tap(kind, width, height, ring=True, thick_oxide=False):
         raise InputError("kind", f"{kind!r} is not a tap; known are {', '.join(KINDS)}")
     strip = strip_width()
     least = 3 * strip + rule("difftap.3") if ring else strip
-    for argument, value in (("width", width), ("height", height)):
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or value < least - 1e-9:
-            raise InputError(argument, f"{value!r} is under the {least:g} um that a {kind} {'ring' if ring else 'strip'} needs")
-    width, height = snap(width), snap(height)
+    purpose = f"a {kind} {'ring' if ring else 'strip'}"
+    width = arguments.extent(width, least, "width", purpose)
+    height = arguments.extent(height, least, "height", purpose)
     name = f"{kind}_{'ring' if ring else 'strip'}_{width:g}x{height:g}{'_hv' if thick_oxide else ''}".replace(".", "p")
     cell = gdstk.Cell(name)
     mcon, space, _ = CUT_RULES["mcon"]

@@ -1,9 +1,9 @@
 import gdstk
 
-from gaulay import netlist
+from gaulay import arguments, netlist
 from gaulay.draw import Box, Pin, cuts, finish, rect
 from gaulay.errors import InputError
-from gaulay.tech import CUTS, ROUTING, rule, snap
+from gaulay.tech import CUTS, ROUTING, rule
 
 # cut size, cut spacing, and the enclosure of the cut by the metal on either side,
 # taken as the larger one-side rule so that every edge passes
@@ -44,10 +44,9 @@ def minimum_side(bottom, top):
 
 def via_stack(bottom, top, width, height):
     side = minimum_side(bottom, top)
-    for argument, value in (("width", width), ("height", height)):
-        if not isinstance(value, (int, float)) or value < side - 1e-9:
-            raise InputError(argument, f"{value!r} is under the {side:g} um that one cut from {bottom} to {top} needs")
-    width, height = snap(width), snap(height)
+    purpose = f"one cut from {bottom} to {top}"
+    width = arguments.extent(width, side, "width", purpose)
+    height = arguments.extent(height, side, "height", purpose)
     name = f"via_{bottom}_{top}_{width:g}x{height:g}".replace(".", "p")
     cell = gdstk.Cell(name)
     box = draw_vias(cell, bottom, top, Box(0, 0, width, height))
