@@ -87,3 +87,11 @@ def test_missing_label_fails(tmp_path):
     library.write_gds(stem + ".gds")
     with pytest.raises(AssertionError):
         check(stem, ["top", "bottom"])
+
+
+@pytest.mark.parametrize("device, l", [("nfet_03v3_nvt", 0.5), ("pfet_01v8_lvt", 0.35), ("nfet_01v8", 0.15),
+                                       ("pfet_01v8", 0.15)])
+def test_narrowest_finger_is_drawn(tmp_path, device, l):
+    stem = str(tmp_path / device)
+    write(mos(device, 0.42, l, 1), stem)
+    check(stem, ["d", "g", "s"])

@@ -79,7 +79,10 @@ def mos(device, w, l, fingers=1):
     # drain bus on met2 over the diffusion
     via = rule("via.1a")
     drain_vias = []
+    least = snap_up(via + 2 * rule("via.5a"))
     for metal in drains:
+        if metal.height < least:
+            metal = metal.grow(0, snap_up((least - metal.height) / 2))
         rect(cell, "met1", metal)
         column = Box(snap(metal.x0 + (metal.width - via) / 2), snap(metal.y0 + rule("via.5a")),
                      snap(metal.x0 + (metal.width + via) / 2), snap(metal.y1 - rule("via.5a")))
