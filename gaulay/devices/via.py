@@ -5,10 +5,10 @@ from gaulay.draw import Box, Pin, cuts, finish, rect
 from gaulay.errors import InputError
 from gaulay.tech import CUTS, ROUTING, rule
 
-# cut size, cut spacing, and the enclosure of the cut by the metal on either side,
-# taken as the larger one-side rule so that every edge passes
+# cut size, cut spacing, and a margin on every side that meets the one-side
+# enclosure rules of both metals
 CUT_RULES = {
-    "mcon": (rule("ct.1"), rule("ct.2"), max(rule("li.5"), rule("m1.5"))),
+    "mcon": (rule("ct.1"), rule("ct.2"), max(rule("ct.4"), rule("m1.5"))),
     "via": (rule("via.1a"), rule("via.2"), max(rule("via.5a"), rule("m2.5"))),
     "via2": (rule("via2.1a"), rule("via2.2"), max(rule("via2.5"), rule("m3.4"))),
     "via3": (rule("via3.1"), rule("via3.2"), max(rule("via3.5"), rule("m4.3"))),
