@@ -4,10 +4,10 @@ from gaulay import netlist
 from gaulay.devices.mim import mim
 from gaulay.devices.mos import mos
 from gaulay.devices.tap import tap, strip_width
-from gaulay.devices.via import draw_vias
+from gaulay.devices.via import draw_vias, minimum_side
 from gaulay.draw import Box, Pin, finish, place, rect
 from gaulay.errors import InputError
-from gaulay.tech import rule, snap, snap_up
+from gaulay.tech import snap
 
 PORTS = ["vin", "vout", "clk1", "clk2", "a", "b", "ngate_a", "ngate_b", "pgate_a", "pgate_b", "well", "vss"]
 
@@ -23,15 +23,15 @@ CAP_CLEARANCE = 3.0
 STUB_LENGTH = 1.0
 STUB_INSET = 0.3
 PIN_SIDE = 0.5
-VIA_PAD = snap_up(rule("via.1a") + 2 * rule("via.5a"))
 
 
 def _riser(cell, layer, x, y0, y1):
     return rect(cell, layer, Box(snap(x - RISER_WIDTH / 2), snap(min(y0, y1)), snap(x + RISER_WIDTH / 2), snap(max(y0, y1))))
 
 
-def _pad(x, y):
-    return Box(snap(x - RISER_WIDTH / 2), snap(y - RISER_WIDTH / 2), snap(x + RISER_WIDTH / 2), snap(y + RISER_WIDTH / 2))
+def _pad(x, y, side=RISER_WIDTH):
+    half = side / 2
+    return Box(snap(x - half), snap(y - half), snap(x + half), snap(y + half))
 
 
 def _row(cell, devices, kind, thick_oxide, x0, y_top):
@@ -57,10 +57,7 @@ def _row(cell, devices, kind, thick_oxide, x0, y_top):
 def _gate_stub(cell, gate, y_bottom):
     """Via from a gate bar down to a met2 stub that ends at y_bottom."""
     x = snap(gate.box.x0 + STUB_INSET)
-    y = gate.box.center[1]
-    half = VIA_PAD / 2
-    via_box = Box(snap(x - half), snap(y - half), snap(x + half), snap(y + half))
-    draw_vias(cell, "met1", "met2", via_box)
+    via_box = draw_vias(cell, "met1", "met2", _pad(x, gate.box.center[1], minimum_side("met1", "met2")))
     stub = _riser(cell, "met2", x, via_box.y1, y_bottom)
     return Box(stub.x0, y_bottom, stub.x1, snap(y_bottom + PIN_SIDE))
 
@@ -138,9 +135,8 @@ def xcp_stage(wn=40, wp=80, fingers_n=8, fingers_p=8, ln=0.5, lp=0.35, cfly=5e-1
     stack_a = snap(cap_a_box.x0 + 2.0)
     stack_b = snap(cap_b_box.x0 + 2.0)
     for x, y, cap in ((stack_a, y_a, cap_a), (stack_b, y_b, cap_b)):
-        side = STACK_SIDE / 2
-        draw_vias(cell, "met2", "met4", Box(snap(x - side), snap(y - side), snap(x + side), snap(y + side)))
-        rect(cell, "met4", Box(snap(x - side), snap(y - side), snap(x + side), cap["top"].box.y1))
+        stack = draw_vias(cell, "met2", "met4", _pad(x, y, STACK_SIDE))
+        rect(cell, "met4", Box(stack.x0, stack.y0, stack.x1, cap["top"].box.y1))
 
     def track(y, xs):
         half = TRACK_WIDTH / 2

@@ -1,6 +1,7 @@
 import gdstk
 
 from gaulay import arguments, netlist
+from gaulay.devices.via import minimum_side
 from gaulay.draw import Box, Pin, cuts, finish, rect
 from gaulay.tech import rule, snap, snap_up, source_drain_length
 
@@ -79,7 +80,7 @@ def mos(device, w, l, fingers=1):
     # drain bus on met2 over the diffusion
     via = rule("via.1a")
     drain_vias = []
-    least = snap_up(via + 2 * rule("via.5a"))
+    least = minimum_side("met1", "met2")
     for metal in drains:
         if metal.height < least:
             metal = metal.grow(0, snap_up((least - metal.height) / 2))
