@@ -36,7 +36,8 @@ def _contact(options):
 def _stage(options):
     from gaulay.blocks.xcp_stage import xcp_stage
     return xcp_stage(wn=options.wn, wp=options.wp, fingers_n=options.fingers_n, fingers_p=options.fingers_p,
-                     ln=options.ln, lp=options.lp, cfly=options.cfly)
+                     ln=options.ln, lp=options.lp, cfly=options.cfly, cboost=options.cboost, wclamp=options.wclamp,
+                     lclamp=options.lclamp, clamp=options.clamp)
 
 
 def _command(group, name, description, build):
@@ -84,13 +85,17 @@ def parser():
     cell = kinds.add_parser("cell", help="a cell of the pump")
     cells = cell.add_subparsers(dest="generator", required=True)
     command = _command(cells, "xcp_stage", "one cross-coupled pump stage", _stage)
-    command.add_argument("--wn", type=float, default=40.0, help="native charge switch width, um")
-    command.add_argument("--wp", type=float, default=80.0, help="transfer switch width, um")
-    command.add_argument("--fingers-n", type=int, default=8)
-    command.add_argument("--fingers-p", type=int, default=8)
+    command.add_argument("--wn", type=float, default=20.0, help="native charge switch width, um")
+    command.add_argument("--wp", type=float, default=30.0, help="transfer switch width, um")
+    command.add_argument("--fingers-n", type=int, default=4)
+    command.add_argument("--fingers-p", type=int, default=6)
     command.add_argument("--ln", type=float, default=0.5)
     command.add_argument("--lp", type=float, default=0.35)
     command.add_argument("--cfly", default="5p")
+    command.add_argument("--cboost", default="1p", help="boost capacitor of each transfer gate")
+    command.add_argument("--wclamp", type=float, default=1.0, help="width of each boost clamp, um")
+    command.add_argument("--lclamp", type=float, default=0.35)
+    command.add_argument("--clamp", default="vin", help="what the boost clamps hold the gate tops at: vin or vout")
     return top
 
 

@@ -13,11 +13,14 @@ class Subcircuit:
         self.children = []
 
     def mos(self, name, device, drain, gate, source, body, w, l, drain_area, source_area,
-            drain_perimeter, source_perimeter):
-        self.lines.append(
-            f"X{name} {drain} {gate} {source} {body} {device.model} w={number(w)} l={number(l)} "
-            f"ad={number(drain_area)} as={number(source_area)} "
-            f"pd={number(drain_perimeter)} ps={number(source_perimeter)}")
+            drain_perimeter, source_perimeter, multiplier=1):
+        line = (f"X{name} {drain} {gate} {source} {body} {device.model} w={number(w)} l={number(l)} "
+                f"ad={number(drain_area)} as={number(source_area)} "
+                f"pd={number(drain_perimeter)} ps={number(source_perimeter)}")
+        if multiplier != 1:
+            # mult scales the kit's mismatch draw to the fingers that share it
+            line += f" mult={multiplier} m={multiplier}"
+        self.lines.append(line)
 
     def mim(self, name, device, top, bottom, w, l):
         self.lines.append(f"X{name} {top} {bottom} {device.model} w={number(w)} l={number(l)}")
@@ -45,25 +48,27 @@ class Subcircuit:
 
 
 def mos_fingers(name, device, w, l, fingers):
-    """One device line per finger, with the diffusion area and perimeter each finger owns.
+    """Device lines for the fingers, with the diffusion area and perimeter each finger owns.
 
     The perimeter includes the gate edges, as the kit's models expect. An inner
-    strip is shared by two fingers, and each takes half of it.
+    strip is shared by two fingers, and each takes half of it. Fingers with the
+    same junctions share one line with m, which keeps the simulation small.
     """
     finger = w / fingers
     strip = source_drain_length()
-    circuit = Subcircuit(name, ["d", "g", "s", "b"])
+    groups = {}
     for index in range(fingers):
-        left_outer = index == 0
-        right_outer = index == fingers - 1
-        left = _strip(strip, finger, left_outer)
-        right = _strip(strip, finger, right_outer)
+        left = _strip(strip, finger, index == 0)
+        right = _strip(strip, finger, index == fingers - 1)
         if index % 2 == 0:
             source, drain = left, right
         else:
             drain, source = left, right
-        circuit.mos(f"{index}", device, "d", "g", "s", "b", finger, l,
-                    drain[0], source[0], drain[1], source[1])
+        key = (drain[0], source[0], drain[1], source[1])
+        groups[key] = groups.get(key, 0) + 1
+    circuit = Subcircuit(name, ["d", "g", "s", "b"])
+    for index, (junctions, count) in enumerate(groups.items()):
+        circuit.mos(f"{index}", device, "d", "g", "s", "b", finger, l, *junctions, multiplier=count)
     return circuit
 
 

@@ -222,6 +222,18 @@ MOS = {
         min_width=0.42,
         rated_volts=1.8,
     ),
+    "pfet_g5v0d10v5": MosDevice(
+        name="pfet_g5v0d10v5",
+        model="sky130_fd_pr__pfet_g5v0d10v5",
+        polarity="p",
+        thick_oxide=True,
+        low_threshold=False,
+        native=False,
+        min_length=0.5,
+        max_length=20.2,
+        min_width=0.42,
+        rated_volts=5.0,
+    ),
     "nfet_01v8": MosDevice(
         name="nfet_01v8",
         model="sky130_fd_pr__nfet_01v8",

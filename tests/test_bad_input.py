@@ -18,7 +18,10 @@ CASES = [
     (lambda: mim("cap_mim_m3_1", float("nan")), "c"),
     (lambda: mim("cap_mim_m3_1", None), "c"),
     (lambda: mim("cap_mim_m3_1", "1f"), "c"),
-    (lambda: xcp_stage(wn=3.0), "wn"),
+    (lambda: xcp_stage(wn=1.6), "wn"),
+    (lambda: xcp_stage(cboost="0"), "cboost"),
+    (lambda: xcp_stage(wclamp=0.3), "wclamp"),
+    (lambda: xcp_stage(clamp="well"), "clamp"),
     (lambda: xcp_stage(lp=0.3), "lp"),
     (lambda: xcp_stage(cfly="-5p"), "cfly"),
 ]

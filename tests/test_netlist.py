@@ -24,38 +24,64 @@ def test_writer_imports_no_drawing_code():
     assert run.stdout.strip() == "[]"
 
 
+def fingers_written(lines):
+    return sum(int(parameters(line).get("m", 1)) for line in lines)
+
+
 @pytest.mark.parametrize("device, fingers", [("nfet_03v3_nvt", 1), ("nfet_03v3_nvt", 8), ("pfet_01v8_lvt", 3)])
 def test_every_mos_line_has_junction_geometry(device, fingers):
     text = netlist.mos_fingers("m", MOS[device], 4.2 * fingers, 0.5, fingers).text()
     lines = device_lines(text)
-    assert len(lines) == fingers
+    assert fingers_written(lines) == fingers
     for line in lines:
         values = parameters(line)
         for name in GEOMETRY:
             assert float(values[name]) > 0, f"{name} missing or zero in {line}"
 
 
+@pytest.mark.parametrize("fingers", [2, 3, 8])
+def test_shared_lines_scale_mismatch_with_fingers(fingers):
+    text = netlist.mos_fingers("m", MOS["nfet_03v3_nvt"], 5 * fingers, 0.5, fingers).text()
+    for line in device_lines(text):
+        values = parameters(line)
+        assert values.get("mult") == values.get("m")
+
+
 def test_stage_netlist_has_junction_geometry(stage):
     drawn, _ = stage
-    # one definition of eight fingers for each of the two switch types
-    lines = device_lines(drawn.spice)
-    assert len(lines) == 16
-    for line in lines:
-        assert set(GEOMETRY) <= set(parameters(line))
+    # the default stage: four native fingers, six transfer fingers and one clamp finger
+    text = drawn.spice
+    definitions = {block.split()[0]: device_lines(block) for block in text.split(".subckt")[1:]}
+    written = {name: fingers_written(lines) for name, lines in definitions.items() if lines}
+    assert written == {"nfet_03v3_nvt_w20_l0p5_f4": 4, "pfet_01v8_lvt_w30_l0p35_f6": 6, "pfet_01v8_lvt_w1_l0p35_f1": 1}
+    for lines in definitions.values():
+        for line in lines:
+            assert set(GEOMETRY) <= set(parameters(line))
 
 
 def test_two_fingers_by_hand():
     # two 5 um fingers, strips of 0.29 um: source, shared drain, source
     strip = source_drain_length()
     assert strip == pytest.approx(0.29)
+    # the two fingers own the same junctions, mirrored, so they share one line
     text = netlist.mos_fingers("m", MOS["nfet_03v3_nvt"], 10, 0.5, 2).text()
-    first, second = (parameters(line) for line in device_lines(text))
-    assert float(first["as"]) == pytest.approx(1.45)
-    assert float(first["ps"]) == pytest.approx(10.58)
-    assert float(first["ad"]) == pytest.approx(0.725)
-    assert float(first["pd"]) == pytest.approx(5.29)
-    assert float(second["ad"]) == pytest.approx(0.725)
-    assert float(second["as"]) == pytest.approx(1.45)
+    line, = device_lines(text)
+    values = parameters(line)
+    assert float(values["as"]) == pytest.approx(1.45)
+    assert float(values["ps"]) == pytest.approx(10.58)
+    assert float(values["ad"]) == pytest.approx(0.725)
+    assert float(values["pd"]) == pytest.approx(5.29)
+    assert values["m"] == "2"
+
+
+def test_three_fingers_by_hand():
+    # source, drain, source, drain: the last drain is an outer strip
+    text = netlist.mos_fingers("m", MOS["nfet_03v3_nvt"], 15, 0.5, 3).text()
+    first, middle, last = (parameters(line) for line in device_lines(text))
+    assert (float(first["as"]), float(first["ad"])) == pytest.approx((1.45, 0.725))
+    assert (float(middle["as"]), float(middle["ad"])) == pytest.approx((0.725, 0.725))
+    assert (float(last["as"]), float(last["ad"])) == pytest.approx((0.725, 1.45))
+    assert "m" not in first and "m" not in middle and "m" not in last
 
 
 def test_mim_line_puts_top_plate_first():

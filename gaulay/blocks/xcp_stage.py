@@ -1,8 +1,8 @@
 import gdstk
 
 from gaulay import netlist
-from gaulay.devices.mim import mim
-from gaulay.devices.mos import mos
+from gaulay.devices.mim import mim, unit_circuit
+from gaulay.devices.mos import mos, mos_circuit
 from gaulay.devices.tap import tap, strip_width
 from gaulay.devices.via import draw_vias, minimum_side
 from gaulay.draw import Box, Pin, finish, place, rect
@@ -62,6 +62,14 @@ def _gate_stub(cell, gate, y_bottom):
     return Box(stub.x0, y_bottom, stub.x1, snap(y_bottom + PIN_SIDE))
 
 
+CLAMP_SOURCES = ("vin", "vout")
+NAMES = {
+    "nmos": ("device", "wn", "ln", "fingers_n"),
+    "pmos": ("device", "wp", "lp", "fingers_p"),
+    "clamp": ("device", "wclamp", "lclamp", "fingers"),
+}
+
+
 def _renamed(names, build, *values):
     """Build a part, naming a bad argument as the stage calls it."""
     try:
@@ -70,11 +78,42 @@ def _renamed(names, build, *values):
         raise InputError(names.get(error.argument, error.argument), error.detail) from None
 
 
-def xcp_stage(wn=40, wp=80, fingers_n=8, fingers_p=8, ln=0.5, lp=0.35, cfly=5e-12):
+def _clamp_source(clamp):
+    if clamp not in CLAMP_SOURCES:
+        raise InputError("clamp", f"{clamp!r} is not a clamp source; known are {', '.join(CLAMP_SOURCES)}")
+    return clamp
+
+
+def stage_circuit(name="xcp_stage", wn=20, wp=30, fingers_n=4, fingers_p=6, ln=0.5, lp=0.35, cfly=5e-12,
+                  cboost=1e-12, wclamp=1.0, lclamp=0.35, clamp="vin"):
+    """The stage's subcircuit, written from its sizes without drawing anything."""
+    clamp = _clamp_source(clamp)
+    nmos = mos_circuit("nfet_03v3_nvt", wn, ln, fingers_n, NAMES["nmos"])
+    pmos = mos_circuit("pfet_01v8_lvt", wp, lp, fingers_p, NAMES["pmos"])
+    keeper = mos_circuit("pfet_01v8_lvt", wclamp, lclamp, 1, NAMES["clamp"])
+    flying = unit_circuit("cap_mim_m3_1", cfly, "cfly")
+    boost = unit_circuit("cap_mim_m3_1", cboost, "cboost")
+    circuit = netlist.Subcircuit(name, PORTS)
+    circuit.instance("mna", nmos, ["a", "ngate_a", "vin", "vss"])
+    circuit.instance("mnb", nmos, ["b", "ngate_b", "vin", "vss"])
+    circuit.instance("mpa", pmos, ["vout", "pgate_a", "a", "well"])
+    circuit.instance("mpb", pmos, ["vout", "pgate_b", "b", "well"])
+    circuit.instance("mka", keeper, ["pgate_a", "pgate_b", clamp, "well"])
+    circuit.instance("mkb", keeper, ["pgate_b", "pgate_a", clamp, "well"])
+    circuit.instance("ca", flying, ["a", "clk1"])
+    circuit.instance("cb", flying, ["b", "clk2"])
+    circuit.instance("cka", boost, ["pgate_a", "clk2"])
+    circuit.instance("ckb", boost, ["pgate_b", "clk1"])
+    return circuit
+
+
+def xcp_stage(wn=20, wp=30, fingers_n=4, fingers_p=6, ln=0.5, lp=0.35, cfly=5e-12, cboost=1e-12, wclamp=1.0,
+              lclamp=0.35, clamp="vin", name="xcp_stage"):
+    circuit = stage_circuit(name, wn, wp, fingers_n, fingers_p, ln, lp, cfly, cboost, wclamp, lclamp, clamp)
     nmos = _renamed({"w": "wn", "l": "ln", "fingers": "fingers_n"}, mos, "nfet_03v3_nvt", wn, ln, fingers_n)
     pmos = _renamed({"w": "wp", "l": "lp", "fingers": "fingers_p"}, mos, "pfet_01v8_lvt", wp, lp, fingers_p)
     unit = _renamed({"c": "cfly"}, mim, "cap_mim_m3_1", cfly)
-    cell = gdstk.Cell("xcp_stage")
+    cell = gdstk.Cell(name)
 
     # device rows, mirrored so that the gates face the bottom edge
     n_devices, vss_pin, n_ring = _row(cell, [nmos, nmos], "ptap", True, 0.0, 0.0)
@@ -168,12 +207,4 @@ def xcp_stage(wn=40, wp=80, fingers_n=8, fingers_p=8, ln=0.5, lp=0.35, cfly=5e-1
         Pin("vss", "met1", Box(vss_pin.box.x0, vss_pin.box.y0, snap(vss_pin.box.x0 + 1.0), vss_pin.box.y1)),
     ]
 
-    circuit = netlist.Subcircuit("xcp_stage", PORTS)
-    n_circuit, p_circuit, c_circuit = nmos.circuit, pmos.circuit, unit.circuit
-    circuit.instance("mna", n_circuit, ["a", "ngate_a", "vin", "vss"])
-    circuit.instance("mnb", n_circuit, ["b", "ngate_b", "vin", "vss"])
-    circuit.instance("mpa", p_circuit, ["vout", "pgate_a", "a", "well"])
-    circuit.instance("mpb", p_circuit, ["vout", "pgate_b", "b", "well"])
-    circuit.instance("ca", c_circuit, ["a", "clk1"])
-    circuit.instance("cb", c_circuit, ["b", "clk2"])
     return finish(cell, pins, circuit)

@@ -23,15 +23,25 @@ def model_capacitance(device, w, l):
     return device.area_cap * w * l + 2 * device.perimeter_cap * (w + l)
 
 
-def mim(device="cap_mim_m3_1", c=5e-12):
+def unit(device="cap_mim_m3_1", c=5e-12, argument="c"):
+    """The checked device, its name and the side of the square unit of capacitance c."""
     device = arguments.mim_device(device)
-    capacitance = arguments.capacitance(c)
+    capacitance = arguments.capacitance(c, argument)
     side = side_for(device, capacitance)
     if side < rule("capm.1") - 1e-9:
-        raise InputError("c", f"{c!r} needs a {side:g} um side, under the kit's minimum capm width of {rule('capm.1'):g} um")
+        raise InputError(argument, f"{c!r} needs a {side:g} um side, under the kit's minimum capm width of {rule('capm.1'):g} um")
     if side > LARGEST_SIDE:
-        raise InputError("c", f"{c!r} needs a {side:g} um side; a unit is at most {LARGEST_SIDE:g} um")
-    name = f"{device.name}_{capacitance * 1e15:.0f}f"
+        raise InputError(argument, f"{c!r} needs a {side:g} um side; a unit is at most {LARGEST_SIDE:g} um")
+    return device, f"{device.name}_{capacitance * 1e15:.0f}f", side
+
+
+def unit_circuit(device="cap_mim_m3_1", c=5e-12, argument="c"):
+    device, name, side = unit(device, c, argument)
+    return netlist.mim_unit(name, device, side, side)
+
+
+def mim(device="cap_mim_m3_1", c=5e-12):
+    device, name, side = unit(device, c)
     cell = gdstk.Cell(name)
     plate = rect(cell, "capm", Box(0, 0, side, side))
     bottom = rect(cell, "met3", plate.grow(rule("capm.3")))

@@ -19,12 +19,22 @@ def name_of(device, w, l, fingers):
     return f"{device.name}_w{w:g}_l{l:g}_f{fingers}".replace(".", "p")
 
 
+def checked(device, w, l, fingers, names=("device", "w", "l", "fingers")):
+    """The device, total width, length, finger count and finger width, each checked against the kit."""
+    device = arguments.mos_device(device, names[0])
+    l = arguments.length(device, l, names[2])
+    fingers = arguments.fingers(fingers, names[3])
+    finger = arguments.width(device, w, fingers, names[1])
+    return device, round(finger * fingers, 3), l, fingers, finger
+
+
+def mos_circuit(device, w, l, fingers=1, names=("device", "w", "l", "fingers")):
+    device, w, l, fingers, _ = checked(device, w, l, fingers, names)
+    return netlist.mos_fingers(name_of(device, w, l, fingers), device, w, l, fingers)
+
+
 def mos(device, w, l, fingers=1):
-    device = arguments.mos_device(device)
-    l = arguments.length(device, l)
-    fingers = arguments.fingers(fingers)
-    finger = arguments.width(device, w, fingers)
-    w = round(finger * fingers, 3)
+    device, w, l, fingers, finger = checked(device, w, l, fingers)
     name = name_of(device, w, l, fingers)
     cell = gdstk.Cell(name)
     strip = source_drain_length()
