@@ -18,7 +18,6 @@ class Subcircuit:
                 f"ad={number(drain_area)} as={number(source_area)} "
                 f"pd={number(drain_perimeter)} ps={number(source_perimeter)}")
         if multiplier != 1:
-            # mult scales the kit's mismatch draw to the fingers that share it
             line += f" mult={multiplier} m={multiplier}"
         self.lines.append(line)
 
@@ -48,27 +47,25 @@ class Subcircuit:
 
 
 def mos_fingers(name, device, w, l, fingers):
-    """Device lines for the fingers, with the diffusion area and perimeter each finger owns.
+    """One device line for all fingers, with the junctions that the fingers own between them.
 
     The perimeter includes the gate edges, as the kit's models expect. An inner
-    strip is shared by two fingers, and each takes half of it. Fingers with the
-    same junctions share one line with m, which keeps the simulation small.
+    strip is shared by two fingers, and each takes half of it. The line carries
+    the mean junction of a finger and m fingers, which gives the same total
+    junction as one line per finger, and mult, which scales the kit's mismatch
+    draw to the fingers that share it.
     """
     finger = w / fingers
     strip = source_drain_length()
-    groups = {}
+    totals = [0.0, 0.0, 0.0, 0.0]
     for index in range(fingers):
         left = _strip(strip, finger, index == 0)
         right = _strip(strip, finger, index == fingers - 1)
-        if index % 2 == 0:
-            source, drain = left, right
-        else:
-            drain, source = left, right
-        key = (drain[0], source[0], drain[1], source[1])
-        groups[key] = groups.get(key, 0) + 1
+        source, drain = (left, right) if index % 2 == 0 else (right, left)
+        for position, value in enumerate((drain[0], source[0], drain[1], source[1])):
+            totals[position] += value
     circuit = Subcircuit(name, ["d", "g", "s", "b"])
-    for index, (junctions, count) in enumerate(groups.items()):
-        circuit.mos(f"{index}", device, "d", "g", "s", "b", finger, l, *junctions, multiplier=count)
+    circuit.mos("0", device, "d", "g", "s", "b", finger, l, *(total / fingers for total in totals), multiplier=fingers)
     return circuit
 
 

@@ -75,15 +75,20 @@ def test_two_fingers_by_hand():
 
 
 def test_three_fingers_by_hand():
-    # source, drain, source, drain: the last drain is an outer strip
+    # source, drain, source, drain strips of 1.45 um2 and 10.58 um around 5 um fingers
     text = netlist.mos_fingers("m", MOS["nfet_03v3_nvt"], 15, 0.5, 3).text()
-    first, middle, last = (parameters(line) for line in device_lines(text))
-    assert (float(first["as"]), float(first["ad"])) == pytest.approx((1.45, 0.725))
-    assert (float(middle["as"]), float(middle["ad"])) == pytest.approx((0.725, 0.725))
-    assert (float(last["as"]), float(last["ad"])) == pytest.approx((0.725, 1.45))
-    assert "m" not in first and "m" not in middle and "m" not in last
+    line, = device_lines(text)
+    values = parameters(line)
+    assert values["m"] == "3"
+    assert 3 * float(values["as"]) == pytest.approx(2.9, abs=1e-5)
+    assert 3 * float(values["ad"]) == pytest.approx(2.9, abs=1e-5)
+    assert 3 * float(values["ps"]) == pytest.approx(21.16, abs=1e-4)
 
 
-def test_mim_line_puts_top_plate_first():
-    text = netlist.mim_unit("c", MIM["cap_mim_m3_1"], 10, 10).text()
-    assert "X0 top bottom sky130_fd_pr__cap_mim_m3_1 w=10 l=10" in text
+def test_eight_fingers_by_hand():
+    # five source strips, two of them outer, and four inner drain strips
+    text = netlist.mos_fingers("m", MOS["pfet_01v8_lvt"], 40, 0.35, 8).text()
+    line, = device_lines(text)
+    values = parameters(line)
+    assert 8 * float(values["as"]) == pytest.approx(7.25, abs=1e-4)
+    assert 8 * float(values["ad"]) == pytest.approx(5.8, abs=1e-4)

@@ -1,0 +1,134 @@
+xcp5 load bench: TEG of {vdd} through 50 ohm, fixed sine clocks, {stages} stages, current sink and 20 pF
+.param load=10u cout=20p teg=50 step=0.1n chunks=30 start=0.8
+xdut vin clk1 clk2 s3 s4 s5 s3_b s4_b s5_b vout v5 0 xcp5
+vteg teg 0 {vdd}
+rteg teg vin {teg}
+vclk1 clk1 0 sin({vdd} {vdd} 100meg 0 0 0)
+vclk2 clk2 0 sin({vdd} {vdd} 100meg 0 0 180)
+
+* selects referred to v5, one-hot
+es3 s3 0 v5 0 {stages == 3 ? 1 : 0}
+es4 s4 0 v5 0 {stages == 4 ? 1 : 0}
+es5 s5 0 v5 0 {stages == 5 ? 1 : 0}
+es3b s3_b 0 v5 0 {stages == 3 ? 0 : 1}
+es4b s4_b 0 v5 0 {stages == 4 ? 0 : 1}
+es5b s5_b 0 v5 0 {stages == 5 ? 0 : 1}
+
+iload vout 0 {load}
+cload vout 0 {cout}
+
+* start below the converged state: each stage gains start times vdd, and each
+* boost node sits mid-swing under its clamp at the stage input
+.ic v(xdut.v1)={vdd*(1+1*start)} v(xdut.v2)={vdd*(1+2*start)} v(xdut.v3)={vdd*(1+3*start)}
++ v(xdut.v4)={vdd*(1+4*start)} v(v5)={vdd*(1+5*start)} v(vout)={vdd*(1+stages*start)}
++ v(xdut.ga1)={vdd*(1-start)} v(xdut.gb1)={vdd*(1-start)}
++ v(xdut.ga2)={vdd*(1+1*start-start)} v(xdut.gb2)={vdd*(1+1*start-start)}
++ v(xdut.ga3)={vdd*(1+2*start-start)} v(xdut.gb3)={vdd*(1+2*start-start)}
++ v(xdut.ga4)={vdd*(1+3*start-start)} v(xdut.gb4)={vdd*(1+3*start-start)}
++ v(xdut.ga5)={vdd*(1+4*start-start)} v(xdut.gb5)={vdd*(1+4*start-start)}
+
+.csparam chunks={chunks}
+.csparam step={step}
+.csparam vteg={vdd}
+.csparam iout={load}
+
+.control
+set num_threads=1
+save v(vout) i(vteg) v(clk1) i(vclk1) v(clk2) i(vclk2)
+let spacing = 2u
+let window = 100n
+let limit = 1m
+let floor = 50u
+let samples = vector(chunks + 1) * 0
+let n = 0
+let converged = 0
+let estimate = 0
+let tnext = spacing
+let tstop = (chunks + 1) * spacing
+stop when time > $&tnext
+tran $&step $&tstop 0 $&step
+
+* period-averaged output every 2 us until the tail estimate holds
+while converged = 0
+  let tfrom = tnext - window
+  meas tran mean avg v(vout) from=$&tfrom to=$&tnext
+  let samples[n] = mean
+  if n >= 3
+    let d2 = samples[n] - samples[n - 1]
+    let d1 = samples[n - 1] - samples[n - 2]
+    let d0 = samples[n - 2] - samples[n - 3]
+    let larger = abs(d2)
+    if abs(d1) > larger
+      let larger = abs(d1)
+    end
+    * remaining error for a tail that decays no slower than r = 0.95
+    let estimate = 19 * larger
+    if larger < limit / 19
+      let converged = 1
+    end
+    if converged = 0
+      if abs(d1) > 0
+        if abs(d0) > 0
+          let r2 = d2 / d1
+          let r1 = d1 / d0
+          if r2 > 0
+            if r2 < 0.95
+              let estimate = abs(d2) * r2 / (1 - r2)
+              if estimate < abs(d2)
+                let estimate = abs(d2)
+              end
+              if estimate < limit
+                if abs(r2 - r1) <= 0.05
+                  let converged = 1
+                end
+              end
+            end
+          end
+        end
+      end
+    end
+  end
+  if converged = 0
+    if n >= chunks - 1
+      let converged = -1
+    end
+  end
+  if converged = 0
+    let n = n + 1
+    let tnext = tnext + spacing
+    delete all
+    stop when time > $&tnext
+    resume
+  end
+end
+
+* an unconverged run keeps the bound that holds for any decay, so its drift fails
+if converged = -1
+  if estimate < 19 * larger
+    let estimate = 19 * larger
+  end
+end
+
+let tfrom = tnext - window
+meas tran level avg v(vout) from=$&tfrom to=$&tnext
+meas tran high max v(vout) from=$&tfrom to=$&tnext
+meas tran low min v(vout) from=$&tfrom to=$&tnext
+meas tran iin avg i(vteg) from=$&tfrom to=$&tnext
+let power1 = v(clk1) * i(vclk1)
+let power2 = v(clk2) * i(vclk2)
+meas tran clock1 avg power1 from=$&tfrom to=$&tnext
+meas tran clock2 avg power2 from=$&tfrom to=$&tnext
+let pclk = -(clock1 + clock2)
+let pin = -vteg * iin
+let ripple = (high - low) * 1000
+let efficiency = 100 * level * iout / (pin + pclk)
+let drift = estimate * 1000
+let settled = tnext * 1e6
+echo "vout = $&level"
+echo "ripple = $&ripple"
+echo "efficiency = $&efficiency"
+echo "drift = $&drift"
+echo "pclk_uw = $&pclk"
+echo "settled_us = $&settled"
+.endc
+.end

@@ -1,0 +1,97 @@
+import math
+from dataclasses import dataclass, replace
+
+FINGER = 5.0
+GATES = ("boost", "previous", "same")
+CLAMPS = ("vin", "vout")
+
+
+@dataclass(frozen=True)
+class Stage:
+    wn: float
+    fingers_n: int
+    wp: float
+    fingers_p: int
+    cboost: float
+    gate: str
+    clamp: str
+    ln: float = 0.5
+    lp: float = 0.35
+    wclamp: float = 1.0
+    lclamp: float = 0.35
+
+
+@dataclass(frozen=True)
+class Design:
+    name: str
+    stages: tuple
+    cfly: float = 5e-12
+    tap_wn: float = 10.0
+    tap_fingers_n: int = 2
+    tap_wp: float = 10.0
+    tap_fingers_p: int = 2
+    tap_l: float = 0.5
+
+
+# gate capacitance per area (F/um2) from each model's oxide, and overlap per edge (F/um)
+OXIDE = {"pfet_01v8_lvt": 8.4e-15, "nfet_03v3_nvt": 3.0e-15}
+OVERLAP = 0.25e-15
+
+
+def gate_capacitance(device, w, l):
+    return OXIDE[device] * w * l + 2 * OVERLAP * w
+
+
+def boost_load(stage, native_on_node):
+    """Capacitance that a boost node drives besides its boost capacitor."""
+    load = gate_capacitance("pfet_01v8_lvt", stage.wp, stage.lp)
+    load += gate_capacitance("pfet_01v8_lvt", stage.wclamp, stage.lclamp)
+    if native_on_node:
+        load += gate_capacitance("nfet_03v3_nvt", stage.wn, stage.ln)
+    return load
+
+
+def fingers_for(width):
+    return max(1, math.ceil(round(width / FINGER, 6)))
+
+
+def boost_for(load, ratio, step=0.25e-12):
+    """The boost capacitor, a whole number of steps, at least ratio times the load it drives."""
+    return max(step, math.ceil(round(ratio * load / step, 6)) * step)
+
+
+def scaled(reference, scale):
+    fingers_n = fingers_for(reference.wn * scale)
+    fingers_p = fingers_for(reference.wp * scale)
+    return replace(reference, wn=fingers_n * FINGER, fingers_n=fingers_n, wp=fingers_p * FINGER, fingers_p=fingers_p)
+
+
+def size(reference, table, need, margin, boost_ratio, name):
+    """Stage sizes from the study's branch currents at the reference sizes.
+
+    Each stage scales both switches of the reference by the factor that brings its
+    worst-corner branch current to margin times need. A stage whose branch current
+    at the reference is not positive at some corner cannot be sized this way.
+    """
+    stages = []
+    for index, currents in enumerate(table):
+        worst = min(currents.values())
+        if not worst > 0:
+            corner = min(currents, key=currents.get)
+            raise ValueError(f"stage {index + 1} passes {worst * 1e6:.2f} uA at {corner}; no width helps")
+        stage = scaled(reference[index], margin * need / worst)
+        load = boost_load(stage, stage.gate == "boost")
+        stages.append(replace(stage, cboost=boost_for(load, boost_ratio)))
+    return Design(name, tuple(stages))
+
+
+# the attempts of the topology study, before sizing
+BOOST_OUTPUT = Design("boost_output", tuple(
+    Stage(wn=40, fingers_n=8, wp=80, fingers_p=8, cboost=0.5e-12, gate="same" if index == 0 else "previous",
+          clamp="vout") for index in range(5)))
+PER_STAGE_OUTPUT = Design("per_stage_output", tuple(
+    Stage(wn=wn, fingers_n=wn // 5, wp=80, fingers_p=8, cboost=2e-12, gate="boost" if index == 0 else "previous",
+          clamp="vout") for index, wn in enumerate((20, 10, 10, 15, 20))))
+BOOST_INPUT_REFERENCE = Design("boost_input_reference", tuple(
+    Stage(wn=20, fingers_n=4, wp=30, fingers_p=6, cboost=1e-12, gate="boost" if index == 0 else "previous",
+          clamp="vin") for index in range(5)))
