@@ -1,0 +1,2 @@
+class CheckError(RuntimeError):
+    """A check that could not reach a figure."""

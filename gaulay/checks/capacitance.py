@@ -7,14 +7,11 @@ import tempfile
 
 import gdstk
 
+from gaulay.checks import CheckError
 from gaulay.tech import LAYERS
 
 FREQUENCY = 1e6
 TIMEOUT = 120
-
-
-class CheckError(RuntimeError):
-    """A check that could not reach a figure."""
 
 
 def drawn_plates(gds, cell_name):
