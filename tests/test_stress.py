@@ -1,0 +1,196 @@
+import os
+import subprocess
+import sys
+
+import pytest
+
+from gaulay.blocks.xcp_stage import stage_circuit
+from gaulay.checks import CheckError
+from gaulay.checks.stress import (NMOS_JUNCTION_FORWARD_LIMIT, PMOS_JUNCTION_FORWARD_LIMIT, check, check_files,
+                                  flatten, main, read_raw)
+
+from conftest import CASES, case
+
+TIMEOUT = 120
+PAIR_NETS = ["ngate", "nsource", "0", "gnd", "psource", "well"]
+
+
+def path(name):
+    return os.path.join(CASES, name)
+
+
+def bounds(raw):
+    return check_files(path("stress_bounds.spice"), "stress_bounds", "xdut", path(raw))
+
+
+def test_limits_are_those_of_the_plan():
+    assert (PMOS_JUNCTION_FORWARD_LIMIT, NMOS_JUNCTION_FORWARD_LIMIT) == (0.1, 0.3)
+
+
+def test_rating_just_past_fails():
+    report = bounds("stress_rating_over.txt")
+    assert not report.passed
+    worst = report.worst_stress
+    assert worst.device.name == "xdut.x0"
+    assert worst.volts == pytest.approx(3.31)
+    assert worst.margin == pytest.approx(-0.01)
+    assert worst.volts_time == pytest.approx(1e-6)
+    assert worst.across == ("g", "d")
+
+
+def test_rating_just_inside_passes():
+    report = bounds("stress_rating_inside.txt")
+    assert report.passed
+    assert report.worst_stress.margin == pytest.approx(0.01)
+
+
+@pytest.mark.parametrize("raw, polarity, forward, passed", [
+    ("stress_pmos_forward_over.txt", "p", 0.101, False),
+    ("stress_pmos_forward_inside.txt", "p", 0.099, True),
+    ("stress_nmos_forward_over.txt", "n", 0.301, False),
+    ("stress_nmos_forward_inside.txt", "n", 0.299, True),
+])
+def test_junction_bounds(raw, polarity, forward, passed):
+    report = bounds(raw)
+    worst = report.worst_junction(polarity)
+    assert worst.forward == pytest.approx(forward)
+    assert worst.forward_time == pytest.approx(1e-6)
+    assert worst.junction == "s"
+    assert report.passed is passed
+
+
+@pytest.mark.parametrize("netlist", ["stress_order_forward.spice", "stress_order_reverse.spice"])
+def test_worst_named_in_either_order(netlist):
+    report = check_files(path(netlist), "stress_order", "xdut", path("stress_order.txt"))
+    # xn1 sees the most volts, but xp1 is closer to its lower rating
+    assert report.worst_stress.device.name == "xdut.xp1"
+    assert report.worst_stress.margin == pytest.approx(0.1)
+    assert report.worst_junction("n").device.name == "xdut.xn2"
+    assert report.worst_junction("n").forward == pytest.approx(0.25)
+    assert report.worst_junction("p").device.name == "xdut.xp2"
+    assert report.worst_junction("p").forward == pytest.approx(0.08)
+    assert report.passed
+
+
+def test_nested_nets_take_ngspice_names():
+    devices = flatten(case("stress_pair.spice"), "STRESS_PAIR", "XDUT", PAIR_NETS)
+    assert [(device.name, device.model, device.terminals) for device in devices] == [
+        ("xdut.xcore.xmn.x0", "sky130_fd_pr__nfet_03v3_nvt",
+         {"d": "xdut.xcore.mid", "g": "ngate", "s": "nsource", "b": "0"}),
+        ("xdut.xcore.xmp.x0", "sky130_fd_pr__pfet_01v8_lvt",
+         {"d": "0", "g": "xdut.xcore.mid", "s": "psource", "b": "well"}),
+    ]
+
+
+def test_stage_netlist_flattens():
+    devices = flatten(stage_circuit().text(), "xcp_stage", "xdut")
+    assert len(devices) == 10
+    first = devices[0]
+    assert first.name == "xdut.xmna.x0"
+    assert first.terminals == {"d": "a", "g": "ngate_a", "s": "vin", "b": "vss"}
+    assert {device.rated_volts for device in devices} == {3.3, 1.8}
+
+
+@pytest.mark.parametrize("netlist", ["stress_bad_line.spice", "stress_unknown_model.spice", "stress_undefined.spice",
+                                     "stress_net_count.spice", "stress_unclosed.spice"])
+def test_unreadable_netlist_fails(netlist):
+    with pytest.raises(CheckError):
+        flatten(case(netlist), netlist.removesuffix(".spice"), "xdut")
+
+
+def test_undefined_top_fails():
+    with pytest.raises(CheckError):
+        flatten(case("stress_bounds.spice"), "stress_pair", "xdut")
+
+
+def test_wrong_bench_net_count_fails():
+    with pytest.raises(CheckError):
+        flatten(case("stress_pair.spice"), "stress_pair", "xdut", PAIR_NETS[:-1])
+
+
+@pytest.mark.parametrize("raw", ["stress_raw_garbled.txt", "stress_raw_truncated.txt", "stress_raw_nan.txt",
+                                 "stress_bounds.spice", "ngspice_capacitance.txt"])
+def test_garbled_raw_fails(raw):
+    with pytest.raises(CheckError):
+        read_raw(path(raw))
+
+
+def test_raw_lacking_node_fails():
+    with pytest.raises(CheckError, match="well, which xdut.x1 needs"):
+        bounds("stress_lacks_node.txt")
+
+
+def test_missing_files_fail(tmp_path):
+    with pytest.raises(CheckError):
+        bounds(str(tmp_path / "none.raw"))
+    with pytest.raises(CheckError):
+        check_files(str(tmp_path / "none.spice"), "stress_bounds", "xdut", path("stress_rating_inside.txt"))
+
+
+def test_no_device_fails():
+    with pytest.raises(CheckError):
+        check([], read_raw(path("stress_rating_inside.txt")))
+
+
+def command(raw):
+    return [path("stress_bounds.spice"), "stress_bounds", "xdut", raw]
+
+
+def test_command_passes(capsys):
+    assert main(command(path("stress_rating_inside.txt"))) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[:3] == ["stress_volts_margin = 0.01", "stress_volts_margin_device = xdut.x0",
+                         "stress_volts_margin_time = 1e-06"]
+    assert "junction_forward_pmos_device = xdut.x1" in lines
+    assert "junction_forward_nmos_device = xdut.x0" in lines
+    assert lines[-1] == "stress_check = pass"
+
+
+def test_command_fails_on_violation(capsys):
+    assert main(command(path("stress_nmos_forward_over.txt"))) == 1
+    captured = capsys.readouterr()
+    assert "junction_forward_nmos = 0.301" in captured.out.splitlines()
+    assert captured.out.splitlines()[-1] == "stress_check = fail"
+    assert "xdut.x0" in captured.err
+
+
+def test_command_cannot_read(tmp_path, capsys):
+    assert main(command(str(tmp_path / "none.raw"))) == 2
+    assert capsys.readouterr().out == ""
+
+
+def test_module_runs():
+    run = subprocess.run([sys.executable, "-m", "gaulay.checks.stress", *command(path("stress_rating_over.txt"))],
+                         capture_output=True, text=True, timeout=TIMEOUT)
+    assert run.returncode == 1
+    assert "stress_volts_margin = -0.01" in run.stdout.splitlines()
+
+
+def test_known_forward_bias_in_ngspice(tmp_path):
+    library = os.path.join(os.environ.get("PDK_ROOT", ""), "sky130A", "libs.tech", "combined", "sky130.lib.spice")
+    assert os.path.isfile(library), "PDK_ROOT does not hold sky130A's combined model library"
+    dut = case("stress_pair.spice")
+    raw = tmp_path / "bench.raw"
+    deck = tmp_path / "bench.sp"
+    deck.write_text(case("stress_bench.sp").format(library=library, dut=dut, raw=raw))
+    try:
+        run = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True,
+                             timeout=TIMEOUT, env=dict(os.environ, OMP_NUM_THREADS="1"))
+    except subprocess.TimeoutExpired:
+        pytest.fail(f"ngspice did not finish in {TIMEOUT} s")
+    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
+    waveforms = read_raw(str(raw))
+    report = check(flatten(dut, "stress_pair", "xdut", PAIR_NETS), waveforms)
+    nmos, pmos = report.devices
+    # the native switch is on and carries no current, so the internal net follows nsource to -0.2 V
+    assert waveforms.voltage("xdut.xcore.mid")[-1] == pytest.approx(-0.2, abs=0.01)
+    assert nmos.forward == pytest.approx(0.2, abs=0.01)
+    assert nmos.volts == pytest.approx(1.2, abs=0.01)
+    assert pmos.forward == pytest.approx(0.15, abs=0.01)
+    assert pmos.junction == "s"
+    assert pmos.forward_time >= 19.5e-9
+    assert pmos.volts == pytest.approx(0.45, abs=0.01)
+    assert report.worst_stress is pmos
+    assert report.violations() == [
+        f"xdut.xcore.xmp.x0 (sky130_fd_pr__pfet_01v8_lvt) forward-biases its s junction by {pmos.forward:.6g} V "
+        f"at {pmos.forward_time:.6g} s, limit 0.1 V"]
