@@ -53,15 +53,22 @@ closed only when everything its row of the review asks for is covered.
    * - R8
      - high
      - A pfet_01v8_lvt tap gate sees 2.0 V from gate to source at tap 3.
-     - Open. No tap gate and no stress check yet.
+     - Open in part. ``gaulay.checks.stress`` compares each device's largest
+       terminal difference over a run with its rated volts, run by
+       ``tests/test_stress.py`` on hand-written waveforms at 3.29 and 3.31 V
+       against a 3.3 V rating. No tap gate and no bench of the pump yet.
    * - R9
      - medium
      - PMOS wells tied to the stage input forward-bias their junction past
        the model's range.
      - Open in part. The netlist writer writes ad, as, pd and ps on every
        MOS line, tested by ``tests/test_netlist.py`` (junction geometry on
-       every finger, and one device against a hand calculation). The stress
-       check and the trim runs are not built yet.
+       every finger, and one device against a hand calculation).
+       ``gaulay.checks.stress`` flags a PMOS junction forward-biased past
+       0.1 V, run by ``tests/test_stress.py`` on hand-written waveforms at
+       0.099 and 0.101 V and on one ngspice run that sets 0.15 V on a
+       pfet_01v8_lvt. No bench with the wells tied to the stage input and no
+       trim runs yet.
    * - R10
      - medium
      - A dead nfet_01v8 branch costs only tens of millivolts, so vout5 alone

@@ -18,7 +18,7 @@ CI runs `.ci/run`, which installs what is missing and calls `make test` with an 
 | tool | use |
 |---|---|
 | `signoff` | the project's sign-off: DRC, LVS and extraction of every cell against the locked specification |
-| ngspice | the MIM unit's capacitance by the kit's model, in the tests |
+| ngspice | the MIM unit's capacitance by the kit's model and the stress check's bench, in the tests |
 | Magic, Netgen, KLayout | called by `signoff` |
 | sky130A under `$PDK_ROOT` | layer map, rule deck and device models |
 | Python 3.10 or newer | the package, with gdstk, numpy, klayout and pytest from PyPI |
@@ -36,6 +36,30 @@ The generators are called from Python or from the command line. Without `-o`, a 
     gaulay cell xcp_stage --wn 40 --wp 80 -o build/xcp_stage
 
 A device the kit lacks, a size under the kit's minimum or a capacitance that is not a positive number stops the command with a message that names the argument, and nothing is written.
+
+## Device stress check
+
+The stress check reads a netlist written by gaulay and the ngspice ASCII raw file of a tran run of a bench that instantiates it. The bench writes the raw file with `set filetype=ascii` and `write FILE` followed by the node voltages that the devices need.
+
+    python -m gaulay.checks.stress NETLIST TOP INSTANCE RAW
+
+| argument | meaning |
+|---|---|
+| `NETLIST` | netlist file written by gaulay's netlist writer |
+| `TOP` | the subcircuit that the bench instantiates |
+| `INSTANCE` | the bench's instance name of `TOP`, such as `xdut` |
+| `RAW` | the ASCII raw file of the tran run |
+| `--nets` | the bench's nets on the ports of `TOP` in port order, separated by commas |
+
+Without `--nets`, each port of `TOP` is taken to be on a bench net of the same name. For every MOS device at every time point, the check takes the largest voltage between two of its terminals against the device's `rated_volts` in `gaulay.tech.MOS`, and the forward bias of its source and drain junctions against the range of the kit's models. It prints one line per figure, followed by the worst device and the time of its worst value on lines of their own (`_device`, `_time`).
+
+| figure | meaning | limit |
+|---|---|---|
+| `stress_volts_margin` | smallest rating less the device's largest terminal difference | not below 0 V |
+| `junction_forward_pmos` | largest V(diffusion) − V(body) of any PMOS | 0.1 V |
+| `junction_forward_nmos` | largest V(body) − V(diffusion) of any NMOS | 0.3 V |
+
+A polarity without devices has no junction line. The last line is `stress_check = pass` or `stress_check = fail`, and each violation is written to standard error. The exit status is 0 on a pass and 1 on a violation. A netlist line the check cannot read, an undefined subcircuit, a wrong net count, a model missing from `gaulay.tech.MOS`, a raw file that is missing, truncated or garbled, a node voltage that a device needs and the raw file lacks, and a value that is not finite each stop the check with exit status 2.
 
 ## Repository
 
