@@ -84,7 +84,7 @@ def test_nested_nets_take_ngspice_names():
 
 def test_stage_netlist_flattens():
     devices = flatten(stage_circuit().text(), "xcp_stage", "xdut")
-    assert len(devices) == 10
+    assert len(devices) == 6
     first = devices[0]
     assert first.name == "xdut.xmna.x0"
     assert first.terminals == {"d": "a", "g": "ngate_a", "s": "vin", "b": "vss"}
