@@ -3,9 +3,12 @@ VENV := .venv
 BIN := $(VENV)/bin
 SOURCES := $(shell find gaulay -name '*.py')
 
-.PHONY: all stage signoff test clean
+DESIGNS := boost_output per_stage_output boost_input_partner boost_input
+SCHEMATICS := $(DESIGNS:%=build/xcp5_%.spice)
 
-all: stage
+.PHONY: all stage schematics signoff test study clean
+
+all: stage schematics
 
 $(BIN)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -18,12 +21,17 @@ build/xcp_stage.gds: $(BIN)/installed $(SOURCES)
 
 stage: build/xcp_stage.gds
 
-signoff: stage
+build/xcp5_%.spice: $(BIN)/installed $(SOURCES) gaulay/model/branch_reference.csv
+	$(BIN)/gaulay schematic xcp5 --design $* -o $@
+
+schematics: $(SCHEMATICS)
+
+signoff: stage schematics
 	signoff run signoff/xcp5.toml
 	@echo "open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | grep -v '^ *$$'
 
-test: stage
+test: stage schematics
 	$(BIN)/python -m pytest -q
 	signoff run signoff/xcp5.toml
 	@echo "open items (signoff/pending):"

@@ -1,5 +1,5 @@
 xcp5 load bench: TEG of {vdd} through 50 ohm, fixed sine clocks, {stages} stages, current sink and 20 pF
-.param load=10u cout=20p teg=50 step=0.1n chunks=30 start=0.8
+.param load=10u cout=20p teg=50 step=0.4n chunks=50 start=0.8 gate=1.4
 xdut vin clk1 clk2 s3 s4 s5 s3_b s4_b s5_b vout v5 0 xcp5
 vteg teg 0 {vdd}
 rteg teg vin {teg}
@@ -17,15 +17,17 @@ es5b s5_b 0 v5 0 {stages == 5 ? 0 : 1}
 iload vout 0 {load}
 cload vout 0 {cout}
 
-* start below the converged state: each stage gains start times vdd, and each
-* boost node sits mid-swing under its clamp at the stage input
+* the stage nodes start below the converged state, each stage gaining start times
+* vdd; each boost node starts where it settles, mid-swing under a clamp at its stage
+* input, with the stage inputs at gate times vdd a stage, because a cold clamp
+* takes tens of microseconds to lift a boost node that starts low
 .ic v(xdut.v1)={vdd*(1+1*start)} v(xdut.v2)={vdd*(1+2*start)} v(xdut.v3)={vdd*(1+3*start)}
 + v(xdut.v4)={vdd*(1+4*start)} v(v5)={vdd*(1+5*start)} v(vout)={vdd*(1+stages*start)}
-+ v(xdut.ga1)={vdd*(1-start)} v(xdut.gb1)={vdd*(1-start)}
-+ v(xdut.ga2)={vdd*(1+1*start-start)} v(xdut.gb2)={vdd*(1+1*start-start)}
-+ v(xdut.ga3)={vdd*(1+2*start-start)} v(xdut.gb3)={vdd*(1+2*start-start)}
-+ v(xdut.ga4)={vdd*(1+3*start-start)} v(xdut.gb4)={vdd*(1+3*start-start)}
-+ v(xdut.ga5)={vdd*(1+4*start-start)} v(xdut.gb5)={vdd*(1+4*start-start)}
++ v(xdut.ga1)={vdd*(1-0.8)} v(xdut.gb1)={vdd*(1-0.8)}
++ v(xdut.ga2)={vdd*(1+1*gate-0.8)} v(xdut.gb2)={vdd*(1+1*gate-0.8)}
++ v(xdut.ga3)={vdd*(1+2*gate-0.8)} v(xdut.gb3)={vdd*(1+2*gate-0.8)}
++ v(xdut.ga4)={vdd*(1+3*gate-0.8)} v(xdut.gb4)={vdd*(1+3*gate-0.8)}
++ v(xdut.ga5)={vdd*(1+4*gate-0.8)} v(xdut.gb5)={vdd*(1+4*gate-0.8)}
 
 .csparam chunks={chunks}
 .csparam step={step}
@@ -34,7 +36,7 @@ cload vout 0 {cout}
 
 .control
 set num_threads=1
-save v(vout) i(vteg) v(clk1) i(vclk1) v(clk2) i(vclk2)
+save v(vout) v(vin) v(xdut.v1) v(xdut.v2) v(xdut.v3) v(xdut.v4) v(v5) i(vteg) v(clk1) i(vclk1) v(clk2) i(vclk2)
 let spacing = 2u
 let window = 100n
 let limit = 1m
@@ -118,6 +120,12 @@ let power1 = v(clk1) * i(vclk1)
 let power2 = v(clk2) * i(vclk2)
 meas tran clock1 avg power1 from=$&tfrom to=$&tnext
 meas tran clock2 avg power2 from=$&tfrom to=$&tnext
+meas tran node0 avg v(vin) from=$&tfrom to=$&tnext
+meas tran node1 avg v(xdut.v1) from=$&tfrom to=$&tnext
+meas tran node2 avg v(xdut.v2) from=$&tfrom to=$&tnext
+meas tran node3 avg v(xdut.v3) from=$&tfrom to=$&tnext
+meas tran node4 avg v(xdut.v4) from=$&tfrom to=$&tnext
+meas tran node5 avg v(v5) from=$&tfrom to=$&tnext
 let pclk = -(clock1 + clock2)
 let pin = -vteg * iin
 let ripple = (high - low) * 1000
@@ -128,7 +136,14 @@ echo "vout = $&level"
 echo "ripple = $&ripple"
 echo "efficiency = $&efficiency"
 echo "drift = $&drift"
-echo "pclk_uw = $&pclk"
+let pclk_uw = pclk * 1e6
+echo "pclk_uw = $&pclk_uw"
+echo "v0 = $&node0"
+echo "v1 = $&node1"
+echo "v2 = $&node2"
+echo "v3 = $&node3"
+echo "v4 = $&node4"
+echo "v5 = $&node5"
 echo "settled_us = $&settled"
 .endc
 .end

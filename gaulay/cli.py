@@ -40,6 +40,15 @@ def _stage(options):
                      lclamp=options.lclamp, clamp=options.clamp)
 
 
+def _xcp5(options):
+    from gaulay.blocks.xcp import schematic
+    from gaulay.errors import InputError
+    from gaulay.model.design import DESIGNS
+    if options.design not in DESIGNS:
+        raise InputError("design", f"{options.design!r} is not a design of the study; known are {', '.join(DESIGNS)}")
+    return schematic(DESIGNS[options.design]())
+
+
 def _command(group, name, description, build):
     command = group.add_parser(name, help=description)
     command.add_argument("-o", "--output", help="output stem; default build/NAME")
@@ -96,6 +105,11 @@ def parser():
     command.add_argument("--wclamp", type=float, default=1.0, help="width of each boost clamp, um")
     command.add_argument("--lclamp", type=float, default=0.35)
     command.add_argument("--clamp", default="vin", help="what the boost clamps hold the gate tops at: vin or vout")
+
+    schematic = kinds.add_parser("schematic", help="a netlist with no layout yet")
+    schematics = schematic.add_subparsers(dest="generator", required=True)
+    command = _command(schematics, "xcp5", "the five-stage pump", _xcp5)
+    command.add_argument("--design", default="boost_input", help="a design of the topology study")
     return top
 
 
@@ -107,6 +121,15 @@ def main(argv=None):
         flag = FLAGS.get(error.argument, error.argument)
         print(f"gaulay: argument --{flag}: {error.detail}", file=sys.stderr)
         return 2
+    if options.kind == "schematic":
+        path = options.output or os.path.join("build", drawn.name + ".spice")
+        folder = os.path.dirname(path) or "."
+        os.makedirs(folder, exist_ok=True)
+        with open(path + ".part", "w") as stream:
+            stream.write(drawn.text())
+        os.replace(path + ".part", path)
+        print(f"gaulay: wrote {path}")
+        return 0
     from gaulay.draw import write
     stem = options.output or os.path.join("build", drawn.name)
     write(drawn, stem)

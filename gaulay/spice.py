@@ -46,11 +46,13 @@ def library():
     return path
 
 
-def deck(body, corner, parameters):
+def deck(body, corner, parameters, models=True):
     """A runnable deck: the bench body under the kit's models, the corner and the parameters."""
     lines = body.splitlines()
     values = [f".param vdd={corner.vdd:g}"] + [f".param {name}={value:g}" for name, value in parameters.items()]
-    header = [f"* {lines[0].strip()} at {corner.name}", f".lib {library()} {corner.process}", f".temp {corner.temp:g}"]
+    header = [f"* {lines[0].strip()} at {corner.name}", f".temp {corner.temp:g}"]
+    if models:
+        header.insert(1, f".lib {library()} {corner.process}")
     header += values + [".include cells.spice"]
     # the bench's own defaults come later in the deck, so the values are given again at its end
     ends = [index for index, line in enumerate(lines) if line.strip().lower() == ".end"]
@@ -69,7 +71,7 @@ def figures(text):
     return found
 
 
-def run(body, cells, corner, parameters=None, timeout=1800, keep=None, ngspice="ngspice"):
+def run(body, cells, corner, parameters=None, timeout=1800, keep=None, ngspice="ngspice", models=True):
     """Run one bench at one corner and return the figures it printed as name = number."""
     if shutil.which(ngspice) is None:
         raise SimulationError(f"{ngspice} is not on PATH")
@@ -79,7 +81,7 @@ def run(body, cells, corner, parameters=None, timeout=1800, keep=None, ngspice="
         with open(os.path.join(folder, "cells.spice"), "w") as stream:
             stream.write(cells)
         with open(os.path.join(folder, "run.sp"), "w") as stream:
-            stream.write(deck(body, corner, parameters or {}))
+            stream.write(deck(body, corner, parameters or {}, models))
         environment = dict(os.environ, OMP_NUM_THREADS="1")
         try:
             result = subprocess.run([ngspice, "-b", "run.sp"], cwd=folder, capture_output=True, text=True,

@@ -25,6 +25,16 @@ def gates(stages, index):
     raise ValueError(f"{gate!r} is not a gate drive")
 
 
+def clamp_gates(stages, index):
+    """The nets on the clamp gates of stage index: the partner boost nodes, or the previous stage's in the same phase."""
+    gate = stages[index - 1].clamp_gate
+    if gate == "partner" or (gate == "previous" and index == 1):
+        return f"gb{index}", f"ga{index}"
+    if gate == "previous":
+        return f"gb{index - 1}", f"ga{index - 1}"
+    raise ValueError(f"{gate!r} is not a clamp gate drive")
+
+
 def tap_circuit(design):
     nmos = mos_circuit("nfet_03v3_nvt", design.tap_wn, design.tap_l, design.tap_fingers_n)
     pmos = mos_circuit("pfet_g5v0d10v5", design.tap_wp, design.tap_l, design.tap_fingers_p)
@@ -35,18 +45,25 @@ def tap_circuit(design):
 
 
 def schematic(design, name="xcp5", forced=False):
-    """The pump's subcircuit. With forced, v1 to v4 are ports too, so that a bench can hold them."""
+    """The pump's subcircuit.
+
+    With forced, v1 to v4 are ports too, and each stage drives its node through a
+    port of its own, o1 to o5, so that a study bench can hold the nodes and read
+    what each stage delivers.
+    """
     stages = design.stages
-    ports = PORTS + [node(index) for index in range(1, len(stages))] if forced else PORTS
+    ports = list(PORTS)
+    if forced:
+        ports += [node(index) for index in range(1, len(stages))] + [f"o{index}" for index in range(1, len(stages) + 1)]
     circuit = netlist.Subcircuit(name, ports)
     for index, stage in enumerate(stages, start=1):
+        output = f"o{index}" if forced else node(index)
         child = stage_circuit(f"{name}_stage{index}", stage.wn, stage.wp, stage.fingers_n, stage.fingers_p,
                               stage.ln, stage.lp, design.cfly, stage.cboost, stage.wclamp, stage.lclamp,
-                              stage.clamp)
-        ngate_a, ngate_b = gates(stages, index)
+                              stage.clamp, stage.clamp_body)
         circuit.instance(f"{index}", child, [
-            node(index - 1), node(index), "clk1", "clk2", f"a{index}", f"b{index}", ngate_a, ngate_b,
-            f"ga{index}", f"gb{index}", node(index), "vss"])
+            node(index - 1), output, "clk1", "clk2", f"a{index}", f"b{index}", *gates(stages, index),
+            f"ga{index}", f"gb{index}", *clamp_gates(stages, index), output, "vss"])
     tap = tap_circuit(design)
     for index in TAPS:
         circuit.instance(f"tap{index}", tap, [node(index), "vout", f"s{index}", f"s{index}_b", node(len(stages)), "vss"])

@@ -9,7 +9,8 @@ from gaulay.draw import Box, Pin, finish, place, rect
 from gaulay.errors import InputError
 from gaulay.tech import snap
 
-PORTS = ["vin", "vout", "clk1", "clk2", "a", "b", "ngate_a", "ngate_b", "pgate_a", "pgate_b", "well", "vss"]
+PORTS = ["vin", "vout", "clk1", "clk2", "a", "b", "ngate_a", "ngate_b", "pgate_a", "pgate_b", "clamp_gate_a",
+         "clamp_gate_b", "well", "vss"]
 
 RING_CLEARANCE = 1.0
 DEVICE_GAP = 2.0
@@ -63,6 +64,7 @@ def _gate_stub(cell, gate, y_bottom):
 
 
 CLAMP_SOURCES = ("vin", "vout")
+CLAMP_BODIES = ("well", "source")
 NAMES = {
     "nmos": ("device", "wn", "ln", "fingers_n"),
     "pmos": ("device", "wp", "lp", "fingers_p"),
@@ -78,16 +80,23 @@ def _renamed(names, build, *values):
         raise InputError(names.get(error.argument, error.argument), error.detail) from None
 
 
-def _clamp_source(clamp):
-    if clamp not in CLAMP_SOURCES:
-        raise InputError("clamp", f"{clamp!r} is not a clamp source; known are {', '.join(CLAMP_SOURCES)}")
-    return clamp
+def _choice(value, known, argument, what):
+    if value not in known:
+        raise InputError(argument, f"{value!r} is not a {what}; known are {', '.join(known)}")
+    return value
 
 
 def stage_circuit(name="xcp_stage", wn=20, wp=30, fingers_n=4, fingers_p=6, ln=0.5, lp=0.35, cfly=5e-12,
-                  cboost=1e-12, wclamp=1.0, lclamp=0.35, clamp="vin"):
-    """The stage's subcircuit, written from its sizes without drawing anything."""
-    clamp = _clamp_source(clamp)
+                  cboost=1e-12, wclamp=1.0, lclamp=0.35, clamp="vin", clamp_body="well"):
+    """The stage's subcircuit, written from its sizes without drawing anything.
+
+    The clamps hold the top of each boost node at the clamp source. Their gates are
+    ports, so that the pump can drive them from the partner boost node or from the
+    previous stage's. With clamp_body "source" the clamps sit in an n-well of their
+    own at the clamp source, which spares them the body effect of the stage's well.
+    """
+    clamp = _choice(clamp, CLAMP_SOURCES, "clamp", "clamp source")
+    body = clamp if _choice(clamp_body, CLAMP_BODIES, "clamp_body", "clamp body") == "source" else "well"
     nmos = mos_circuit("nfet_03v3_nvt", wn, ln, fingers_n, NAMES["nmos"])
     pmos = mos_circuit("pfet_01v8_lvt", wp, lp, fingers_p, NAMES["pmos"])
     keeper = mos_circuit("pfet_01v8_lvt", wclamp, lclamp, 1, NAMES["clamp"])
@@ -98,8 +107,8 @@ def stage_circuit(name="xcp_stage", wn=20, wp=30, fingers_n=4, fingers_p=6, ln=0
     circuit.instance("mnb", nmos, ["b", "ngate_b", "vin", "vss"])
     circuit.instance("mpa", pmos, ["vout", "pgate_a", "a", "well"])
     circuit.instance("mpb", pmos, ["vout", "pgate_b", "b", "well"])
-    circuit.instance("mka", keeper, ["pgate_a", "pgate_b", clamp, "well"])
-    circuit.instance("mkb", keeper, ["pgate_b", "pgate_a", clamp, "well"])
+    circuit.instance("mka", keeper, ["pgate_a", "clamp_gate_a", clamp, body])
+    circuit.instance("mkb", keeper, ["pgate_b", "clamp_gate_b", clamp, body])
     circuit.instance("ca", flying, ["a", "clk1"])
     circuit.instance("cb", flying, ["b", "clk2"])
     circuit.instance("cka", boost, ["pgate_a", "clk2"])
@@ -108,8 +117,8 @@ def stage_circuit(name="xcp_stage", wn=20, wp=30, fingers_n=4, fingers_p=6, ln=0
 
 
 def xcp_stage(wn=20, wp=30, fingers_n=4, fingers_p=6, ln=0.5, lp=0.35, cfly=5e-12, cboost=1e-12, wclamp=1.0,
-              lclamp=0.35, clamp="vin", name="xcp_stage"):
-    circuit = stage_circuit(name, wn, wp, fingers_n, fingers_p, ln, lp, cfly, cboost, wclamp, lclamp, clamp)
+              lclamp=0.35, clamp="vin", clamp_body="well", name="xcp_stage"):
+    circuit = stage_circuit(name, wn, wp, fingers_n, fingers_p, ln, lp, cfly, cboost, wclamp, lclamp, clamp, clamp_body)
     nmos = _renamed({"w": "wn", "l": "ln", "fingers": "fingers_n"}, mos, "nfet_03v3_nvt", wn, ln, fingers_n)
     pmos = _renamed({"w": "wp", "l": "lp", "fingers": "fingers_p"}, mos, "pfet_01v8_lvt", wp, lp, fingers_p)
     unit = _renamed({"c": "cfly"}, mim, "cap_mim_m3_1", cfly)

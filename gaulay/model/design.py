@@ -2,8 +2,6 @@ import math
 from dataclasses import dataclass, replace
 
 FINGER = 5.0
-GATES = ("boost", "previous", "same")
-CLAMPS = ("vin", "vout")
 
 
 @dataclass(frozen=True)
@@ -15,6 +13,8 @@ class Stage:
     cboost: float
     gate: str
     clamp: str
+    clamp_gate: str = "partner"
+    clamp_body: str = "well"
     ln: float = 0.5
     lp: float = 0.35
     wclamp: float = 1.0
@@ -85,13 +85,38 @@ def size(reference, table, need, margin, boost_ratio, name):
     return Design(name, tuple(stages))
 
 
-# the attempts of the topology study, before sizing
+# the attempts of the topology study; each later one keeps what the earlier ones showed
 BOOST_OUTPUT = Design("boost_output", tuple(
     Stage(wn=40, fingers_n=8, wp=80, fingers_p=8, cboost=0.5e-12, gate="same" if index == 0 else "previous",
           clamp="vout") for index in range(5)))
 PER_STAGE_OUTPUT = Design("per_stage_output", tuple(
     Stage(wn=wn, fingers_n=wn // 5, wp=80, fingers_p=8, cboost=2e-12, gate="boost" if index == 0 else "previous",
           clamp="vout") for index, wn in enumerate((20, 10, 10, 15, 20))))
+BOOST_INPUT_PARTNER = Design("boost_input_partner", tuple(
+    Stage(wn=wn, fingers_n=wn // 5, wp=wp, fingers_p=wp // 5, cboost=cboost, gate="boost" if index == 0 else "previous",
+          clamp="vin") for index, (wn, wp, cboost) in enumerate(((25, 35, 0.75e-12),) + ((15, 25, 0.5e-12),) * 4)))
+# the reference that the branch table is taken on; stage 1 has no previous stage to drive
+# its clamps, so it gets wider ones
 BOOST_INPUT_REFERENCE = Design("boost_input_reference", tuple(
     Stage(wn=20, fingers_n=4, wp=30, fingers_p=6, cboost=1e-12, gate="boost" if index == 0 else "previous",
-          clamp="vin") for index in range(5)))
+          clamp="vin", clamp_gate="previous", clamp_body="source", wclamp=4.0 if index == 0 else 1.0)
+    for index in range(5)))
+
+NEED = 10e-6
+MARGIN = 3.0
+BOOST_RATIO = 4.0
+
+
+def boost_input():
+    """The chosen design: the reference's topology, sized from its branch table."""
+    from gaulay.model.study import read_table
+    return size(BOOST_INPUT_REFERENCE.stages, read_table(), NEED, MARGIN, BOOST_RATIO, "boost_input")
+
+
+DESIGNS = {
+    "boost_output": lambda: BOOST_OUTPUT,
+    "per_stage_output": lambda: PER_STAGE_OUTPUT,
+    "boost_input_partner": lambda: BOOST_INPUT_PARTNER,
+    "boost_input_reference": lambda: BOOST_INPUT_REFERENCE,
+    "boost_input": boost_input,
+}

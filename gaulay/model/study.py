@@ -1,0 +1,123 @@
+import argparse
+import csv
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+from gaulay import spice
+from gaulay.blocks.xcp import node, schematic
+
+# stage gains at which the branch currents are read: 0.16 V puts v5 at 1.0 V for the
+# vout5 row, and 0.2 V leaves twice the step rows' 0.1 V at 1 uA
+CONDITIONS = {"vout5": (0.16, 10e-6), "steps": (0.2, 1e-6)}
+SETTLE = 1e-6
+WINDOW = 200e-9
+TABLE = os.path.join(os.path.dirname(os.path.abspath(__file__)), "branch_reference.csv")
+
+
+def forced_bench(design, gain):
+    """A deck that holds every stage node at vdd plus gain per stage and reads what each stage delivers."""
+    stages = len(design.stages)
+    lines = [f"branch currents of {design.name} at {gain:g} V a stage",
+             f"xdut vin clk1 clk2 0 0 0 v5 v5 v5 vout v5 0 {' '.join(node(k) for k in range(1, stages))} "
+             f"{' '.join(f'o{k}' for k in range(1, stages + 1))} xcp5_forced",
+             "vin vin 0 {vdd}",
+             "vclk1 clk1 0 sin({vdd} {vdd} 100meg 0 0 0)",
+             "vclk2 clk2 0 sin({vdd} {vdd} 100meg 0 0 180)",
+             "rout vout 0 1g"]
+    starts = []
+    for index, stage in enumerate(design.stages, start=1):
+        lines.append(f"vforce{index} {node(index)} 0 {{vdd + {index * gain:g}}}")
+        lines.append(f"vsense{index} o{index} {node(index)} 0")
+        top = index - 1 if stage.clamp == "vin" else index
+        for net in (f"xdut.ga{index}", f"xdut.gb{index}"):
+            starts.append(f"v({net})={{vdd + {top * gain:g} - vdd}}")
+    lines.append(".ic " + " ".join(starts))
+    lines += [".control", "set num_threads=1", "save " + " ".join(f"i(vsense{k})" for k in range(1, stages + 1)),
+              f"tran 0.2n {SETTLE:g} 0 0.2n"]
+    for index in range(1, stages + 1):
+        lines.append(f"meas tran stage{index} avg i(vsense{index}) from={SETTLE - WINDOW:g} to={SETTLE:g}")
+        lines.append(f"meas tran early{index} avg i(vsense{index}) from={SETTLE / 2 - WINDOW:g} to={SETTLE / 2:g}")
+        lines.append(f'echo "stage{index} = $&stage{index}"')
+        lines.append(f'echo "early{index} = $&early{index}"')
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def branch_currents(design, corners, gain, workers=2):
+    """Stage by stage and corner by corner, the current each branch passes averaged over its half period.
+
+    Each branch moves its charge in its own half period, so that average equals the
+    stage's output current when both branches work.
+    """
+    cells = schematic(design, "xcp5_forced", forced=True).text()
+    deck = forced_bench(design, gain)
+
+    def one(corner):
+        figures = spice.run(deck, cells, corner, timeout=900)
+        try:
+            return corner.name, [figures[f"stage{k}"] for k in range(1, len(design.stages) + 1)], \
+                [figures[f"early{k}"] for k in range(1, len(design.stages) + 1)]
+        except KeyError as missing:
+            raise spice.SimulationError(f"the branch bench printed no {missing} at {corner.name}") from None
+
+    with ThreadPoolExecutor(workers) as pool:
+        results = list(pool.map(one, corners))
+    return {name: (late, early) for name, late, early in results}
+
+
+def write_table(path, currents, gain, need, design):
+    names = list(currents)
+    with open(path, "w", newline="") as stream:
+        stream.write(f"# written by python -m gaulay.model.study table: {design.name}, {gain:g} V a stage, "
+                     f"branch current in uA against {need * 1e6:g} uA\n")
+        writer = csv.writer(stream)
+        writer.writerow(["stage"] + names)
+        for index in range(len(next(iter(currents.values()))[0])):
+            writer.writerow([index + 1] + [f"{currents[name][0][index] * 1e6:.3f}" for name in names])
+
+
+def read_table(path=TABLE):
+    """Per stage, the branch current in amperes at each corner."""
+    with open(path) as stream:
+        rows = [row for row in csv.reader(line for line in stream if not line.startswith("#"))]
+    if len(rows) < 2 or rows[0][0] != "stage":
+        raise ValueError(f"{path} is not a branch table")
+    names = rows[0][1:]
+    table = []
+    for number, row in enumerate(rows[1:], start=1):
+        if len(row) != len(names) + 1 or int(row[0]) != number:
+            raise ValueError(f"{path}: row {number} is malformed")
+        table.append({name: float(value) * 1e-6 for name, value in zip(names, row[1:])})
+    return table
+
+
+def main(argv=None):
+    from gaulay.model import design as designs
+    parser = argparse.ArgumentParser(prog="python -m gaulay.model.study")
+    parser.add_argument("what", choices=["table", "currents"])
+    parser.add_argument("--design", default="boost_input")
+    parser.add_argument("--condition", choices=list(CONDITIONS), default="vout5")
+    parser.add_argument("--workers", type=int, default=2)
+    parser.add_argument("-o", "--output", default=TABLE)
+    options = parser.parse_args(argv)
+    gain, need = CONDITIONS[options.condition]
+    corners = spice.corners()
+    if options.what == "table":
+        design = designs.BOOST_INPUT_REFERENCE
+        currents = branch_currents(design, corners, gain, options.workers)
+        write_table(options.output, currents, gain, need, design)
+        print(f"wrote {options.output}")
+        return 0
+    design = designs.DESIGNS[options.design]()
+    currents = branch_currents(design, corners, gain, options.workers)
+    print(f"{design.name}, {gain:g} V a stage, branch current in uA against {need * 1e6:g} uA")
+    print("corner " + " ".join(f"stage{k}" for k in range(1, len(design.stages) + 1)) + " settled")
+    for name, (late, early) in currents.items():
+        settled = max(abs(a - b) for a, b in zip(late, early)) * 1e6
+        print(f"{name} " + " ".join(f"{value * 1e6:.2f}" for value in late) + f" {settled:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
