@@ -42,7 +42,13 @@ def tap(kind, width, height, ring=True, thick_oxide=False):
     for index, side in enumerate(sides):
         rect(cell, "tap", side)
         rect(cell, KINDS[kind], side.grow(rule("nsd/psd.5b")))
-        li = draw_contacts(cell, side.grow(-rule("licon.7")))
+        inner = side.grow(-rule("licon.7"))
+        if index >= 2:
+            # a side strip's li runs li.5 past its end licons; keep it li.3 from the li of
+            # the top and bottom strips, which ends licon.7 inside the side strip's ends
+            end = snap(rule("li.3") + rule("li.5") - rule("licon.7"))
+            inner = Box(inner.x0, snap(side.y0 + end), inner.x1, snap(side.y1 - end))
+        li = draw_contacts(cell, inner)
         # side strips keep their mcons a cut space clear of the corner ones
         keep = li if index < 2 else li.grow(0, -space)
         cuts(cell, "mcon", keep, mcon, space)
