@@ -40,27 +40,46 @@ def unit_circuit(device="cap_mim_m3_1", c=5e-12, argument="c"):
     return netlist.mim_unit(name, device, side, side)
 
 
-def mim(device="cap_mim_m3_1", c=5e-12):
-    device, name, side = unit(device, c)
-    cell = gdstk.Cell(name)
-    plate = rect(cell, "capm", Box(0, 0, side, side))
-    bottom = rect(cell, "met3", plate.grow(rule("capm.3")))
-    # top plate contacts and met4 only in a frame along the edge; met4 across the whole
-    # plate is extracted as 0.21 pF of wiring to the bottom plate, which capm shields in silicon
+def frame(plate):
+    """Via3 rows and the met4 over each, along the edge of a capm plate: bottom, top, left, right.
+
+    Top plate contacts and met4 lie only in this frame; met4 across the whole plate is
+    extracted as 0.21 pF of wiring to the bottom plate, which capm shields in silicon.
+    """
     via, space, enclosure = rule("via3.1"), rule("via3.2"), rule("m4.3")
     band = plate.grow(-rule("capm.4"))
-    clear = snap(via + space)
+    # Magic reads each via3 on capm grown by via3.4 and merges contacts that close to
+    # one another, so cuts one space apart make one contact. The side columns keep a
+    # second space from the rows: a column whose first cut sat one space above a row's
+    # last cut, partly beside it, merged with it into a notched contact under 0.32 um.
+    clear = snap(via + 2 * space)
     rows = [
         Box(band.x0, band.y0, band.x1, snap(band.y0 + via)),
         Box(band.x0, snap(band.y1 - via), band.x1, band.y1),
         Box(band.x0, snap(band.y0 + clear), snap(band.x0 + via), snap(band.y1 - clear)),
         Box(snap(band.x1 - via), snap(band.y0 + clear), band.x1, snap(band.y1 - clear)),
     ]
-    frame = []
+    metal = []
     for index, row in enumerate(rows):
-        cuts(cell, "via3", row, via, space)
         if index >= 2:
             row = Box(row.x0, band.y0, row.x1, band.y1)
-        frame.append(rect(cell, "met4", row.grow(enclosure)))
-    pins = [Pin("top", "met4", frame[0]), Pin("bottom", "met3", bottom)]
+        metal.append(row.grow(enclosure))
+    return rows, metal
+
+
+def frame_of(bottom):
+    """The met4 frame of a placed unit, found from its met3 bottom plate: bottom, top, left, right."""
+    return frame(bottom.grow(-rule("capm.3")))[1]
+
+
+def mim(device="cap_mim_m3_1", c=5e-12):
+    device, name, side = unit(device, c)
+    cell = gdstk.Cell(name)
+    plate = rect(cell, "capm", Box(0, 0, side, side))
+    bottom = rect(cell, "met3", plate.grow(rule("capm.3")))
+    rows, metal = frame(plate)
+    for row, box in zip(rows, metal):
+        cuts(cell, "via3", row, rule("via3.1"), rule("via3.2"))
+        rect(cell, "met4", box)
+    pins = [Pin("top", "met4", metal[0]), Pin("bottom", "met3", bottom)]
     return finish(cell, pins, netlist.mim_unit(name, device, side, side))
