@@ -1,5 +1,9 @@
+import functools
+import re
+
 import pytest
 
+from gaulay.blocks.xcp_stage import xcp_stage
 from gaulay.checks.capacitance import (CheckError, drawn_plates, kit_capacitance, parse_capacitance,
                                        relative_error, within)
 from gaulay.devices.mim import mim, model_capacitance
@@ -12,26 +16,58 @@ TOLERANCE = 0.01
 UNIT = MIM["cap_mim_m3_1"]
 
 
+@functools.lru_cache(maxsize=None)
+def kit(w, l):
+    """The kit model's capacitance of one drawn plate; equal plates share one ngspice run."""
+    return kit_capacitance(UNIT.model, w, l)
+
+
 def test_drawn_unit_matches_kit_model(tmp_path):
     stem = str(tmp_path / "unit")
     drawn = mim("cap_mim_m3_1", "5p")
     write(drawn, stem)
     (w, l), = drawn_plates(stem + ".gds", drawn.name)
-    assert within(kit_capacitance(UNIT.model, w, l), 5e-12, TOLERANCE)
+    assert within(kit(w, l), 5e-12, TOLERANCE)
+
+
+def netlist_plates(text, top="xcp_stage"):
+    """Width and length of every MIM unit that the top subcircuit instantiates."""
+    units, lines = {}, {}
+    for block in text.split(".subckt ")[1:]:
+        name = block.split()[0]
+        lines[name] = block.splitlines()[1:]
+        units[name] = [(float(w), float(l)) for w, l in
+                       re.findall(r"sky130_fd_pr__cap_mim_m3_1 w=(\S+) l=(\S+)", block)]
+    plates = []
+    for line in lines[top]:
+        if line.startswith("X"):
+            plates += units.get(line.split()[-1], [])
+    return plates
 
 
 def test_stage_units_match_kit_model(stage):
     _, stem = stage
-    plates = drawn_plates(stem + ".gds", "xcp_stage")
-    assert len(plates) == 2
-    for w, l in plates:
-        assert within(kit_capacitance(UNIT.model, w, l), 5e-12, TOLERANCE)
+    plates = sorted(drawn_plates(stem + ".gds", "xcp_stage"))
+    # the boost units ckb and cka, then the flying units ca and cb
+    assert len(plates) == 4
+    for (w, l), target in zip(plates, [1e-12, 1e-12, 5e-12, 5e-12]):
+        assert within(kit(w, l), target, TOLERANCE)
+
+
+def test_stage_plates_follow_cboost(tmp_path):
+    stem = str(tmp_path / "xcp_stage")
+    write(xcp_stage(cboost="1.5p"), stem)
+    plates = sorted(drawn_plates(stem + ".gds", "xcp_stage"))
+    with open(stem + ".spice") as stream:
+        assert plates == sorted(netlist_plates(stream.read()))
+    for (w, l), target in zip(plates, [1.5e-12, 1.5e-12, 5e-12, 5e-12]):
+        assert within(kit(w, l), target, TOLERANCE)
 
 
 def test_hand_formula_agrees_with_kit_model():
     # halving the perimeter term alone moves the figure by 0.4 %, the area term by 50 %
     w = l = 49.835
-    simulated = kit_capacitance(UNIT.model, w, l)
+    simulated = kit(w, l)
     assert relative_error(model_capacitance(UNIT, w, l), simulated) < 0.002
 
 

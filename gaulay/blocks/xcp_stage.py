@@ -1,13 +1,13 @@
 import gdstk
 
 from gaulay import netlist
-from gaulay.devices.mim import mim, unit_circuit
+from gaulay.devices.mim import frame_of, mim, unit_circuit
 from gaulay.devices.mos import mos, mos_circuit
 from gaulay.devices.tap import tap, strip_width
 from gaulay.devices.via import draw_vias, minimum_side
 from gaulay.draw import Box, Pin, finish, place, rect
 from gaulay.errors import InputError
-from gaulay.tech import snap
+from gaulay.tech import rule, snap
 
 PORTS = ["vin", "vout", "clk1", "clk2", "a", "b", "ngate_a", "ngate_b", "pgate_a", "pgate_b", "well", "vss"]
 
@@ -23,6 +23,14 @@ CAP_CLEARANCE = 3.0
 STUB_LENGTH = 1.0
 STUB_INSET = 0.3
 PIN_SIDE = 0.5
+# met3 of a boost plate to the met3 of the flying plate on the same clock. The two are
+# joined across the gap into one bottom plate, and as plates they keep capm.2b apart.
+SHARED_GAP = rule("capm.2b")
+# a boost plate to the tap rings; every met3 of the rings' routing stays inside them, so
+# this keeps it clear of capm.11 (Magic's 1.34 um from capm, 1.2 um from the plate's met3)
+BOOST_GAP = 1.5
+# how far inside a plate's frame a met4 tongue or route lands
+LANDING = 1.0
 
 
 def _riser(cell, layer, x, y0, y1):
@@ -34,14 +42,23 @@ def _pad(x, y, side=RISER_WIDTH):
     return Box(snap(x - half), snap(y - half), snap(x + half), snap(y + half))
 
 
-def _row(cell, devices, kind, thick_oxide, x0, y_top):
-    """Mirrored devices side by side with their tops at y_top, inside one tap ring."""
+def _row(cell, devices, kind, thick_oxide, x0, y_top, align="top"):
+    """Mirrored devices side by side inside one tap ring, the highest top at y_top.
+
+    align "top" lines up the source buses at the top, "gate" the gate bars at the bottom.
+    """
+    extents = [device.extent.mirrored() for device in devices]
+    if align == "top":
+        offsets = [-extent.y1 for extent in extents]
+    else:
+        gates = [{pin.name: pin for pin in device.pins}["g"].box.mirrored() for device in devices]
+        offsets = [-gate.y0 for gate in gates]
+    base = y_top - max(extent.y1 + offset for extent, offset in zip(extents, offsets))
     placed = []
     x = x0 + strip_width() + RING_CLEARANCE
-    for device in devices:
-        extent = device.extent.mirrored()
+    for device, extent, offset in zip(devices, extents, offsets):
         dx = snap(x - extent.x0)
-        dy = snap(y_top - extent.y1)
+        dy = snap(base + offset)
         pins, box = place(cell, device, dx, dy, mirror=True)
         placed.append((pins, box))
         x = box.x1 + DEVICE_GAP
@@ -54,12 +71,25 @@ def _row(cell, devices, kind, thick_oxide, x0, y_top):
     return placed, ring_pins["tap"], outer
 
 
-def _gate_stub(cell, gate, y_bottom):
-    """Via from a gate bar down to a met2 stub that ends at y_bottom."""
+def _gate_stub(cell, gate, y_bottom, top="met2", side=None):
+    """Via from a gate bar up to top, and a met2 stub from there down to y_bottom.
+
+    The pad's top edge is the gate bar's, so that none of its metal comes nearer the
+    drain bus above than the bar does; a drain bus over 3 um each way needs m2.3ab's
+    0.28 um. Returns the stub's pin box at y_bottom and the via pad on the gate bar.
+    """
     x = snap(gate.box.x0 + STUB_INSET)
-    via_box = draw_vias(cell, "met1", "met2", _pad(x, gate.box.center[1], minimum_side("met1", "met2")))
+    side = minimum_side("met1", top) if side is None else side
+    pad = Box(snap(x - side / 2), snap(gate.box.y1 - side), snap(x + side / 2), gate.box.y1)
+    via_box = draw_vias(cell, "met1", top, pad)
     stub = _riser(cell, "met2", x, via_box.y1, y_bottom)
-    return Box(stub.x0, y_bottom, stub.x1, snap(y_bottom + PIN_SIDE))
+    return Box(stub.x0, y_bottom, stub.x1, snap(y_bottom + PIN_SIDE)), via_box
+
+
+def _clamped(value, low, high, what):
+    if low > high + 1e-9:
+        raise ValueError(f"no room for {what}: {low:g} um is past {high:g} um")
+    return snap(min(max(value, low), high))
 
 
 CLAMP_SOURCES = ("vin", "vout")
@@ -112,77 +142,160 @@ def xcp_stage(wn=20, wp=30, fingers_n=4, fingers_p=6, ln=0.5, lp=0.35, cfly=5e-1
     circuit = stage_circuit(name, wn, wp, fingers_n, fingers_p, ln, lp, cfly, cboost, wclamp, lclamp, clamp)
     nmos = _renamed({"w": "wn", "l": "ln", "fingers": "fingers_n"}, mos, "nfet_03v3_nvt", wn, ln, fingers_n)
     pmos = _renamed({"w": "wp", "l": "lp", "fingers": "fingers_p"}, mos, "pfet_01v8_lvt", wp, lp, fingers_p)
-    unit = _renamed({"c": "cfly"}, mim, "cap_mim_m3_1", cfly)
+    keeper = _renamed({"w": "wclamp", "l": "lclamp"}, mos, "pfet_01v8_lvt", wclamp, lclamp, 1)
+    flying = _renamed({"c": "cfly"}, mim, "cap_mim_m3_1", cfly)
+    boost = _renamed({"c": "cboost"}, mim, "cap_mim_m3_1", cboost)
     cell = gdstk.Cell(name)
+    fly, kick = flying.extent, boost.extent
 
-    # device rows, mirrored so that the gates face the bottom edge
-    n_devices, vss_pin, n_ring = _row(cell, [nmos, nmos], "ptap", True, 0.0, 0.0)
-    p_devices, well_pin, p_ring = _row(cell, [pmos, pmos], "ntap", False, n_ring.x1 + RING_GAP, 0.0)
+    # Floor plan. The flying capacitors ca (clk1) and cb (clk2) lie side by side on top.
+    # Under each hangs the boost capacitor on the same clock, ckb under ca and cka under
+    # cb, at the outer edges, each sharing the bottom plate of the flying one. Between
+    # them sit the device rings, with the tracks above them.
+
+    # device rows, mirrored so that the gates face the bottom edge: the charge switches
+    # in a ptap ring; the transfer switches in an ntap ring, with the clamps between
+    # them and their gate bars in line: mpb, mka, mkb, mpa
+    x_rings = snap(kick.width + BOOST_GAP)
+    n_devices, vss_pin, n_ring = _row(cell, [nmos, nmos], "ptap", True, x_rings, 0.0)
+    p_devices, well_pin, p_ring = _row(cell, [pmos, keeper, keeper, pmos], "ntap", False,
+                                       snap(n_ring.x1 + RING_GAP), 0.0, align="gate")
     ring_top = max(n_ring.y1, p_ring.y1)
     ring_bottom = min(n_ring.y0, p_ring.y0)
     (na, _), (nb, _) = n_devices
-    (pa, _), (pb, _) = p_devices
-
-    # gate stubs to the bottom edge
-    y_bottom = snap(ring_bottom - STUB_LENGTH)
-    gate_pins = {}
-    for port, pins in (("ngate_a", na), ("ngate_b", nb), ("pgate_a", pa), ("pgate_b", pb)):
-        gate_pins[port] = _gate_stub(cell, pins["g"], y_bottom)
+    (pb, _), (ka, ka_box), (kb, kb_box), (pa, _) = p_devices
 
     # tracks above the rings, lowest first
-    y_io = snap(ring_top + 1.5)
-    y_a = snap(y_io + TRACK_PITCH)
+    y_vout = snap(ring_top + 1.5)
+    y_vin = snap(y_vout + TRACK_PITCH)
+    y_a = snap(y_vin + TRACK_PITCH)
     y_b = snap(y_a + TRACK_PITCH)
 
-    # exits: a met2 riser for vin and vout, a met3 riser for the pump nodes
-    def exit_x(pins, share):
-        bus = pins["s"].box
-        return snap(bus.x0 + share * bus.width)
+    # capacitors: rows and columns
+    y_fly = snap(y_b + CAP_CLEARANCE)
+    y_kick = snap(y_fly - SHARED_GAP - kick.height)
+    half_stack = STACK_SIDE / 2
+    stack_a_x = snap(n_ring.x0 + half_stack)
+    ca_x = snap(max(0.0, stack_a_x + half_stack + LANDING - fly.width))
+    width = max(snap(p_ring.x1 + BOOST_GAP + kick.width), snap(ca_x + 2 * fly.width + PLATE_GAP))
+    while True:
+        cka_x = snap(width - kick.width)
+        # cb reaches over the rings far enough for the b stack to land on it
+        cb_x = min(snap(width - fly.width), snap(cka_x - BOOST_GAP - STACK_SIDE - LANDING))
+        short = snap(ca_x + fly.width + PLATE_GAP - cb_x)
+        if short <= 0:
+            break
+        width = snap(width + short)
 
-    def from_source(pins, share, layer, y_track):
-        x = exit_x(pins, share)
+    def put(unit, x, y):
+        return place(cell, unit, snap(x - unit.extent.x0), snap(y - unit.extent.y0))
+
+    cap_a, cap_a_box = put(flying, ca_x, y_fly)
+    cap_b, cap_b_box = put(flying, cb_x, y_fly)
+    kick_b, kick_b_box = put(boost, 0.0, y_kick)
+    kick_a, kick_a_box = put(boost, cka_x, y_kick)
+    # one bottom plate for each clock: the met3 across the gap joins the two
+    for upper, lower in ((cap_a_box, kick_b_box), (cap_b_box, kick_a_box)):
+        rect(cell, "met3", Box(max(upper.x0, lower.x0), lower.y1, min(upper.x1, lower.x1), upper.y0))
+    left, right = 0.0, width
+    y_bottom = snap(min(ring_bottom - STUB_LENGTH, y_kick))
+
+    # gate stubs to the bottom edge; the transfer gates leave on a stack up to met4 too
+    gate_pins = {}
+    for port, pins in (("ngate_a", na), ("ngate_b", nb)):
+        gate_pins[port], _ = _gate_stub(cell, pins["g"], y_bottom)
+    gate_pins["pgate_a"], stack_pa = _gate_stub(cell, pa["g"], y_bottom, "met4", RISER_WIDTH)
+    gate_pins["pgate_b"], stack_pb = _gate_stub(cell, pb["g"], y_bottom, "met4", RISER_WIDTH)
+
+    # cross-coupled clamps: each gate joins its neighbour's gate bar in met1 (mka to mpb,
+    # mkb to mpa); each drain crosses the other clamp to the far transfer gate, mkb's in
+    # met2 to the mpb-mka strap and mka's in met3 to mpa's stack
+    y_gate = pa["g"].box.center[1]
+    half = RISER_WIDTH / 2
+    for left_gate, right_gate in ((pb["g"].box, ka["g"].box), (kb["g"].box, pa["g"].box)):
+        rect(cell, "met1", Box(left_gate.x1, left_gate.y0, right_gate.x0, left_gate.y1))
+    x_join = snap((pb["g"].box.x1 + ka["g"].box.x0) / 2)
+    x_drain, y_drain = kb["d"].box.center
+    _riser(cell, "met2", x_drain, y_drain, y_gate)
+    rect(cell, "met2", Box(snap(x_join - half), snap(y_gate - half), snap(x_drain + half), snap(y_gate + half)))
+    draw_vias(cell, "met1", "met2", _pad(x_join, y_gate, minimum_side("met1", "met2")))
+    x_drain, y_drain = ka["d"].box.center
+    draw_vias(cell, "met2", "met3", _pad(x_drain, y_drain))
+    _riser(cell, "met3", x_drain, y_drain, y_gate)
+    rect(cell, "met3", Box(snap(x_drain - half), snap(y_gate - half), snap(stack_pa.center[0]), snap(y_gate + half)))
+
+    # clamp sources: one met1 strap, one met3 riser up to the clamp's track
+    sources = Box(ka["s"].box.x0, ka["s"].box.y0, kb["s"].box.x1, ka["s"].box.y1)
+    rect(cell, "met1", sources)
+    x_clamp = snap((ka_box.x1 + kb_box.x0) / 2)
+    y_clamp = y_vin if clamp == "vin" else y_vout
+    draw_vias(cell, "met1", "met3", _pad(x_clamp, sources.center[1]))
+    _riser(cell, "met3", x_clamp, sources.center[1], y_clamp)
+    draw_vias(cell, "met2", "met3", _pad(x_clamp, y_clamp))
+
+    # boost plates: a met4 route from each transfer gate's stack to the near side of its
+    # plate's frame, ckb's right side and cka's left side
+    for stack, side in ((stack_pb, frame_of(kick_b["bottom"].box)[3]), (stack_pa, frame_of(kick_a["bottom"].box)[2])):
+        x, y = stack.center
+        y_route = _clamped(y, side.y0 + LANDING, side.y1 - LANDING, "a boost route")
+        if y_route != y:
+            rect(cell, "met4", Box(stack.x0, min(stack.y0, y_route - half), stack.x1, max(stack.y1, y_route + half)))
+        xs = (x, side.center[0])
+        rect(cell, "met4", Box(snap(min(xs) - half), snap(y_route - half), snap(max(xs) + half), snap(y_route + half)))
+
+    # exits: a met2 riser for vin and vout, a met3 riser for the pump nodes. Each device's
+    # source leaves at three quarters of its source bus and its drain at a quarter of its
+    # drain bus; where those lie too close for a pad beside a riser, as with one to three
+    # fingers, they leave at the far ends of the two buses instead.
+    def exits(pins):
+        source, drain = pins["s"].box, pins["d"].box
+        x_source = snap(source.x0 + 0.75 * source.width)
+        x_drain = snap(drain.x0 + 0.25 * drain.width)
+        if abs(x_source - x_drain) < RISER_WIDTH + rule("m3.2"):
+            x_source, x_drain = source.x0, drain.x1
+        return x_source, x_drain
+
+    def from_source(pins, layer, y_track):
+        x = exits(pins)[0]
         y = pins["s"].box.center[1]
         draw_vias(cell, "met1", layer, _pad(x, y))
         _riser(cell, layer, x, y, y_track)
         return x
 
-    def from_drain(pins, share, layer, y_track):
-        x = exit_x(pins, share)
+    def from_drain(pins, layer, y_track):
+        x = exits(pins)[1]
         y = pins["d"].box.center[1]
         if layer == "met3":
             draw_vias(cell, "met2", "met3", _pad(x, y))
         _riser(cell, layer, x, y, y_track)
         return x
 
-    vin_x = [from_source(na, 0.75, "met2", y_io), from_source(nb, 0.75, "met2", y_io)]
-    vout_x = [from_drain(pa, 0.25, "met2", y_io), from_drain(pb, 0.25, "met2", y_io)]
-    a_x = [from_drain(na, 0.25, "met3", y_a), from_source(pa, 0.75, "met3", y_a)]
-    b_x = [from_drain(nb, 0.25, "met3", y_b), from_source(pb, 0.75, "met3", y_b)]
+    vin_x = [from_source(na, "met2", y_vin), from_source(nb, "met2", y_vin)]
+    vout_x = [from_drain(pb, "met2", y_vout), from_drain(pa, "met2", y_vout)]
+    a_x = [from_drain(na, "met3", y_a), from_source(pa, "met3", y_a)]
+    b_x = [from_drain(nb, "met3", y_b), from_source(pb, "met3", y_b)]
     for x in a_x:
         draw_vias(cell, "met2", "met3", _pad(x, y_a))
     for x in b_x:
         draw_vias(cell, "met2", "met3", _pad(x, y_b))
+    (vin_x if clamp == "vin" else vout_x).append(x_clamp)
 
-    # flying capacitors above the tracks
-    plate = unit.extent
-    y_cap = snap(y_b + CAP_CLEARANCE - plate.y0)
-    cap_a, cap_a_box = place(cell, unit, snap(-plate.x0), y_cap)
-    cap_b, cap_b_box = place(cell, unit, snap(cap_a_box.x1 + PLATE_GAP - plate.x0), y_cap)
-    left, right = min(cap_a_box.x0, n_ring.x0), max(cap_b_box.x1, p_ring.x1)
-
-    # pump node stacks, joined to the top plates by a met4 tongue
-    stack_a = snap(cap_a_box.x0 + 2.0)
-    stack_b = snap(cap_b_box.x0 + 2.0)
+    # pump node stacks, joined to the top plates by a met4 tongue: a over the ptap ring's
+    # left side, b past the ntap ring's right side, each under its own plate
+    stack_a = _clamped(stack_a_x, cap_a_box.x0 + LANDING + half_stack, cap_a_box.x1 - LANDING - half_stack,
+                       "the a stack")
+    stack_b = _clamped(p_ring.x1 - half_stack, cap_b_box.x0 + LANDING + half_stack,
+                       min(cap_b_box.x1 - LANDING, kick_a_box.x0 - BOOST_GAP) - half_stack, "the b stack")
     for x, y, cap in ((stack_a, y_a, cap_a), (stack_b, y_b, cap_b)):
         stack = draw_vias(cell, "met2", "met4", _pad(x, y, STACK_SIDE))
         rect(cell, "met4", Box(stack.x0, stack.y0, stack.x1, cap["top"].box.y1))
 
     def track(y, xs):
-        half = TRACK_WIDTH / 2
-        return rect(cell, "met2", Box(snap(min(xs) - half), snap(y - half), snap(max(xs) + half), snap(y + half)))
+        return rect(cell, "met2", Box(snap(min(xs) - TRACK_WIDTH / 2), snap(y - TRACK_WIDTH / 2),
+                                      snap(max(xs) + TRACK_WIDTH / 2), snap(y + TRACK_WIDTH / 2)))
 
-    vin_track = track(y_io, vin_x + [left + TRACK_WIDTH / 2])
-    vout_track = track(y_io, vout_x + [right - TRACK_WIDTH / 2])
+    vin_track = track(y_vin, vin_x + [left + TRACK_WIDTH / 2])
+    vout_track = track(y_vout, vout_x + [right - TRACK_WIDTH / 2])
     track(y_a, a_x + [stack_a])
     track(y_b, b_x + [stack_b])
 

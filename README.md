@@ -33,7 +33,7 @@ The generators are called from Python or from the command line. Without `-o`, a 
     gaulay device mim --c 5p
     gaulay device tap --kind ptap --width 20 --height 10 --thick-oxide
     gaulay device via --bottom met1 --top met4 --width 1 --height 1
-    gaulay cell xcp_stage --wn 40 --wp 80 -o build/xcp_stage
+    gaulay cell xcp_stage --wn 40 --fingers-n 8 --wp 60 --fingers-p 12 --cboost 2p --clamp vout -o build/xcp_stage
 
 A device the kit lacks, a size under the kit's minimum or a capacitance that is not a positive number stops the command with a message that names the argument, and nothing is written.
 
