@@ -1,18 +1,24 @@
 import argparse
 import csv
+import json
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
 from gaulay import spice
 from gaulay.blocks.xcp import node, schematic
+from gaulay.model import hand
 
 # stage gains at which the branch currents are read: 0.16 V puts v5 at 1.0 V for the
 # vout5 row, and 0.2 V leaves twice the step rows' 0.1 V at 1 uA
 CONDITIONS = {"vout5": (0.16, 10e-6), "steps": (0.2, 1e-6)}
 SETTLE = 1e-6
 WINDOW = 200e-9
-TABLE = os.path.join(os.path.dirname(os.path.abspath(__file__)), "branch_reference.csv")
+HERE = os.path.dirname(os.path.abspath(__file__))
+TABLE = os.path.join(HERE, "branch_reference.csv")
+FIT = os.path.join(HERE, "fit_tt.json")
+LOAD_BENCH = os.path.join(os.path.dirname(os.path.dirname(HERE)), "benches", "load.sp")
+FIT_LOADS = (1e-6, 10e-6)
 
 
 def forced_bench(design, gain):
@@ -92,10 +98,47 @@ def read_table(path=TABLE):
     return table
 
 
+def load_point(design, corner, load, stages=5):
+    """One run of the load bench on a design's schematic, without signoff."""
+    with open(LOAD_BENCH) as stream:
+        body = stream.read()
+    return spice.run(body, schematic(design).text(), corner, {"stages": stages, "load": load})
+
+
+def pump_of(design, corner, stages=5):
+    return hand.Pump(stages=stages, cfly=design.cfly, vteg=corner.vdd)
+
+
+def fit(design, corner, loads=FIT_LOADS, workers=2):
+    """Switch loss against vsb, and the clock power the switches add per stage, from load runs at one corner."""
+    with ThreadPoolExecutor(workers) as pool:
+        runs = list(pool.map(lambda load: (load, load_point(design, corner, load)), loads))
+    pump = pump_of(design, corner)
+    points, powers = [], []
+    for load, figures in runs:
+        voltages = [figures[f"v{index}"] for index in range(len(design.stages) + 1)]
+        points += hand.measured_losses(pump, load, voltages)
+        powers.append((load, (figures["pclk_uw"] * 1e-6 - hand.clock_power(pump, load)) / pump.stages))
+    loss = hand.fit_loss(points)
+    (low, low_power), (high, high_power) = powers[0], powers[-1]
+    slope = (high_power - low_power) / (high - low)
+    return {"written_by": "python -m gaulay.model.study fit", "design": design.name, "corner": corner.name,
+            "loads": list(loads), "loss": loss.__dict__,
+            "stage_power": {"offset": low_power - slope * low, "slope": slope}}
+
+
+def read_fit(path=FIT):
+    with open(path) as stream:
+        data = json.load(stream)
+    loss = hand.SwitchLoss(**data["loss"])
+    power = data["stage_power"]
+    return loss, lambda current: power["offset"] + power["slope"] * current
+
+
 def main(argv=None):
     from gaulay.model import design as designs
     parser = argparse.ArgumentParser(prog="python -m gaulay.model.study")
-    parser.add_argument("what", choices=["table", "currents"])
+    parser.add_argument("what", choices=["table", "currents", "fit"])
     parser.add_argument("--design", default="boost_input")
     parser.add_argument("--condition", choices=list(CONDITIONS), default="vout5")
     parser.add_argument("--workers", type=int, default=2)
@@ -103,6 +146,14 @@ def main(argv=None):
     options = parser.parse_args(argv)
     gain, need = CONDITIONS[options.condition]
     corners = spice.corners()
+    if options.what == "fit":
+        result = fit(designs.DESIGNS[options.design](), spice.corner("tt"), workers=options.workers)
+        path = options.output if options.output != TABLE else FIT
+        with open(path, "w") as stream:
+            json.dump(result, stream, indent=2)
+            stream.write("\n")
+        print(f"wrote {path}")
+        return 0
     if options.what == "table":
         design = designs.BOOST_INPUT_REFERENCE
         currents = branch_currents(design, corners, gain, options.workers)

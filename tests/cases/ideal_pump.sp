@@ -7,17 +7,17 @@ vclk2 clk2 0 pulse({2*vdd} 0 0 0.2n 0.2n 4.8n 10n)
 * switch controls, high inside each clock's flat top and apart from each other
 vhigh1 high1 0 pulse(0 1 0.4n 0.1n 0.1n 4.4n 10n)
 vhigh2 high2 0 pulse(0 1 5.4n 0.1n 0.1n 4.4n 10n)
-.model switch sw(vt=0.5 vh=0.1 ron=1 roff=1e12)
 
 .subckt stage in out clk1 clk2 high1 high2
 ca a clk1 {c}
 cb b clk2 {c}
 cpa a 0 {cp}
 cpb b 0 {cp}
-scharge_a in a high2 0 switch
-scharge_b in b high1 0 switch
-stransfer_a a out high1 0 switch
-stransfer_b b out high2 0 switch
+* each switch is a conductance of 1 S while its control is high and 1 nS otherwise
+bcharge_a in a i=(v(high2) + 1e-9) * v(in, a)
+bcharge_b in b i=(v(high1) + 1e-9) * v(in, b)
+btransfer_a a out i=(v(high1) + 1e-9) * v(a, out)
+btransfer_b b out i=(v(high2) + 1e-9) * v(b, out)
 cout out 0 {cnode}
 .ends stage
 
@@ -26,7 +26,8 @@ x2 v1 v2 clk1 clk2 high1 high2 stage
 x3 v2 v3 clk1 clk2 high1 high2 stage
 x4 v3 v4 clk1 clk2 high1 high2 stage
 x5 v4 v5 clk1 clk2 high1 high2 stage
-iload v5 0 {load}
+* the load ramps up so that the operating point at t = 0 has every switch open
+iload v5 0 pwl(0 0 0.5u {load})
 cload v5 0 20p
 
 .control

@@ -1,0 +1,118 @@
+import json
+
+import pytest
+
+from gaulay import spice
+from gaulay.model import hand, study
+from gaulay.model.design import DESIGNS
+
+from conftest import case
+
+IDEAL = spice.Corner("ideal", "tt", 0.2, 27)
+IDEAL_PUMP = hand.Pump(stages=5, cfly=5e-12, parasitic=0.5e-12, source_resistance=0.0)
+TOLERANCE = 0.10
+
+
+def relative(model, simulated):
+    return abs(model - simulated) / abs(simulated)
+
+
+@pytest.fixture(scope="module")
+def ideal_runs():
+    body = case("ideal_pump.sp")
+    return {load: spice.run(body, "", IDEAL, {"load": load}, models=False, timeout=300)
+            for load in (20e-6, 100e-6)}
+
+
+@pytest.fixture(scope="module")
+def transistor_run():
+    design = DESIGNS["boost_input"]()
+    return study.load_point(design, spice.corner("tt"), 5e-6)
+
+
+def test_output_resistance_by_hand():
+    # 5 / (2 x 100 MHz x 5 pF)
+    assert hand.output_resistance(hand.Pump(stages=5, cfly=5e-12)) == pytest.approx(5000.0)
+
+
+def test_lossless_stages_add_alpha_swing():
+    pump = hand.Pump(stages=3, cfly=4e-12, parasitic=1e-12, source_resistance=100.0)
+    voltages = hand.stage_voltages(pump, 1e-6)
+    assert voltages[0] == pytest.approx(0.2 - 1e-4)
+    step = 0.8 * 0.4 - 1e-6 / (2 * 100e6 * 5e-12)
+    assert voltages[-1] - voltages[0] == pytest.approx(3 * step)
+
+
+def ideal_resistance(runs):
+    (low, first), (high, second) = sorted(runs.items())
+    return (first["vout"] - second["vout"]) / (high - low)
+
+
+def test_output_resistance_matches_ideal_switches(ideal_runs):
+    assert relative(hand.output_resistance(IDEAL_PUMP), ideal_resistance(ideal_runs)) < TOLERANCE
+
+
+@pytest.mark.parametrize("wrong", [
+    lambda pump: pump.stages / (pump.frequency * (pump.cfly + pump.parasitic)),
+    lambda pump: hand.output_resistance(hand.Pump(pump.stages - 1, pump.cfly, pump.parasitic)),
+    lambda pump: hand.output_resistance(hand.Pump(pump.stages + 1, pump.cfly, pump.parasitic)),
+])
+def test_output_resistance_catches_wrong_models(ideal_runs, wrong):
+    assert relative(wrong(IDEAL_PUMP), ideal_resistance(ideal_runs)) > TOLERANCE
+
+
+@pytest.mark.parametrize("load", [20e-6, 100e-6])
+def test_clock_power_matches_ideal_switches(ideal_runs, load):
+    assert relative(hand.clock_power(IDEAL_PUMP, load), ideal_runs[load]["pclk"]) < TOLERANCE
+
+
+@pytest.mark.parametrize("stages", [4, 6])
+@pytest.mark.parametrize("load", [20e-6, 100e-6])
+def test_clock_power_catches_wrong_stage_count(ideal_runs, load, stages):
+    pump = hand.Pump(stages, IDEAL_PUMP.cfly, IDEAL_PUMP.parasitic, source_resistance=0.0)
+    assert relative(hand.clock_power(pump, load), ideal_runs[load]["pclk"]) > TOLERANCE
+
+
+def transistor_model(stages):
+    loss, stage_power = study.read_fit()
+    pump = hand.Pump(stages=stages, cfly=5e-12)
+    return pump, loss, stage_power
+
+
+@pytest.mark.parametrize("stages, matches", [(5, True), (4, False), (6, False)])
+def test_fitted_model_places_vout_within_20_mv(transistor_run, stages, matches):
+    # 5 uA lies between the fit's 1 and 10 uA; one stage more or less moves vout by about 0.3 V
+    pump, loss, _ = transistor_model(stages)
+    error = abs(hand.output(pump, 5e-6, loss) - transistor_run["vout"])
+    assert (error < 0.020) == matches
+
+
+@pytest.mark.parametrize("stages, matches", [(5, True), (4, False), (6, False)])
+def test_fitted_clock_power_within_tolerance(transistor_run, stages, matches):
+    pump, _, stage_power = transistor_model(stages)
+    model = hand.clock_power(pump, 5e-6, pump.stages * stage_power(5e-6))
+    assert (relative(model, transistor_run["pclk_uw"] * 1e-6) < TOLERANCE) == matches
+
+
+def test_fit_recovers_known_loss():
+    truth = hand.SwitchLoss(500.0, 1000.0, 0.1, -0.02)
+    points = [(current, vsb, truth(current, vsb)) for current in (1e-6, 10e-6) for vsb in (0.2, 0.6, 1.0)]
+    found = hand.fit_loss(points)
+    for name in ("resistance", "resistance_slope", "offset", "offset_slope"):
+        assert getattr(found, name) == pytest.approx(getattr(truth, name), rel=1e-6, abs=1e-9)
+
+
+@pytest.mark.parametrize("points", [
+    [(1e-6, 0.2, 0.1)] * 3,
+    [(1e-6, 0.2, 0.1), (1e-6, 0.2, 0.11), (10e-6, 0.2, 0.2), (10e-6, 0.2, 0.21)],
+])
+def test_fit_without_enough_points_fails(points):
+    with pytest.raises(ValueError):
+        hand.fit_loss(points)
+
+
+def test_garbled_fit_fails(tmp_path):
+    path = tmp_path / "fit.json"
+    path.write_text(json.dumps({"loss": {"resistance": 1.0}}))
+    with pytest.raises(KeyError):
+        study.read_fit(str(path))
