@@ -194,3 +194,16 @@ def test_known_forward_bias_in_ngspice(tmp_path):
     assert report.violations() == [
         f"xdut.xcore.xmp.x0 (sky130_fd_pr__pfet_01v8_lvt) forward-biases its s junction by {pmos.forward:.6g} V "
         f"at {pmos.forward_time:.6g} s, limit 0.1 V"]
+
+
+@pytest.mark.parametrize("since, passed", [(0.0, False), (0.999e-6, False), (1.001e-6, True)])
+def test_start_window_leaves_out_only_what_lies_before_it(since, passed):
+    # the case's only violation is the 3.31 V at 1 us
+    report = check_files(path("stress_bounds.spice"), "stress_bounds", "xdut", path("stress_rating_over.txt"),
+                         since=since)
+    assert report.passed is passed
+
+
+def test_start_window_past_the_run_fails():
+    with pytest.raises(CheckError):
+        check_files(path("stress_bounds.spice"), "stress_bounds", "xdut", path("stress_rating_over.txt"), since=1.0)

@@ -160,6 +160,13 @@ class Waveforms:
             raise CheckError(f"the raw file has no voltage of {node}{needed}")
         return self.nodes[node]
 
+    def since(self, start):
+        """The waveforms from start on, which leaves out a run's settling from set start values."""
+        keep = self.time >= start
+        if not keep.any():
+            raise CheckError(f"the run ends at {self.time[-1]:.6g} s, before {start:.6g} s")
+        return Waveforms(self.time[keep], {node: values[keep] for node, values in self.nodes.items()})
+
 
 def _node_name(vector):
     vector = vector.lower()
@@ -321,20 +328,21 @@ class Report:
         return found
 
 
-def check(devices, waveforms):
+def check(devices, waveforms, since=0.0):
     if not devices:
         raise CheckError("there is no device to check")
+    waveforms = waveforms.since(since)
     return Report(tuple(device_stress(device, waveforms) for device in devices))
 
 
-def check_files(netlist, top, instance, raw, nets=None):
+def check_files(netlist, top, instance, raw, nets=None, since=0.0):
     try:
         with open(netlist) as stream:
             text = stream.read()
     except (OSError, UnicodeDecodeError) as error:
         raise CheckError(f"cannot read {netlist}: {error}") from None
     devices = flatten(text, top, instance, nets)
-    return check(devices, read_raw(raw))
+    return check(devices, read_raw(raw), since)
 
 
 def main(argv=None):
@@ -347,10 +355,12 @@ def main(argv=None):
     parser.add_argument("raw", help="ngspice ASCII raw file of the run")
     parser.add_argument("--nets", help="the bench's nets on the ports of top, in port order and separated by "
                                        "commas; without it each port is on a net of its own name")
+    parser.add_argument("--since", type=float, default=0.0, help="judge from this time on, s")
     arguments = parser.parse_args(argv)
     nets = None if arguments.nets is None else arguments.nets.split(",")
     try:
-        report = check_files(arguments.netlist, arguments.top, arguments.instance, arguments.raw, nets)
+        report = check_files(arguments.netlist, arguments.top, arguments.instance, arguments.raw, nets,
+                             arguments.since)
     except CheckError as error:
         print(f"stress: {error}", file=sys.stderr)
         return 2

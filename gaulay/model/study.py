@@ -135,10 +135,30 @@ def read_fit(path=FIT):
     return loss, lambda current: power["offset"] + power["slope"] * current
 
 
+STRESS_BENCH = os.path.join(os.path.dirname(LOAD_BENCH), "stress.sp")
+STRESS_VTEG = 0.3
+# the bench's first 5 us settle from set start values, which are no operating condition
+STRESS_SINCE = 5e-6
+BENCH_NETS = "vin,clk1,clk2,s3,s4,s5,s3_b,s4_b,s5_b,vout,v5,0"
+
+
+def stress(design, corner, folder):
+    """The stress check over tap 3, tap 5 and tap 3 again at the absolute maximum TEG voltage."""
+    from dataclasses import replace
+    from gaulay.checks import stress as check
+    with open(STRESS_BENCH) as stream:
+        body = stream.read()
+    netlist = schematic(design).text()
+    spice.run(body, netlist, replace(corner, vdd=STRESS_VTEG), keep=folder)
+    devices = check.flatten(netlist, "xcp5", "xdut", BENCH_NETS.split(","))
+    return check.check(devices, check.read_raw(os.path.join(folder, "stress.raw")), STRESS_SINCE)
+
+
 def main(argv=None):
     from gaulay.model import design as designs
     parser = argparse.ArgumentParser(prog="python -m gaulay.model.study")
-    parser.add_argument("what", choices=["table", "currents", "fit"])
+    parser.add_argument("what", choices=["table", "currents", "fit", "stress"])
+    parser.add_argument("--corners", help="corners with commas between them; default all")
     parser.add_argument("--design", default="boost_input")
     parser.add_argument("--condition", choices=list(CONDITIONS), default="vout5")
     parser.add_argument("--workers", type=int, default=2)
@@ -146,6 +166,22 @@ def main(argv=None):
     options = parser.parse_args(argv)
     gain, need = CONDITIONS[options.condition]
     corners = spice.corners()
+    if options.what == "stress":
+        names = options.corners.split(",") if options.corners else [corner.name for corner in corners]
+        design = designs.DESIGNS[options.design]()
+        folder = os.path.join("build", "stress")
+
+        def one(name):
+            return name, stress(design, spice.corner(name), os.path.join(folder, name))
+
+        failed = False
+        with ThreadPoolExecutor(options.workers) as pool:
+            for name, report in pool.map(one, names):
+                print(f"corner {name}")
+                for line in report.lines():
+                    print(f"  {line}")
+                failed = failed or not report.passed
+        return 1 if failed else 0
     if options.what == "fit":
         result = fit(designs.DESIGNS[options.design](), spice.corner("tt"), workers=options.workers)
         path = options.output if options.output != TABLE else FIT
