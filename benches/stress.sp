@@ -1,13 +1,13 @@
 xcp5 stress bench: TEG of {vdd} through 50 ohm, 10 uA at tap 3, then at tap 5, then at tap 3 again
-.param load=10u cout=20p teg=50 step=0.4n start=0.8 gate=1.4 settle=10u dwell=12u
+.param load=10u cout=20p teg=50 step=0.4n start=0.8 gate=1.4 settle=10u dwell=12u slew=10n
 xdut vin clk1 clk2 s3 s4 s5 s3_b s4_b s5_b vout v5 0 xcp5
 vteg teg 0 {vdd}
 rteg teg vin {teg}
 vclk1 clk1 0 sin({vdd} {vdd} 100meg 0 0 0)
 vclk2 clk2 0 sin({vdd} {vdd} 100meg 0 0 180)
 
-* tap 3 until settle, tap 5 for dwell, then tap 3 again, with 10 ns edges
-vtrim trim 0 pwl(0 0 {settle} 0 {settle + 10n} 1 {settle + dwell} 1 {settle + dwell + 10n} 0)
+* tap 3 until settle, tap 5 for dwell, then tap 3 again, with select edges of slew
+vtrim trim 0 pwl(0 0 {settle} 0 {settle + slew} 1 {settle + dwell} 1 {settle + dwell + slew} 0)
 bs3 s3 0 v=v(v5) * (1 - v(trim))
 bs4 s4 0 v=0
 bs5 s5 0 v=v(v5) * v(trim)
