@@ -5,6 +5,7 @@ SOURCES := $(shell find gaulay -name '*.py')
 
 DESIGNS := boost_output per_stage_output boost_input_partner boost_input
 SCHEMATICS := $(DESIGNS:%=build/xcp5_%.spice)
+STAGES := $(foreach stage,1 2 3 4 5,build/xcp5_stage$(stage).gds)
 
 .PHONY: all stage schematics signoff test study clean
 
@@ -19,7 +20,11 @@ $(BIN)/installed: pyproject.toml
 build/xcp_stage.gds: $(BIN)/installed $(SOURCES)
 	$(BIN)/gaulay cell xcp_stage -o build/xcp_stage
 
-stage: build/xcp_stage.gds
+# the stages of the chosen design, at the sizes that the study gives them
+build/xcp5_stage%.gds build/xcp5_stage%.spice: $(BIN)/installed $(SOURCES) gaulay/model/branch_reference.csv
+	$(BIN)/gaulay cell xcp5_stage --stage $* -o build/xcp5_stage$*
+
+stage: build/xcp_stage.gds $(STAGES)
 
 build/xcp5_%.spice: $(BIN)/installed $(SOURCES) gaulay/model/branch_reference.csv
 	$(BIN)/gaulay schematic xcp5 --design $* -o $@

@@ -88,9 +88,9 @@ closed only when everything its row of the review asks for is covered.
      - An unboosted pfet_01v8_lvt transfer switch passes 0.81 µA at
        ss −20 °C, and vout5 fails at the cold corners for every width.
      - Open. The stage cell now draws boosted transfer gates, with boost
-       capacitors and cross-coupled clamps, and keeps the gate ports that the
-       study needs, but the study has not run, so nothing yet shows that the
-       boost lets vout5 pass at the cold corners.
+       capacitors and clamps whose gates are ports, and keeps the gate ports
+       that the study needs, but the study has not run, so nothing yet shows
+       that the boost lets vout5 pass at the cold corners.
    * - R14
      - medium
      - The stage-5 native switch passes 3.1 µA where stage 1 passes

@@ -7,16 +7,19 @@ cross-coupled dual-branch stage. In each branch a native charge switch
 connects the stage input to the top plate of the flying capacitor, and a
 transfer switch connects that top plate to the stage output. The gate of each
 transfer switch is boosted: a boost capacitor driven by the other branch's
-clock lifts it, and a pair of cross-coupled clamps holds the gate of the
-idle branch at the clamp source. The gates, the n-well tie and the top plates
-are ports, so that the pump and the topology study can wire every gate-drive
-variant without redrawing the stage.
+clock lifts it, and a clamp holds it at the clamp source while its branch is
+idle. The gates of the switches and of the clamps, the n-well tie and the top
+plates are ports, so that the pump and the topology study can wire every
+gate-drive variant without redrawing the stage. In the chosen design the pump
+drives each clamp gate from the boost node of the previous stage in the same
+phase.
 
 Circuit
 -------
 
 The subcircuit is written by ``stage_circuit()`` from the sizes alone, apart
-from the drawing, and LVS compares the layout against it.
+from the drawing, and LVS compares the layout against it. The default sizes
+are those of stages 2 to 5 of the chosen design.
 
 .. list-table::
    :header-rows: 1
@@ -36,18 +39,18 @@ from the drawing, and LVS compares the layout against it.
    * - mpa
      - sky130_fd_pr__pfet_01v8_lvt
      - vout, pgate_a, a, well
-     - W 30 µm in 6 fingers, L 0.35 µm
+     - W 25 µm in 5 fingers, L 0.35 µm
    * - mpb
      - sky130_fd_pr__pfet_01v8_lvt
      - vout, pgate_b, b, well
-     - W 30 µm in 6 fingers, L 0.35 µm
+     - W 25 µm in 5 fingers, L 0.35 µm
    * - mka
      - sky130_fd_pr__pfet_01v8_lvt
-     - pgate_a, pgate_b, clamp, well
+     - pgate_a, clamp_gate_a, clamp source, clamp body
      - W 1 µm in 1 finger, L 0.35 µm
    * - mkb
      - sky130_fd_pr__pfet_01v8_lvt
-     - pgate_b, pgate_a, clamp, well
+     - pgate_b, clamp_gate_b, clamp source, clamp body
      - W 1 µm in 1 finger, L 0.35 µm
    * - ca, cb
      - sky130_fd_pr__cap_mim_m3_1
@@ -56,14 +59,21 @@ from the drawing, and LVS compares the layout against it.
    * - cka, ckb
      - sky130_fd_pr__cap_mim_m3_1
      - pgate_a, clk2; pgate_b, clk1
-     - 1 pF each, a 22.195 µm square
+     - 0.5 pF each, a 15.65 µm square
 
-The clamp source is the net that the argument ``clamp`` names: ``vin``, the
-chosen design and the default, or ``vout``, which the topology study compares
-with it. The widths, finger counts, lengths and capacitances are arguments of
-the generator (``wn``, ``wp``, ``fingers_n``, ``fingers_p``, ``ln``, ``lp``,
-``cfly``, ``cboost``, ``wclamp``, ``lclamp``). The widths are provisional
-until the topology study sets them.
+Two arguments set the clamps' nets. ``clamp`` names the clamp source:
+``vin``, the chosen design and the default, or ``vout``, which the topology
+study compares with it. ``clamp_body`` names the clamps' body. With
+``source``, the chosen design and the default, the clamps sit in an n-well of
+their own on the clamp source, which spares them the body effect of the
+stage's n-well. With ``well`` they share the n-well of the transfer switches,
+the net ``well``.
+
+The widths, finger counts, lengths and capacitances are arguments of the
+generator (``wn``, ``wp``, ``fingers_n``, ``fingers_p``, ``ln``, ``lp``,
+``cfly``, ``cboost``, ``wclamp``, ``lclamp``). ``gaulay cell xcp_stage``
+takes each of them, and ``--clamp`` and ``--clamp-body``, under the same
+name.
 
 Ports
 -----
@@ -93,9 +103,13 @@ Ports
      - met2, bottom edge
      - gates of the transfer switches, also the top plates of cka and ckb
        and the clamp drains
+   * - clamp_gate_a, clamp_gate_b
+     - met2, bottom edge
+     - gates of the clamps mka and mkb
    * - well
-     - met1 on the ntap ring
-     - n-well of the transfer switches and the clamps
+     - met1 on the transfer switches' ntap ring
+     - n-well of the transfer switches, and of the clamps with
+       ``clamp_body="well"``
    * - vss
      - met1 on the ptap ring
      - substrate, the body of both charge switches
@@ -112,91 +126,134 @@ and met3 fills the gap, so clk1 and clk2 are each one plate with one pin.
 Between the boost capacitors, below the flying ones, sit the device rings.
 The two charge switches lie side by side inside one ptap ring, with thick
 oxide over the ring and the devices. The ntap ring, 3 µm to its right, holds
-one n-well with, from left to right, mpb, mka, mkb and mpa. All six devices
-are mirrored so that their gate bars face the bottom edge, and in the n-well
-the gate bars of the transfer switches and the clamps lie in one line. Each
-gate leaves on a met2 stub to the bottom edge; the stubs of the transfer gates
-start at a met1 to met4 stack on the gate bar.
+mpb and mpa. The clamps mka and mkb follow, in that order. With
+``clamp_body="source"`` they sit in a second ntap ring, whose n-well lies
+1.27 µm (nwell.2a) from that of the transfer switches. A met1 riser from
+the clamps' source strap to the top strip of that ring ties the clamps' well
+to the clamp source. With ``clamp_body="well"`` the clamps sit in the
+transfer switches' ring, right of mpa, and the drawing is otherwise the same.
 
-The clamps are wired at the gate bars. mka's gate joins mpb's gate bar and
-mkb's gate joins mpa's in met1. mkb's drain crosses under mka in met2 to the
-mpb-mka strap, and mka's drain crosses over mkb in met3 to the stack on mpa's
-gate. From each stack a met4 route runs out to the near side of the boost
-capacitor's top-plate frame: pgate_b to the right side of ckb, pgate_a to the
-left side of cka. The two clamp sources are strapped in met1 and leave on one
-met3 riser.
+All six devices are mirrored so that their gate bars face the bottom edge,
+and the gate bars of the transfer switches and the clamps lie in one line.
+Each gate leaves on a met2 stub to the bottom edge. The stubs of the transfer
+gates start at a met1 to met4 stack on the gate bar, at the left end of mpb's
+bar and at the right end of mpa's, next to the clamps. From each stack a met4
+route runs out to the near side of the boost capacitor's top-plate frame:
+pgate_b to the right side of ckb, pgate_a to the left side of cka.
+
+The clamp drains join the transfer gates in met3. mka's drain runs along the
+gate line to the stack on mpa. mkb's drain runs down to the bottom strip of
+the rings, left under every gate stub to mpb's stack, and up to it. The two
+clamp sources are strapped in met1 and leave on one met3 riser.
 
 Above the rings run four met2 tracks, lowest first vout, vin, a and b. vin
 runs from the left edge and vout to the right edge, under the bottom plates
 of the boost capacitors. Met2 risers join the sources of the charge switches
 to vin and the drains of the transfer switches to vout, and met3 risers join
 the pump nodes to a and b. A source leaves at three quarters of its bus and
-a drain at a quarter of its bus; on devices of one to three fingers, where
+a drain at a quarter of its bus. On devices of one to three fingers, where
 those two points lie too close for a via pad beside a riser, they leave at
 the far ends of the two buses. The clamp riser lands on vin or on vout, as
-``clamp`` asks; it is the only part of the drawing that the argument changes.
-A via stack with a met4 tongue joins the a track to ca over the left side of
-the ptap ring, and the b track to cb past the right side of the ntap ring.
+``clamp`` asks. A via stack with a met4 tongue joins the a track to ca over
+the left side of the ptap ring, and the b track to cb past the right side of
+the rightmost ring.
 
 The top plate of each capacitor is contacted by via3 and met4 only in a frame
 along its edge. A met4 plate over the whole capacitor made Magic extract
 211 fF between each 5 pF top plate and its clock, on top of the kit's model
-of the capacitor, although the capm plate lies between met4 and met3. With the
-frame that wiring capacitance is 23 fF for a flying capacitor and 10 fF for
-a boost capacitor. The side columns of the frame start two cut spaces from
-its rows: Magic merges via3 cuts on capm that lie one space apart into one
-contact, and a column one space from a row made a notched contact under its
-0.32 µm minimum for some plate sides.
+of the capacitor, although the capm plate lies between met4 and met3. The
+side columns of the frame start two cut spaces from its rows: Magic merges
+via3 cuts on capm that lie one space apart into one contact, and a column
+one space from a row made a notched contact under its 0.32 µm minimum for
+some plate sides.
 
-For the default sizes the boost capacitors set the height of the lower row,
-and the two flying capacitors set the width. When the rings and the boost
-capacitors need more width than the flying ones, the flying capacitors move
-apart, with cb kept over the right end of the rings so that the b stack lands
-on it.
+For the default sizes the rings, with the gate stubs under them, reach lower
+than the boost capacitors and set the height of the lower row, and the two
+flying capacitors set the width. When the rings and the boost capacitors need
+more width than the flying ones, the flying capacitors move apart, with cb
+kept over the right end of the rings so that the b stack lands on it.
+
+Stages of the chosen design
+---------------------------
+
+``gaulay cell xcp5_stage --stage N`` draws stage N, from 1 at the pump input
+to 5, of the chosen design, as the cell ``xcp5_stageN``. It takes every size
+of the stage from ``gaulay.model.design.DESIGNS["boost_input"]()`` and the
+flying capacitance from that design's ``cfly``, so a change in the study's
+sizing changes the cells with no edit of the layout. The cell's subcircuit is
+the one of the same name in the pump's schematic ``xcp5``. A stage number
+outside 1 to 5 stops the command with a message that names ``--stage``, exit
+status 2, and nothing written.
+
+With the study's present branch table, stages 2 to 5 have the default sizes.
+Stage 1 has no previous stage to drive its clamps, so the pump drives them
+from the stage's own boost nodes and the design gives it 4 µm clamps in one
+finger. Its branch current gives it native switches of 25 µm in 5 fingers,
+transfer switches of 40 µm in 8 fingers and 1 pF boost capacitors. ``make stage`` writes the five cells to ``build/``, and
+``signoff/xcp5.toml`` lists each of them.
 
 Sign-off
 --------
 
-The figures below come from ``.venv/bin/gaulay cell xcp_stage -o
-build/xcp_stage`` (the command behind ``make stage``) followed by
-``signoff run signoff/xcp5.toml --only drc,lvs,pex``, run on 2026-12-20 on
-the sources they are committed with.
+The figures below come from ``make stage schematics``, which runs
+``.venv/bin/gaulay cell xcp_stage -o build/xcp_stage`` and
+``.venv/bin/gaulay cell xcp5_stage --stage N -o build/xcp5_stageN`` for N
+from 1 to 5, followed by ``signoff run signoff/xcp5.toml --only
+drc,lvs,pex``, run on 2026-12-20 on the sources they are committed with. In
+every cell drc found no violation in the kit's KLayout deck or in Magic's
+full rules, LVS matched 10 devices and 14 ports, and the extraction gave no
+wire resistance.
 
 .. list-table::
    :header-rows: 1
 
-   * - Check
-     - Result
-   * - drc
-     - no violation in the kit's KLayout deck or in Magic's full rules
-   * - lvs
-     - 14 devices and 12 ports match
-   * - pex
-     - 291.5 fF of wiring capacitance, no wire resistance
-   * - area
-     - 7,543.6 µm² bounding box, 102.23 µm by 73.79 µm
+   * - Cell
+     - Wiring capacitance
+     - Bounding box
+   * - xcp_stage (defaults)
+     - 266.8 fF
+     - 7,089.1 µm², 102.23 µm by 69.345 µm
+   * - xcp5_stage1
+     - 310.6 fF
+     - 7,543.6 µm², 102.23 µm by 73.79 µm
+   * - xcp5_stage2 to xcp5_stage5
+     - 266.8 fF
+     - 7,089.1 µm², 102.23 µm by 69.345 µm
 
-The wiring capacitance is mostly each clock's bottom plate to the substrate
-(46 fF each), the flying top-plate frames to their clocks (23 fF each), the
-n-well to the substrate (34 fF) and the boost top-plate frames to their clocks
-(10 fF each). vin and vout each couple 3 fF to the clock plate they run under.
+The wiring capacitance of the default stage is mostly each clock's bottom
+plate to the substrate (42 fF each), the flying top-plate frames to their
+clocks (23 fF and 22 fF), the transfer switches' n-well to the substrate
+(21 fF), vin to the substrate (15 fF, most of it the clamps' n-well) and the
+boost top-plate frames to their clocks (7 fF each).
 
-The same command passed drc, lvs and pex for ``clamp="vout"`` (290 fF of
-wiring, the same area) and for the sizes at the ends of the range the stage
-is drawn for: wn 10 to 40 µm in 2 to 8 fingers, wp 20 to 60 µm in 4 to 12
-fingers, cboost 0.5 to 2 pF, cfly 2 to 5 pF, both clamp sources, and clamps
-from 0.42 to 4 µm wide and 0.35 to 1 µm long, each written to
-``build/xcp_stage`` in turn, and for 50 random sizes inside that range. It
-also passed for one to twelve fingers of either switch. The bounding box ran
-from 3,467 µm² (wn 10 in 2 fingers, wp 20 in 4, cboost 0.5 pF, cfly 2 pF) to
-9,913 µm² (wn 40 in 8 fingers, wp 60 in 12, cboost 2 pF, cfly 5 pF). In
-about 240 such runs Magic's DRC crashed three times (exit -11, during its
-CIF-based checks); each of those layouts passed when the same run was
-repeated, and Magic passed the same input 16 times out of 16 when run alone.
+The same command passed drc, lvs and pex for each of 110 sizes, each written
+to ``build/xcp_stage`` in turn with ``gaulay cell xcp_stage``, one of them
+only after Magic had crashed on it, as told below. They were the default
+sizes with each of the four pairs of ``clamp`` and ``clamp_body`` (264.6 to
+269.4 fF of wiring, the same area), eight sets of sizes at the ends of the
+range the stage is drawn for, each with all four pairs, one to twelve fingers
+of either switch, and 50 random sizes inside the range. The range is wn 10 to
+40 µm in 2 to 8 fingers, wp 20 to 60 µm in 4 to 12 fingers, cboost 0.5 to
+2 pF, cfly 2 to 5 pF, and clamps from 0.42 to 4 µm wide and 0.35 to 1 µm
+long. The bounding box ran from 3,467.0 µm² (wn 10 in 2 fingers, wp 20 in 4,
+cboost 0.5 pF, cfly 2 pF, clamps in the stage's well) to 10,116.9 µm² (wn 40
+in 8 fingers, wp 60 in 12, cboost 2 pF, cfly 5 pF, clamps in their own well),
+and the wiring capacitance from 182.6 fF to 374.6 fF. The clamps' own well
+adds 125 µm² at the smallest of these sizes and 204 µm² at the largest. At
+the default sizes it adds none, since the flying capacitors set the width
+there.
+
+Magic's DRC crashed (exit -11, after loading its DRC CIF style) on one of the
+random sizes: wn 35.77 µm in 7 fingers, wp 28.77 µm in 7, cboost 0.58 pF,
+cfly 4.40 pF, clamps 2.63 µm by 0.53 µm on vout in their own well. Run again,
+that size crashed Magic in 7 of 18 runs and passed in the other 11, and sizes
+that set one of its arguments back to the default crashed it in 6 of 32 runs.
+The default sizes with cfly 4.40 pF passed 8 runs of 8. No run with any other
+size in ``build/xcp_stage`` crashed it.
 
 The capacitances are checked apart from the sign-off. The tests read the capm
 rectangles from the written layout and run ngspice on the kit's typical model
 of each. On 2026-12-20 that gave 4.997 pF for each flying unit against the
-5 pF asked for and 0.999 pF for each boost unit against 1 pF, inside the 1 %
-that the tests allow. A second test draws the stage with a 1.5 pF boost and
-checks that the plates it draws are the ones its netlist names.
+5 pF asked for and 0.499 pF for each boost unit against 0.5 pF, inside the
+1 % that the tests allow. A second test draws the stage with a 1.5 pF boost
+and checks that the plates it draws are the ones its netlist names.

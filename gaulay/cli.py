@@ -5,7 +5,7 @@ import sys
 from gaulay.errors import InputError
 
 # generator arguments whose command-line flag has another name
-FLAGS = {"device": "dev", "fingers_n": "fingers-n", "fingers_p": "fingers-p"}
+FLAGS = {"device": "dev", "fingers_n": "fingers-n", "fingers_p": "fingers-p", "clamp_body": "clamp-body"}
 
 
 def _mos(options):
@@ -37,7 +37,13 @@ def _stage(options):
     from gaulay.blocks.xcp_stage import xcp_stage
     return xcp_stage(wn=options.wn, wp=options.wp, fingers_n=options.fingers_n, fingers_p=options.fingers_p,
                      ln=options.ln, lp=options.lp, cfly=options.cfly, cboost=options.cboost, wclamp=options.wclamp,
-                     lclamp=options.lclamp, clamp=options.clamp)
+                     lclamp=options.lclamp, clamp=options.clamp, clamp_body=options.clamp_body)
+
+
+def _xcp5_stage(options):
+    from gaulay.blocks.xcp import stage_layout
+    from gaulay.model.design import DESIGNS
+    return stage_layout(DESIGNS["boost_input"](), options.stage)
 
 
 def _xcp5(options):
@@ -95,16 +101,21 @@ def parser():
     cells = cell.add_subparsers(dest="generator", required=True)
     command = _command(cells, "xcp_stage", "one cross-coupled pump stage", _stage)
     command.add_argument("--wn", type=float, default=20.0, help="native charge switch width, um")
-    command.add_argument("--wp", type=float, default=30.0, help="transfer switch width, um")
+    command.add_argument("--wp", type=float, default=25.0, help="transfer switch width, um")
     command.add_argument("--fingers-n", type=int, default=4)
-    command.add_argument("--fingers-p", type=int, default=6)
+    command.add_argument("--fingers-p", type=int, default=5)
     command.add_argument("--ln", type=float, default=0.5)
     command.add_argument("--lp", type=float, default=0.35)
     command.add_argument("--cfly", default="5p")
-    command.add_argument("--cboost", default="1p", help="boost capacitor of each transfer gate")
+    command.add_argument("--cboost", default="0.5p", help="boost capacitor of each transfer gate")
     command.add_argument("--wclamp", type=float, default=1.0, help="width of each boost clamp, um")
     command.add_argument("--lclamp", type=float, default=0.35)
     command.add_argument("--clamp", default="vin", help="what the boost clamps hold the gate tops at: vin or vout")
+    command.add_argument("--clamp-body", default="source",
+                         help="body of the boost clamps: well, the transfer switches' n-well, or source, "
+                              "an n-well of their own on the clamp source")
+    command = _command(cells, "xcp5_stage", "one stage of the chosen xcp5 design at the study's sizes", _xcp5_stage)
+    command.add_argument("--stage", type=int, required=True, help="stage number, from 1 at the input")
 
     schematic = kinds.add_parser("schematic", help="a netlist with no layout yet")
     schematics = schematic.add_subparsers(dest="generator", required=True)

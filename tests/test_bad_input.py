@@ -22,6 +22,7 @@ CASES = [
     (lambda: xcp_stage(cboost="0"), "cboost"),
     (lambda: xcp_stage(wclamp=0.3), "wclamp"),
     (lambda: xcp_stage(clamp="well"), "clamp"),
+    (lambda: xcp_stage(clamp_body="vin"), "clamp_body"),
     (lambda: xcp_stage(lp=0.3), "lp"),
     (lambda: xcp_stage(cfly="-5p"), "cfly"),
 ]
@@ -45,6 +46,9 @@ COMMANDS = [
     (["device", "mim", "--c", "5 picofarads"], "--c"),
     (["cell", "xcp_stage", "--wn", "1"], "--wn"),
     (["cell", "xcp_stage", "--cfly", "nan"], "--cfly"),
+    (["cell", "xcp_stage", "--clamp-body", "bulk"], "--clamp-body"),
+    (["cell", "xcp5_stage", "--stage", "0"], "--stage"),
+    (["cell", "xcp5_stage", "--stage", "6"], "--stage"),
 ]
 
 
@@ -60,3 +64,12 @@ def test_good_command_writes_all_three(tmp_path):
     stem = tmp_path / "out" / "unit"
     assert main(["device", "mim", "--c", "5p", "-o", str(stem)]) == 0
     assert sorted(path.name for path in stem.parent.iterdir()) == ["unit.gds", "unit.pins", "unit.spice"]
+
+
+def test_garbled_stage_stops_the_command(tmp_path, capsys):
+    folder = tmp_path / "out"
+    with pytest.raises(SystemExit) as stop:
+        main(["cell", "xcp5_stage", "--stage", "two", "-o", str(folder / "cell")])
+    assert stop.value.code == 2
+    assert "argument --stage:" in capsys.readouterr().err
+    assert not folder.exists()

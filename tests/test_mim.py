@@ -50,7 +50,7 @@ def test_stage_units_match_kit_model(stage):
     plates = sorted(drawn_plates(stem + ".gds", "xcp_stage"))
     # the boost units ckb and cka, then the flying units ca and cb
     assert len(plates) == 4
-    for (w, l), target in zip(plates, [1e-12, 1e-12, 5e-12, 5e-12]):
+    for (w, l), target in zip(plates, [0.5e-12, 0.5e-12, 5e-12, 5e-12]):
         assert within(kit(w, l), target, TOLERANCE)
 
 

@@ -49,11 +49,11 @@ def test_shared_lines_scale_mismatch_with_fingers(fingers):
 
 def test_stage_netlist_has_junction_geometry(stage):
     drawn, _ = stage
-    # the default stage: four native fingers, six transfer fingers and one clamp finger
+    # the default stage: four native fingers, five transfer fingers and one clamp finger
     text = drawn.spice
     definitions = {block.split()[0]: device_lines(block) for block in text.split(".subckt")[1:]}
     written = {name: fingers_written(lines) for name, lines in definitions.items() if lines}
-    assert written == {"nfet_03v3_nvt_w20_l0p5_f4": 4, "pfet_01v8_lvt_w30_l0p35_f6": 6, "pfet_01v8_lvt_w1_l0p35_f1": 1}
+    assert written == {"nfet_03v3_nvt_w20_l0p5_f4": 4, "pfet_01v8_lvt_w25_l0p35_f5": 5, "pfet_01v8_lvt_w1_l0p35_f1": 1}
     for lines in definitions.values():
         for line in lines:
             assert set(GEOMETRY) <= set(parameters(line))

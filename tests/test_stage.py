@@ -3,7 +3,7 @@ import pytest
 
 from gaulay.blocks.xcp_stage import PORTS, xcp_stage
 from gaulay.draw import write
-from gaulay.tech import LAYERS
+from gaulay.tech import LAYERS, rule
 
 from test_mim import netlist_plates
 from test_pins import check, read_pins
@@ -38,7 +38,7 @@ def test_each_clock_has_one_bottom_plate(stage):
     # ca and ckb on clk1, cb and cka on clk2: the flying and the boost unit of a clock share one met3 plate
     _, stem = stage
     plates, unit = bottom_plates(stem)
-    assert [sides for _, sides in plates] == [[22.195, 49.835], [22.195, 49.835]]
+    assert [sides for _, sides in plates] == [[15.65, 49.835], [15.65, 49.835]]
     pins = {name: corners for name, _, corners in read_pins(stem)}
     for clock in ("clk1", "clk2"):
         assert sum(on(polygon, pins[clock], unit) for polygon, _ in plates) == 1
@@ -50,7 +50,8 @@ SIZES = [
     dict(wn=40, fingers_n=8, wp=60, fingers_p=12, cboost="2p", cfly="5p", clamp="vout"),
     dict(wn=40, fingers_n=2, wp=60, fingers_p=4, cboost="0.5p", cfly="2p", clamp="vout"),
     dict(wn=10, fingers_n=8, wp=24, fingers_p=12, cboost="0.5p", cfly="5p"),
-    dict(cboost="2p", cfly="2p", wclamp=4, lclamp=1),
+    dict(cboost="2p", cfly="2p", wclamp=4, lclamp=1, clamp_body="well"),
+    dict(wn=40, fingers_n=8, wp=60, fingers_p=12, wclamp=0.42, clamp="vout", clamp_body="well"),
     # under the range: one to three fingers leave from the far ends of their buses
     dict(wn=5, fingers_n=1, wp=8, fingers_p=1),
     dict(wp=21, fingers_p=3, clamp="vout"),
@@ -67,3 +68,24 @@ def test_stage_draws_every_size(tmp_path, sizes):
     assert len(plates) == 2
     drawn_sides = sorted(side for _, sides in plates for side in sides)
     assert drawn_sides == sorted(w for w, l in netlist_plates(drawn.spice))
+
+
+def gates_by_well(stem):
+    """The number of MOS gates inside each merged n-well, and the n-wells, read back by KLayout."""
+    layout = db.Layout()
+    layout.read(stem + ".gds")
+    nwell = region(layout, "nwell")
+    gates = region(layout, "poly") & region(layout, "diff")
+    counts = sorted(gates.inside(db.Region(polygon)).count() for polygon in nwell.each())
+    return counts, nwell, layout.dbu
+
+
+@pytest.mark.parametrize("clamp_body, counts", [("well", [2 * 5 + 2]), ("source", [2, 2 * 5])])
+def test_clamp_body_sets_the_wells(tmp_path, clamp_body, counts):
+    # five transfer fingers on each side and one finger for each clamp
+    stem = str(tmp_path / "xcp_stage")
+    write(xcp_stage(clamp_body=clamp_body), stem)
+    check(stem, PORTS)
+    found, nwell, unit = gates_by_well(stem)
+    assert found == counts
+    assert nwell.space_check(round(rule("nwell.2a") / unit)).is_empty()

@@ -1,6 +1,7 @@
 from gaulay import netlist
-from gaulay.blocks.xcp_stage import stage_circuit
+from gaulay.blocks.xcp_stage import stage_circuit, xcp_stage
 from gaulay.devices.mos import mos_circuit
+from gaulay.errors import InputError
 
 PORTS = ["vin", "clk1", "clk2", "s3", "s4", "s5", "s3_b", "s4_b", "s5_b", "vout", "v5", "vss"]
 TAPS = (3, 4, 5)
@@ -35,6 +36,21 @@ def clamp_gates(stages, index):
     raise ValueError(f"{gate!r} is not a clamp gate drive")
 
 
+def stage_sizes(design, stage):
+    """The arguments of the stage generators for one stage of a design."""
+    return dict(wn=stage.wn, wp=stage.wp, fingers_n=stage.fingers_n, fingers_p=stage.fingers_p, ln=stage.ln,
+                lp=stage.lp, cfly=design.cfly, cboost=stage.cboost, wclamp=stage.wclamp, lclamp=stage.lclamp,
+                clamp=stage.clamp, clamp_body=stage.clamp_body)
+
+
+def stage_layout(design, index, name="xcp5"):
+    """Stage index (from 1) of a design, drawn under the name its pump schematic gives it."""
+    count = len(design.stages)
+    if isinstance(index, bool) or not isinstance(index, int) or not 1 <= index <= count:
+        raise InputError("stage", f"{index!r} is not a stage of {design.name}; its stages are 1 to {count}")
+    return xcp_stage(name=f"{name}_stage{index}", **stage_sizes(design, design.stages[index - 1]))
+
+
 def tap_circuit(design):
     nmos = mos_circuit("nfet_03v3_nvt", design.tap_wn, design.tap_l, design.tap_fingers_n)
     pmos = mos_circuit("pfet_g5v0d10v5", design.tap_wp, design.tap_l, design.tap_fingers_p)
@@ -58,9 +74,7 @@ def schematic(design, name="xcp5", forced=False):
     circuit = netlist.Subcircuit(name, ports)
     for index, stage in enumerate(stages, start=1):
         output = f"o{index}" if forced else node(index)
-        child = stage_circuit(f"{name}_stage{index}", stage.wn, stage.wp, stage.fingers_n, stage.fingers_p,
-                              stage.ln, stage.lp, design.cfly, stage.cboost, stage.wclamp, stage.lclamp,
-                              stage.clamp, stage.clamp_body)
+        child = stage_circuit(f"{name}_stage{index}", **stage_sizes(design, stage))
         circuit.instance(f"{index}", child, [
             node(index - 1), output, "clk1", "clk2", f"a{index}", f"b{index}", *gates(stages, index),
             f"ga{index}", f"gb{index}", *clamp_gates(stages, index), output, "vss"])

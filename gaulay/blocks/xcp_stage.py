@@ -7,7 +7,7 @@ from gaulay.devices.tap import tap, strip_width
 from gaulay.devices.via import draw_vias, minimum_side
 from gaulay.draw import Box, Pin, finish, place, rect
 from gaulay.errors import InputError
-from gaulay.tech import rule, snap
+from gaulay.tech import rule, snap, snap_up
 
 PORTS = ["vin", "vout", "clk1", "clk2", "a", "b", "ngate_a", "ngate_b", "pgate_a", "pgate_b", "clamp_gate_a",
          "clamp_gate_b", "well", "vss"]
@@ -15,6 +15,9 @@ PORTS = ["vin", "vout", "clk1", "clk2", "a", "b", "ngate_a", "ngate_b", "pgate_a
 RING_CLEARANCE = 1.0
 DEVICE_GAP = 2.0
 RING_GAP = 3.0
+# the clamps' own ntap ring beside the transfer switches' one: the two n-wells, drawn
+# difftap.10 past their rings, sit on different nets and keep nwell.2a apart
+WELL_GAP = snap_up(rule("nwell.2a") + 2 * rule("difftap.10"))
 TRACK_WIDTH = 0.5
 TRACK_PITCH = 1.2
 RISER_WIDTH = 0.5
@@ -43,18 +46,28 @@ def _pad(x, y, side=RISER_WIDTH):
     return Box(snap(x - half), snap(y - half), snap(x + half), snap(y + half))
 
 
-def _row(cell, devices, kind, thick_oxide, x0, y_top, align="top"):
-    """Mirrored devices side by side inside one tap ring, the highest top at y_top.
+def _gate_bar(device):
+    return {pin.name: pin for pin in device.pins}["g"].box.mirrored()
 
-    align "top" lines up the source buses at the top, "gate" the gate bars at the bottom.
+
+def _gate_depth(devices):
+    """How far the highest top of mirrored devices lies above the bottom of their gate bars."""
+    return max(device.extent.mirrored().y1 - _gate_bar(device).y0 for device in devices)
+
+
+def _row(cell, devices, kind, thick_oxide, x0, y, align="top"):
+    """Mirrored devices side by side inside one tap ring.
+
+    align "top" puts the highest top at y and lines up the source buses there, "gate"
+    puts the bottom edges of the gate bars on the line y.
     """
     extents = [device.extent.mirrored() for device in devices]
     if align == "top":
         offsets = [-extent.y1 for extent in extents]
+        base = y - max(extent.y1 + offset for extent, offset in zip(extents, offsets))
     else:
-        gates = [{pin.name: pin for pin in device.pins}["g"].box.mirrored() for device in devices]
-        offsets = [-gate.y0 for gate in gates]
-    base = y_top - max(extent.y1 + offset for extent, offset in zip(extents, offsets))
+        offsets = [-_gate_bar(device).y0 for device in devices]
+        base = y
     placed = []
     x = x0 + strip_width() + RING_CLEARANCE
     for device, extent, offset in zip(devices, extents, offsets):
@@ -72,14 +85,15 @@ def _row(cell, devices, kind, thick_oxide, x0, y_top, align="top"):
     return placed, ring_pins["tap"], outer
 
 
-def _gate_stub(cell, gate, y_bottom, top="met2", side=None):
+def _gate_stub(cell, gate, y_bottom, top="met2", side=None, end="left"):
     """Via from a gate bar up to top, and a met2 stub from there down to y_bottom.
 
-    The pad's top edge is the gate bar's, so that none of its metal comes nearer the
-    drain bus above than the bar does; a drain bus over 3 um each way needs m2.3ab's
-    0.28 um. Returns the stub's pin box at y_bottom and the via pad on the gate bar.
+    The stub leaves STUB_INSET from the end of the bar that end names. The pad's top
+    edge is the gate bar's, so that none of its metal comes nearer the drain bus above
+    than the bar does; a drain bus over 3 um each way needs m2.3ab's 0.28 um. Returns
+    the stub's pin box at y_bottom and the via pad on the gate bar.
     """
-    x = snap(gate.box.x0 + STUB_INSET)
+    x = snap(gate.box.x0 + STUB_INSET if end == "left" else gate.box.x1 - STUB_INSET)
     side = minimum_side("met1", top) if side is None else side
     pad = Box(snap(x - side / 2), snap(gate.box.y1 - side), snap(x + side / 2), gate.box.y1)
     via_box = draw_vias(cell, "met1", top, pad)
@@ -146,8 +160,8 @@ def stage_circuit(name="xcp_stage", wn=20, wp=30, fingers_n=4, fingers_p=6, ln=0
     return circuit
 
 
-def xcp_stage(wn=20, wp=30, fingers_n=4, fingers_p=6, ln=0.5, lp=0.35, cfly=5e-12, cboost=1e-12, wclamp=1.0,
-              lclamp=0.35, clamp="vin", clamp_body="well", name="xcp_stage"):
+def xcp_stage(wn=20, wp=25, fingers_n=4, fingers_p=5, ln=0.5, lp=0.35, cfly=5e-12, cboost=0.5e-12, wclamp=1.0,
+              lclamp=0.35, clamp="vin", clamp_body="source", name="xcp_stage"):
     circuit = stage_circuit(name, wn, wp, fingers_n, fingers_p, ln, lp, cfly, cboost, wclamp, lclamp, clamp, clamp_body)
     nmos = _renamed({"w": "wn", "l": "ln", "fingers": "fingers_n"}, mos, "nfet_03v3_nvt", wn, ln, fingers_n)
     pmos = _renamed({"w": "wp", "l": "lp", "fingers": "fingers_p"}, mos, "pfet_01v8_lvt", wp, lp, fingers_p)
@@ -163,16 +177,28 @@ def xcp_stage(wn=20, wp=30, fingers_n=4, fingers_p=6, ln=0.5, lp=0.35, cfly=5e-1
     # them sit the device rings, with the tracks above them.
 
     # device rows, mirrored so that the gates face the bottom edge: the charge switches
-    # in a ptap ring; the transfer switches in an ntap ring, with the clamps between
-    # them and their gate bars in line: mpb, mka, mkb, mpa
+    # in a ptap ring; the transfer switches mpb and mpa in an ntap ring, followed by the
+    # clamps mka and mkb, in the same ring or in an ntap ring of their own, with all
+    # gate bars in line
     x_rings = snap(kick.width + BOOST_GAP)
     n_devices, vss_pin, n_ring = _row(cell, [nmos, nmos], "ptap", True, x_rings, 0.0)
-    p_devices, well_pin, p_ring = _row(cell, [pmos, keeper, keeper, pmos], "ntap", False,
-                                       snap(n_ring.x1 + RING_GAP), 0.0, align="gate")
-    ring_top = max(n_ring.y1, p_ring.y1)
-    ring_bottom = min(n_ring.y0, p_ring.y0)
+    gate_line = -_gate_depth([pmos, keeper])
+    x_well = snap(n_ring.x1 + RING_GAP)
+    if clamp_body == "well":
+        p_devices, well_pin, p_ring = _row(cell, [pmos, pmos, keeper, keeper], "ntap", False, x_well, gate_line,
+                                           "gate")
+        k_devices, k_ring = p_devices[2:], p_ring
+    else:
+        p_devices, well_pin, p_ring = _row(cell, [pmos, pmos], "ntap", False, x_well, gate_line, "gate")
+        k_devices, _, k_ring = _row(cell, [keeper, keeper], "ntap", False, snap(p_ring.x1 + WELL_GAP), gate_line,
+                                    "gate")
+    rings = [n_ring, p_ring, k_ring]
+    ring_top = max(ring.y1 for ring in rings)
+    ring_bottom = min(ring.y0 for ring in rings)
+    ring_right = k_ring.x1
     (na, _), (nb, _) = n_devices
-    (pb, _), (ka, ka_box), (kb, kb_box), (pa, _) = p_devices
+    (pb, _), (pa, _) = p_devices[:2]
+    (ka, ka_box), (kb, kb_box) = k_devices
 
     # tracks above the rings, lowest first
     y_vout = snap(ring_top + 1.5)
@@ -186,7 +212,7 @@ def xcp_stage(wn=20, wp=30, fingers_n=4, fingers_p=6, ln=0.5, lp=0.35, cfly=5e-1
     half_stack = STACK_SIDE / 2
     stack_a_x = snap(n_ring.x0 + half_stack)
     ca_x = snap(max(0.0, stack_a_x + half_stack + LANDING - fly.width))
-    width = max(snap(p_ring.x1 + BOOST_GAP + kick.width), snap(ca_x + 2 * fly.width + PLATE_GAP))
+    width = max(snap(ring_right + BOOST_GAP + kick.width), snap(ca_x + 2 * fly.width + PLATE_GAP))
     while True:
         cka_x = snap(width - kick.width)
         # cb reaches over the rings far enough for the b stack to land on it
@@ -209,31 +235,32 @@ def xcp_stage(wn=20, wp=30, fingers_n=4, fingers_p=6, ln=0.5, lp=0.35, cfly=5e-1
     left, right = 0.0, width
     y_bottom = snap(min(ring_bottom - STUB_LENGTH, y_kick))
 
-    # gate stubs to the bottom edge; the transfer gates leave on a stack up to met4 too
+    # gate stubs to the bottom edge; the transfer gates leave on a stack up to met4 too,
+    # mpa's at the end of its bar next to the clamps
     gate_pins = {}
-    for port, pins in (("ngate_a", na), ("ngate_b", nb)):
+    for port, pins in (("ngate_a", na), ("ngate_b", nb), ("clamp_gate_a", ka), ("clamp_gate_b", kb)):
         gate_pins[port], _ = _gate_stub(cell, pins["g"], y_bottom)
-    gate_pins["pgate_a"], stack_pa = _gate_stub(cell, pa["g"], y_bottom, "met4", RISER_WIDTH)
+    gate_pins["pgate_a"], stack_pa = _gate_stub(cell, pa["g"], y_bottom, "met4", RISER_WIDTH, end="right")
     gate_pins["pgate_b"], stack_pb = _gate_stub(cell, pb["g"], y_bottom, "met4", RISER_WIDTH)
 
-    # cross-coupled clamps: each gate joins its neighbour's gate bar in met1 (mka to mpb,
-    # mkb to mpa); each drain crosses the other clamp to the far transfer gate, mkb's in
-    # met2 to the mpb-mka strap and mka's in met3 to mpa's stack
-    y_gate = pa["g"].box.center[1]
+    # clamp drains: mka's in met3 along the gate line to mpa's stack; mkb's down to the
+    # bottom strip of the rings, under every gate stub in met3 and up to mpb's stack
     half = RISER_WIDTH / 2
-    for left_gate, right_gate in ((pb["g"].box, ka["g"].box), (kb["g"].box, pa["g"].box)):
-        rect(cell, "met1", Box(left_gate.x1, left_gate.y0, right_gate.x0, left_gate.y1))
-    x_join = snap((pb["g"].box.x1 + ka["g"].box.x0) / 2)
-    x_drain, y_drain = kb["d"].box.center
-    _riser(cell, "met2", x_drain, y_drain, y_gate)
-    rect(cell, "met2", Box(snap(x_join - half), snap(y_gate - half), snap(x_drain + half), snap(y_gate + half)))
-    draw_vias(cell, "met1", "met2", _pad(x_join, y_gate, minimum_side("met1", "met2")))
+    y_gate = pa["g"].box.center[1]
+    y_under = snap(max(p_ring.y0, k_ring.y0) + strip_width() / 2)
     x_drain, y_drain = ka["d"].box.center
     draw_vias(cell, "met2", "met3", _pad(x_drain, y_drain))
     _riser(cell, "met3", x_drain, y_drain, y_gate)
-    rect(cell, "met3", Box(snap(x_drain - half), snap(y_gate - half), snap(stack_pa.center[0]), snap(y_gate + half)))
+    rect(cell, "met3", Box(snap(stack_pa.center[0]), snap(y_gate - half), snap(x_drain + half), snap(y_gate + half)))
+    x_drain, y_drain = kb["d"].box.center
+    x_stack, y_stack = stack_pb.center
+    draw_vias(cell, "met2", "met3", _pad(x_drain, y_drain))
+    _riser(cell, "met3", x_drain, y_drain, y_under)
+    _riser(cell, "met3", x_stack, y_stack, y_under)
+    rect(cell, "met3", Box(snap(x_stack - half), snap(y_under - half), snap(x_drain + half), snap(y_under + half)))
 
-    # clamp sources: one met1 strap, one met3 riser up to the clamp's track
+    # clamp sources: one met1 strap, one met3 riser up to the clamp's track; in a ring
+    # of their own the strap also reaches up to the ring's top strip, the clamps' body
     sources = Box(ka["s"].box.x0, ka["s"].box.y0, kb["s"].box.x1, ka["s"].box.y1)
     rect(cell, "met1", sources)
     x_clamp = snap((ka_box.x1 + kb_box.x0) / 2)
@@ -241,6 +268,8 @@ def xcp_stage(wn=20, wp=30, fingers_n=4, fingers_p=6, ln=0.5, lp=0.35, cfly=5e-1
     draw_vias(cell, "met1", "met3", _pad(x_clamp, sources.center[1]))
     _riser(cell, "met3", x_clamp, sources.center[1], y_clamp)
     draw_vias(cell, "met2", "met3", _pad(x_clamp, y_clamp))
+    if clamp_body == "source":
+        _riser(cell, "met1", x_clamp, sources.center[1], snap(k_ring.y1 - strip_width() / 2))
 
     # boost plates: a met4 route from each transfer gate's stack to the near side of its
     # plate's frame, ckb's right side and cka's left side
@@ -290,10 +319,10 @@ def xcp_stage(wn=20, wp=30, fingers_n=4, fingers_p=6, ln=0.5, lp=0.35, cfly=5e-1
     (vin_x if clamp == "vin" else vout_x).append(x_clamp)
 
     # pump node stacks, joined to the top plates by a met4 tongue: a over the ptap ring's
-    # left side, b past the ntap ring's right side, each under its own plate
+    # left side, b past the right side of the rings, each under its own plate
     stack_a = _clamped(stack_a_x, cap_a_box.x0 + LANDING + half_stack, cap_a_box.x1 - LANDING - half_stack,
                        "the a stack")
-    stack_b = _clamped(p_ring.x1 - half_stack, cap_b_box.x0 + LANDING + half_stack,
+    stack_b = _clamped(ring_right - half_stack, cap_b_box.x0 + LANDING + half_stack,
                        min(cap_b_box.x1 - LANDING, kick_a_box.x0 - BOOST_GAP) - half_stack, "the b stack")
     for x, y, cap in ((stack_a, y_a, cap_a), (stack_b, y_b, cap_b)):
         stack = draw_vias(cell, "met2", "met4", _pad(x, y, STACK_SIDE))

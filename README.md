@@ -8,8 +8,8 @@ Two commands, run from a clone of the repository, do everything. Each creates th
 
 | command | what it does |
 |---|---|
-| `make signoff` | builds the stage cell into `build/` and signs it off with `signoff run signoff/xcp5.toml` |
-| `make test` | builds the stage cell, runs the tests, runs the sign-off whole and prints the open items of `signoff/pending` |
+| `make signoff` | builds the stage cells into `build/` and signs them off with `signoff run signoff/xcp5.toml` |
+| `make test` | builds the stage cells, runs the tests, runs the sign-off whole and prints the open items of `signoff/pending` |
 
 CI runs `.ci/run`, which installs what is missing and calls `make test` with an empty home folder.
 
@@ -34,6 +34,9 @@ The generators are called from Python or from the command line. Without `-o`, a 
     gaulay device tap --kind ptap --width 20 --height 10 --thick-oxide
     gaulay device via --bottom met1 --top met4 --width 1 --height 1
     gaulay cell xcp_stage --wn 40 --fingers-n 8 --wp 60 --fingers-p 12 --cboost 2p --clamp vout -o build/xcp_stage
+    gaulay cell xcp5_stage --stage 1
+
+`gaulay cell xcp5_stage --stage N` draws stage N of the chosen design at the sizes of the topology study, as the cell `xcp5_stageN`, and `make stage` writes all five.
 
 A device the kit lacks, a size under the kit's minimum or a capacitance that is not a positive number stops the command with a message that names the argument, and nothing is written.
 
