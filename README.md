@@ -1,6 +1,6 @@
 # gaulay
 
-gaulay is a Python package that draws SKY130 layout with gdstk, and the home of xcp5, the stage-trimmable charge pump of a thermoelectric harvester front end. Each generator returns its cell, its pins on labelled metal and a SPICE subcircuit written apart from the drawing code, so that LVS compares two independent descriptions. The first signed-off cell is xcp_stage, one cross-coupled stage of the pump.
+gaulay is a Python package that draws SKY130 layout with gdstk, and the home of xcp5, the stage-trimmable charge pump of a thermoelectric harvester front end. Each generator returns its cell, its pins on labelled metal and a SPICE subcircuit written apart from the drawing code, so that LVS compares two independent descriptions. The signed-off cells are the stages of the pump. The whole pump exists as a schematic, which the sign-off simulates at nine corners until its layout lands. `doc/topology_study.rst` explains the stage's gate drive and sizes.
 
 ## Setting up a fresh machine
 
@@ -8,8 +8,8 @@ Two commands, run from a clone of the repository, do everything. Each creates th
 
 | command | what it does |
 |---|---|
-| `make signoff` | builds the stage cells into `build/` and signs them off with `signoff run signoff/xcp5.toml` |
-| `make test` | builds the stage cells, runs the tests, runs the sign-off whole and prints the open items of `signoff/pending` |
+| `make signoff` | builds the stage cells and the pump's schematics into `build/` and signs them off with `signoff run signoff/xcp5.toml` |
+| `make test` | builds the same, runs the tests, runs the sign-off whole and prints the open items of `signoff/pending` |
 
 CI runs `.ci/run`, which installs what is missing and calls `make test` with an empty home folder.
 
@@ -18,10 +18,10 @@ CI runs `.ci/run`, which installs what is missing and calls `make test` with an 
 | tool | use |
 |---|---|
 | `signoff` | the project's sign-off: DRC, LVS and extraction of every cell against the locked specification |
-| ngspice | the MIM unit's capacitance by the kit's model and the stress check's bench, in the tests |
+| ngspice | the benches, the hand model's comparisons, the MIM unit's capacitance and the stress bench, in the tests and the study |
 | Magic, Netgen, KLayout | called by `signoff` |
 | sky130A under `$PDK_ROOT` | layer map, rule deck and device models |
-| Python 3.10 or newer | the package, with gdstk, numpy, klayout and pytest from PyPI |
+| Python 3.11 or newer | the package, with gdstk, numpy, klayout and pytest from PyPI |
 
 `signoff` is a tool this project needs and does not contain. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is on the list in `signoff/pending`, which CI prints.
 
@@ -40,11 +40,32 @@ The generators are called from Python or from the command line. Without `-o`, a 
 
 A device the kit lacks, a size under the kit's minimum or a capacitance that is not a positive number stops the command with a message that names the argument, and nothing is written.
 
+## The pump
+
+`gaulay schematic xcp5 --design NAME -o FILE` writes the five-stage schematic of a design of the topology study, with its tap gates. `boost_input` is the design of xcp5, and `make schematics` writes it and the study's other attempts to `build/xcp5_NAME.spice`. The sign-off configuration picks the design with its variable `design`.
+
+| bench | what it measures |
+|---|---|
+| `benches/load.sp` | rows vout5, ripple, load_drift and efficiency: the TEG through 50 Ω, fixed sine clocks, a 10 µA sink and 20 pF, run in 2 µs chunks until the tail estimator holds the remaining error under 1 mV |
+| `benches/stress.sp` | the stress check's run: VTEG 0.3 V at tap 3, tap 5 and tap 3 again |
+
+`python -m gaulay.checks.timestep benches/load.sp --step 0.4e-9` reruns the typical point at half the bench's maximum step and fails when the two readings differ by more than 2 mV.
+
+## The topology study
+
+| command | what it does |
+|---|---|
+| `make study` | runs the load bench at nine corners and the branch-current bench for each design of the study, then the stress check at nine corners |
+| `make study-table` | rewrites `gaulay/model/branch_reference.csv`, the branch currents from which the sizes of xcp5 follow |
+| `make study-fit` | rewrites `gaulay/model/fit_tt.json`, the hand model's switch loss and stage power fitted at tt |
+
+The last two change the design, so their outputs are committed with the sizes they give.
+
 ## Device stress check
 
 The stress check reads a netlist written by gaulay and the ngspice ASCII raw file of a tran run of a bench that instantiates it. The bench writes the raw file with `set filetype=ascii` and `write FILE` followed by the node voltages that the devices need.
 
-    python -m gaulay.checks.stress NETLIST TOP INSTANCE RAW
+    python -m gaulay.checks.stress NETLIST TOP INSTANCE RAW [--nets NETS] [--since SECONDS]
 
 | argument | meaning |
 |---|---|
@@ -53,6 +74,7 @@ The stress check reads a netlist written by gaulay and the ngspice ASCII raw fil
 | `INSTANCE` | the bench's instance name of `TOP`, such as `xdut` |
 | `RAW` | the ASCII raw file of the tran run |
 | `--nets` | the bench's nets on the ports of `TOP` in port order, separated by commas |
+| `--since` | judge from this time on, leaving out a run's settling from set start values |
 
 Without `--nets`, each port of `TOP` is taken to be on a bench net of the same name. For every MOS device at every time point, the check takes the largest voltage between two of its terminals against the device's `rated_volts` in `gaulay.tech.MOS`, and the forward bias of its source and drain junctions against the range of the kit's models. It prints one line per figure, followed by the worst device and the time of its worst value on lines of their own (`_device`, `_time`).
 
@@ -68,7 +90,8 @@ A polarity without devices has no junction line. The last line is `stress_check 
 
 | folder | contents |
 |---|---|
-| `gaulay/` | technology, devices, blocks, checks, netlist writer and command line |
+| `gaulay/` | technology, devices, blocks, the hand model and study, checks, netlist writer and command line |
+| `benches/` | ngspice benches of the pump |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `tests/` | pytest, with the project's own inputs in `tests/cases` |
-| `doc/` | the stage cell's reference page and the design review table |
+| `doc/` | the stage cell's reference page, the topology study and the design review table |
