@@ -24,7 +24,9 @@ Branch currents
     at 0.2 V a stage, twice the 0.1 V of rows step54 and step43, against the
     1 µA of those rows. The column "moved" is the largest change of a stage's
     current between the windows ending at 0.5 µs and at 1 µs, in µA. A large
-    figure there means that the boost nodes had not settled.
+    figure there means that the boost nodes had not settled. A test holds
+    the nodes at the levels of a free-running load run at tt and 5 µA, where
+    the mean of the five stage currents must match the load within 15 %.
 
 Load runs
     ``signoff sim signoff/xcp5.toml load --schematic --samples 0 --at stages=5

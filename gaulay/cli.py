@@ -48,7 +48,6 @@ def _xcp5_stage(options):
 
 def _xcp5(options):
     from gaulay.blocks.xcp import schematic
-    from gaulay.errors import InputError
     from gaulay.model.design import DESIGNS
     if options.design not in DESIGNS:
         raise InputError("design", f"{options.design!r} is not a design of the study; known are {', '.join(DESIGNS)}")

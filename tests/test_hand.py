@@ -94,6 +94,17 @@ def test_fitted_clock_power_within_tolerance(transistor_run, stages, matches):
     assert (relative(model, transistor_run["pclk_uw"] * 1e-6) < TOLERANCE) == matches
 
 
+def test_branch_bench_reads_the_load_at_the_load_run_levels(transistor_run):
+    # Held at the period-averaged node levels of a free-running pump, the stages must deliver that
+    # pump's 5 uA; reading one branch or a half period alone would give half or twice that. A
+    # stage's current moves about 1 uA for each millivolt of its levels, and a held node has none
+    # of the running node's ripple, so single stages scatter by a few uA and their mean is compared.
+    design = DESIGNS["boost_input"]()
+    levels = [transistor_run[f"v{index}"] for index in range(len(design.stages) + 1)]
+    late, _ = study.stage_currents(design, spice.corner("tt"), levels)
+    assert sum(late) / len(late) == pytest.approx(5e-6, rel=0.15)
+
+
 def test_fit_recovers_known_loss():
     truth = hand.SwitchLoss(500.0, 1000.0, 0.1, -0.02)
     points = [(current, vsb, truth(current, vsb)) for current in (1e-6, 10e-6) for vsb in (0.2, 0.6, 1.0)]

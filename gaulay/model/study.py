@@ -4,9 +4,11 @@ import json
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import replace
 
 from gaulay import spice
 from gaulay.blocks.xcp import node, schematic
+from gaulay.checks import stress as check
 from gaulay.model import hand
 
 # stage gains at which the branch currents are read: 0.16 V puts v5 at 1.0 V for the
@@ -21,23 +23,25 @@ LOAD_BENCH = os.path.join(os.path.dirname(os.path.dirname(HERE)), "benches", "lo
 FIT_LOADS = (1e-6, 10e-6)
 
 
-def forced_bench(design, gain):
-    """A deck that holds every stage node at vdd plus gain per stage and reads what each stage delivers."""
+def forced_bench(design, levels):
+    """A deck that holds the pump input and every stage node at levels and reads what each stage delivers."""
     stages = len(design.stages)
-    lines = [f"branch currents of {design.name} at {gain:g} V a stage",
+    if len(levels) != stages + 1:
+        raise ValueError(f"{design.name} needs {stages + 1} levels, the input and each stage node")
+    lines = [f"branch currents of {design.name}",
              f"xdut vin clk1 clk2 0 0 0 v5 v5 v5 vout v5 0 {' '.join(node(k) for k in range(1, stages))} "
              f"{' '.join(f'o{k}' for k in range(1, stages + 1))} xcp5_forced",
-             "vin vin 0 {vdd}",
+             f"vin vin 0 {levels[0]:.6g}",
              "vclk1 clk1 0 sin({vdd} {vdd} 100meg 0 0 0)",
              "vclk2 clk2 0 sin({vdd} {vdd} 100meg 0 0 180)",
              "rout vout 0 1g"]
     starts = []
     for index, stage in enumerate(design.stages, start=1):
-        lines.append(f"vforce{index} {node(index)} 0 {{vdd + {index * gain:g}}}")
+        lines.append(f"vforce{index} {node(index)} 0 {levels[index]:.6g}")
         lines.append(f"vsense{index} o{index} {node(index)} 0")
-        top = index - 1 if stage.clamp == "vin" else index
+        top = levels[index - 1] if stage.clamp == "vin" else levels[index]
         for net in (f"xdut.ga{index}", f"xdut.gb{index}"):
-            starts.append(f"v({net})={{vdd + {top * gain:g} - vdd}}")
+            starts.append(f"v({net})={{{top:.6g} - vdd}}")
     lines.append(".ic " + " ".join(starts))
     lines += [".control", "set num_threads=1", "save " + " ".join(f"i(vsense{k})" for k in range(1, stages + 1)),
               f"tran 0.2n {SETTLE:g} 0 0.2n"]
@@ -50,26 +54,32 @@ def forced_bench(design, gain):
     return "\n".join(lines) + "\n"
 
 
+def uniform(corner, stages, gain):
+    return [corner.vdd + index * gain for index in range(stages + 1)]
+
+
+def stage_currents(design, corner, levels):
+    """What each stage delivers into its held node, late and early in the run."""
+    cells = schematic(design, "xcp5_forced", forced=True).text()
+    figures = spice.run(forced_bench(design, levels), cells, corner, timeout=900)
+    count = len(design.stages)
+    try:
+        return [figures[f"stage{k}"] for k in range(1, count + 1)], [figures[f"early{k}"] for k in range(1, count + 1)]
+    except KeyError as missing:
+        raise spice.SimulationError(f"the branch bench printed no {missing} at {corner.name}") from None
+
+
 def branch_currents(design, corners, gain, workers=2):
     """Stage by stage and corner by corner, the current each branch passes averaged over its half period.
 
     Each branch moves its charge in its own half period, so that average equals the
     stage's output current when both branches work.
     """
-    cells = schematic(design, "xcp5_forced", forced=True).text()
-    deck = forced_bench(design, gain)
-
     def one(corner):
-        figures = spice.run(deck, cells, corner, timeout=900)
-        try:
-            return corner.name, [figures[f"stage{k}"] for k in range(1, len(design.stages) + 1)], \
-                [figures[f"early{k}"] for k in range(1, len(design.stages) + 1)]
-        except KeyError as missing:
-            raise spice.SimulationError(f"the branch bench printed no {missing} at {corner.name}") from None
+        return corner.name, stage_currents(design, corner, uniform(corner, len(design.stages), gain))
 
     with ThreadPoolExecutor(workers) as pool:
-        results = list(pool.map(one, corners))
-    return {name: (late, early) for name, late, early in results}
+        return dict(pool.map(one, corners))
 
 
 def write_table(path, currents, gain, need, design):
@@ -144,8 +154,6 @@ BENCH_NETS = "vin,clk1,clk2,s3,s4,s5,s3_b,s4_b,s5_b,vout,v5,0"
 
 def stress(design, corner, folder):
     """The stress check over tap 3, tap 5 and tap 3 again at the absolute maximum TEG voltage."""
-    from dataclasses import replace
-    from gaulay.checks import stress as check
     with open(STRESS_BENCH) as stream:
         body = stream.read()
     netlist = schematic(design).text()
