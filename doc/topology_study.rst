@@ -27,6 +27,7 @@ Branch currents
     figure there means that the boost nodes had not settled. A test holds
     the nodes at the levels of a free-running load run at tt and 5 µA, where
     the mean of the five stage currents must match the load within 15 %.
+    The tables below come from runs of this command on 2026-12-20.
 
 Load runs
     ``signoff sim signoff/xcp5.toml load --schematic --samples 0 --at stages=5
