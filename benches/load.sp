@@ -50,11 +50,16 @@ let tstop = (chunks + 1) * spacing
 stop when time > $&tnext
 tran $&step $&tstop 0 $&step
 
-* period-averaged output every 2 us until the tail estimate holds
+* Period-averaged output every 2 us until the tail estimate holds. meas prints and keeps
+* seven digits, so each sample is read as an offset from the one before, which keeps
+* the changes exact to a fraction of a microvolt.
+let reference = 0
 while converged = 0
   let tfrom = tnext - window
-  meas tran mean avg v(vout) from=$&tfrom to=$&tnext
-  let samples[n] = mean
+  let shifted = v(vout) - reference
+  meas tran offset avg shifted from=$&tfrom to=$&tnext
+  let samples[n] = reference + offset
+  let reference = samples[n]
   if n >= 3
     let d2 = samples[n] - samples[n - 1]
     let d1 = samples[n - 1] - samples[n - 2]
@@ -63,9 +68,9 @@ while converged = 0
     if abs(d1) > larger
       let larger = abs(d1)
     end
-    * remaining error for a tail that decays no slower than r = 0.95
+    * under the noise floor no ratio is fitted; 19 times the change bounds a tail with r up to 0.95
     let estimate = 19 * larger
-    if larger < limit / 19
+    if larger < floor
       let converged = 1
     end
     if converged = 0
@@ -104,15 +109,16 @@ while converged = 0
   end
 end
 
-* an unconverged run keeps the bound that holds for any decay, so its drift fails
+* An unconverged run prints what a tail with r = 0.99 would leave, which is over the
+* limit for any change above the noise floor, so its drift fails.
 if converged = -1
-  if estimate < 19 * larger
-    let estimate = 19 * larger
+  if estimate < 99 * larger
+    let estimate = 99 * larger
   end
 end
 
 let tfrom = tnext - window
-meas tran level avg v(vout) from=$&tfrom to=$&tnext
+let level = samples[n]
 meas tran high max v(vout) from=$&tfrom to=$&tnext
 meas tran low min v(vout) from=$&tfrom to=$&tnext
 meas tran iin avg i(vteg) from=$&tfrom to=$&tnext

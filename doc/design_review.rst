@@ -129,22 +129,27 @@ Findings of the plan
      - high
      - A final value read where raw drift first falls to 1 mV per 2 µs
        passes a settling of 55 µs.
-     - Open in part. The load bench uses the plan's tail estimator. No
-       settle bench and no estimator tests of their own yet.
+     - Open in part. ``tests/test_tail.py`` feeds the load bench a stand-in
+       pump whose output follows the 14 µs tail of this finding: the bench
+       runs past the point where the output changes 1 mV per 2 µs and stops
+       within 1 mV of the end, and cut off at that point it prints a failing
+       drift. No settle bench yet.
    * - R17
      - high
      - Three samples see only the fastest mode of a two-mode tail.
-     - Open in part. The load bench stops only when the last two ratios
-       agree within 0.05. That rule does not catch a slow mode hidden under a
-       fast one: in a run outside the committed flow, the reference sizes of
-       the third attempt's topology stopped at 12 µs at ss −20 °C, and the
-       same start run on to 60 µs was 5.6 mV lower and still falling. The
-       chosen design has no such slow mode. No estimator tests yet.
+     - Open in part. ``tests/test_tail.py`` runs both tails of this finding
+       through the load bench, which stops within 1 mV of their ends. The
+       rule does not catch a slow mode hidden under a fast one: in a run
+       outside the committed flow, the reference sizes of the third attempt's
+       topology stopped at 12 µs at ss −20 °C, and the same start run on to
+       60 µs was 5.6 mV lower and still falling. The chosen design has no
+       such slow mode.
    * - R18
      - medium
      - Solver scatter of 10 µV fails a converged run.
-     - Open in part. The load bench has the 50 µV floor. No estimator test
-       yet.
+     - Closed for the load bench. ``tests/test_tail.py`` passes the
+       alternating 10 µV wobble of this finding, and passes a steady ramp of
+       49 µV per 2 µs and fails one of 51 µV.
    * - R19
      - high
      - A final value converged only to 1 mV misplaces the settle band.

@@ -1,0 +1,64 @@
+import pytest
+
+from gaulay import spice
+
+from test_bench import load_bench
+
+CORNER = spice.Corner("synthetic", "tt", 0.2, 27)
+INNER = [f"v{index}" for index in range(1, 5)] + [f"g{branch}{index}" for index in range(1, 6) for branch in "ab"]
+
+
+def pump(output):
+    """A stand-in for xcp5 whose output follows a given function of time, with the nets the bench starts."""
+    lines = [".subckt xcp5 vin clk1 clk2 s3 s4 s5 s3_b s4_b s5_b vout v5 vss",
+             f"bout vout vss v={output}", "rv5 v5 vss 1k", "rin vin vss 1k"]
+    lines += [f"r{net} {net} vss 1k" for net in INNER]
+    lines.append(".ends xcp5")
+    return "\n".join(lines) + "\n"
+
+
+# vout is printed to six digits
+PRINTED = 1e-5
+
+
+def run(output, chunks=50):
+    return spice.run(load_bench(), pump(output), CORNER, {"stages": 5, "chunks": chunks}, models=False, timeout=300)
+
+
+def test_slow_tail_runs_on_past_one_millivolt_a_step():
+    # the 14 us tail of finding R16: raw drift reaches 1 mV per 2 us with 6.5 mV still to go
+    figures = run("1.5 - 0.3 * exp(-time / 14u)")
+    assert figures["drift"] <= 1.0
+    assert 1.5 - figures["vout"] <= figures["drift"] * 1e-3 + PRINTED
+
+
+def test_slow_tail_cut_short_fails():
+    # cut at 54 us, where the raw change has just fallen to 1 mV per 2 us
+    figures = run("1.5 - 0.3 * exp(-time / 14u)", chunks=27)
+    assert figures["drift"] > 1.0
+
+
+def test_two_mode_tail_is_not_taken_early():
+    # finding R17: 0.6 V at 2 us and 8 mV at 14 us; the plan stops it at 30 us with 0.94 mV to go
+    figures = run("1.2 - 0.6 * exp(-time / 2u) - 8m * exp(-time / 14u)")
+    assert figures["drift"] <= 1.0
+    assert 1.2 - figures["vout"] <= 1e-3 + PRINTED
+
+
+def test_stale_start_is_not_taken_early():
+    # finding R17: 0.1 V high at 2 us and 10 mV low at 14 us; the plan stops it at 34 us with 0.88 mV to go
+    figures = run("1.2 + 0.1 * exp(-time / 2u) - 10m * exp(-time / 14u)")
+    assert figures["drift"] <= 1.0
+    assert abs(1.2 - figures["vout"]) <= 1e-3 + PRINTED
+
+
+def test_wobble_under_the_noise_floor_passes():
+    # finding R18: period averages that alternate by 20 uV every 2 us
+    figures = run("1.04613 + 10u * sgn(sin(2 * pi * (time - 1u) / 4u))")
+    assert figures["drift"] <= 1.0
+
+
+@pytest.mark.parametrize("slope, passed", [(49e-6 / 2e-6, True), (51e-6 / 2e-6, False)])
+def test_steady_ramp_either_side_of_the_noise_floor(slope, passed):
+    figures = run(f"1.3 + {slope:.6g} * time")
+    assert (figures["drift"] <= 1.0) is passed
