@@ -159,3 +159,67 @@ Findings of the plan
      - Settle and calib runs break the CI budget.
      - Open in part. The load bench's cost is measured. No settle or calib
        bench yet.
+
+Review of the changed gate drive
+--------------------------------
+
+The topology study changed the plan's stage: the boost nodes are clamped at the
+stage input instead of the stage output, the clamps of stages 2 to 5 are gated
+from the previous stage, and the clamps sit in an n-well of their own. A fresh
+reviewer, given only the specification, the plan and a description of the
+change, worked failing cases on a schematic of its own with the kit's models
+(no layout parasitics, 0.1 ns maximum step). Its reconstruction read vout5 as
+1.349 V at ff 85 °C, against this repository's 1.335 V. Its findings:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 40 45
+
+   * - Finding
+     - Severity
+     - Failing case
+     - State in this repository
+   * - C1
+     - medium
+     - When off, the transfer switch sees minus the stage gain from gate to
+       source, −0.235 V at ff 85 °C against a threshold of about 0.2 V. Its
+       back flow raises the clock power to 101 µW at ff 85 °C, and the
+       efficiency row misses at tt 85 °C (23 %), ff 27 °C (24 %) and
+       ff 85 °C (13 %), and at tt 27 °C with VTEG 0.3 V (18 %).
+     - Open. The sign-off reads the stretch row efficiency below 35 % at the
+       same three corners. The reviewer's remedy, a gate that swings by the
+       stage gain plus the boost swing, is not simulated here.
+   * - C2
+     - high
+     - At ff 85 °C the boost nodes rise above the clamp wells and the top
+       plates above the transfer wells by 0.10 to 0.12 V in steady state,
+       past the model's 0.1 V.
+     - Open, and seen by the stress check here as 0.12 V at ff 85 °C and
+       VTEG 0.3 V. Listed under R9.
+   * - C3
+     - medium
+     - The trim from tap 3 to tap 5 pulls v5 down by 0.31 V at tt 27 °C, and
+       the stage-5 transfer well is forward-biased by 0.45 V at tt 27 °C and
+       0.52 V at ss −20 °C at 1 µA. A 3 µs select ramp leaves 0.20 V at
+       ss −20 °C, so the select logic would need a current limit.
+     - Open. The stress run here gives 0.66 V at ss −20 °C with 10 µA, and
+       ``tests/test_stress_run.py`` keeps it as a listed miss.
+   * - C4
+     - medium
+     - Starting from 0 V at VTEG 0.17 V, the top plates and boost nodes rise
+       above their wells by up to 0.41 V at ss −20 °C, for 21 µs.
+     - Open. The stress bench here covers the load and both trims, not the
+       start-up, and no startup bench is built.
+   * - C5
+     - medium
+     - One charge switch of stage 3 swapped to nfet_01v8 leaves vout5 at
+       1.295 V at ff 85 °C, so the planned fault entry on spec:vout5 would
+       not be caught. Both switches of one stage drop it to 0.55 V. The
+       branch-balance check sees the single switch on v3 as 31 mV of ripple
+       at f against 6 mV at 2f.
+     - Open. No fault and no branch-balance check are built yet.
+
+The reviewer found no failure of vout5 (1.349 to 1.672 V), of the ripple
+(at most 3.9 mV), of device ratings at VTEG 0.3 V (2.96 V at most on the
+stage-5 natives against 3.3 V), of native junctions, or of settling and steps
+in its own runs. It ran no mismatch and no calibration case.

@@ -36,14 +36,14 @@ Load runs
     under 1 mV, or after 100 µs. The figures below come from these runs, made
     on 2026-12-20 on the committed schematics.
 
-.. csv-table:: vout5 in volts at five stages, 10 uA and 20 pF, from the named runs; a run that ended unconverged shows its remaining error
+.. csv-table:: vout5 in volts at five stages, 10 uA and 20 pF, from the named runs, with the runs that ended unconverged
    :header: "corner", "boost_output", "per_stage_output", "boost_input_partner", "boost_input"
 
    tt, "1.448", "1.541", "1.592", "1.608"
-   tt_cold, "1.253 (2.5 mV left at 100 us)", "1.395 (1.9 mV left at 100 us)", "1.649", "1.667"
+   tt_cold, "1.253, unconverged at 100 us", "1.395, unconverged at 100 us", "1.649", "1.667"
    tt_hot, "1.449", "1.538", "1.445", "1.467"
-   ss_cold, "0.951 (12.8 mV left at 100 us)", "1.094 (5.6 mV left at 100 us)", "1.540 (1.7 mV left at 100 us)", "1.560"
-   ss_room, "1.198", "1.334 (22.5 mV left at 100 us)", "1.598", "1.613"
+   ss_cold, "0.951, unconverged at 100 us", "1.094, unconverged at 100 us", "1.540, unconverged at 100 us", "1.560"
+   ss_room, "1.198", "1.334, unconverged at 100 us", "1.598", "1.613"
    ss_hot, "1.416", "1.502", "1.531", "1.547"
    ff_cold, "1.496", "1.592", "1.632", "1.649"
    ff_room, "1.488", "1.586", "1.500", "1.522"
@@ -302,7 +302,8 @@ few, or without the factor 2, fails each comparison.
 Cost
 ----
 
-One load run at tt converges in 8 µs of simulated time and took 7.8 s on one
-core. The slowest, ss at −20 °C, converges in 18 µs and took 18.2 s. The
+One load run at tt converges in 8 µs of simulated time and took 8.5 s on one
+core. The slowest, ss at −20 °C, converges in 18 µs and took 17.7 s. Both were
+timed on the decks of the attempt's named run, rerun alone on one core. The
 bench's maximum step is 0.4 ns, and a rerun at tt with 0.2 ns agrees within
 2 mV in the tests.
