@@ -7,6 +7,7 @@ import tempfile
 
 import gdstk
 
+from gaulay import spice
 from gaulay.checks import CheckError
 from gaulay.tech import LAYERS
 
@@ -38,9 +39,10 @@ def drawn_plates(gds, cell_name):
 
 
 def deck(model, w, l, corner):
-    library = os.path.join(os.environ.get("PDK_ROOT", ""), "sky130A", "libs.tech", "combined", "sky130.lib.spice")
-    if not os.environ.get("PDK_ROOT") or not os.path.isfile(library):
-        raise CheckError("PDK_ROOT does not hold sky130A's combined model library")
+    try:
+        library = spice.library()
+    except spice.SimulationError as error:
+        raise CheckError(str(error)) from None
     return "\n".join([
         "mim unit against the kit model",
         f".lib {library} {corner}",

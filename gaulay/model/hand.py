@@ -43,6 +43,11 @@ def output_resistance(pump):
     return pump.stages / (2 * pump.frequency * (pump.cfly + pump.parasitic))
 
 
+def ideal_gain(pump, iout):
+    """A stage's gain with ideal switches: the coupled swing less what each branch gives up to the load."""
+    return pump.alpha * pump.swing - iout / (2 * pump.frequency * (pump.cfly + pump.parasitic))
+
+
 def input_voltage(pump, iin):
     return pump.vteg - pump.source_resistance * iin
 
@@ -52,8 +57,7 @@ def stage_voltages(pump, iout, loss=NO_LOSS, leakage=0.0):
     voltage = input_voltage(pump, iout + leakage)
     voltages = [voltage]
     for _ in range(pump.stages):
-        gain = pump.alpha * pump.swing - iout / (2 * pump.frequency * (pump.cfly + pump.parasitic)) - loss(iout, voltage)
-        voltage += gain
+        voltage += ideal_gain(pump, iout) - loss(iout, voltage)
         voltages.append(voltage)
     return voltages
 
@@ -91,5 +95,5 @@ def fit_loss(points):
 
 def measured_losses(pump, iout, voltages):
     """Per-stage switch loss from simulated node voltages: ideal gain minus the simulated gain."""
-    ideal = pump.alpha * pump.swing - iout / (2 * pump.frequency * (pump.cfly + pump.parasitic))
+    ideal = ideal_gain(pump, iout)
     return [(iout, low, ideal - (high - low)) for low, high in zip(voltages, voltages[1:])]
