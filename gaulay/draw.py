@@ -5,7 +5,8 @@ from dataclasses import dataclass
 
 import gdstk
 
-from gaulay.tech import GRID, LABELS, LAYERS, PINS, snap
+from gaulay import netlist
+from gaulay.tech import GRID, LABELS, LAYERS, PINS, ROUTING, snap
 
 
 @dataclass(frozen=True)
@@ -163,3 +164,30 @@ def write(drawn, stem):
         for path, _ in staged:
             if os.path.exists(path):
                 os.remove(path)
+
+
+def read(stem):
+    """A cell that write() left at stem, read back from its three files."""
+    library = gdstk.read_gds(stem + ".gds")
+    tops = library.top_level()
+    if len(tops) != 1:
+        raise ValueError(f"{stem}.gds holds {len(tops)} top cells, not one")
+    cell = tops[0]
+    pins = []
+    with open(stem + ".pins") as stream:
+        for number, line in enumerate(stream, 1):
+            words = line.split()
+            if len(words) != 6 or words[1] not in ROUTING:
+                raise ValueError(f"{stem}.pins line {number}: {line.strip()!r} is not NAME LAYER X0 Y0 X1 Y1")
+            try:
+                corners = [float(word) for word in words[2:]]
+            except ValueError:
+                raise ValueError(f"{stem}.pins line {number}: {line.strip()!r} has a corner that is not a number") from None
+            pins.append(Pin(words[0], words[1], Box(*corners)))
+    with open(stem + ".spice") as stream:
+        circuit = netlist.read_subcircuit(stream.read(), cell.name)
+    missing = sorted(set(circuit.ports) - {pin.name for pin in pins})
+    if missing:
+        raise ValueError(f"{stem}.pins lacks the ports {', '.join(missing)}")
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    return Drawn(cell.name, cell, pins, circuit, Box(snap(x0), snap(y0), snap(x1), snap(y1)))

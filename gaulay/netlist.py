@@ -82,5 +82,47 @@ def mim_unit(name, device, w, l):
     return circuit
 
 
+class Imported:
+    """A subcircuit read back from a netlist file that gaulay wrote, with the definitions it needs."""
+
+    def __init__(self, name, ports, blocks):
+        self.name = name
+        self.ports = list(ports)
+        self.blocks = list(blocks)
+
+    def definitions(self):
+        return list(self.blocks)
+
+    def text(self):
+        return "\n\n".join(self.blocks) + "\n"
+
+
+def read_subcircuit(text, name):
+    """The subcircuit name of a netlist text, with every definition of the text kept ahead of it."""
+    blocks, current, ports = [], None, {}
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words or line.startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if current is not None or len(words) < 2:
+                raise ValueError(f"line {number}: a .subckt inside another, or without a name")
+            current = [line]
+            ports[words[1]] = words[2:]
+        elif current is None:
+            raise ValueError(f"line {number}: {line.strip()!r} lies outside any .subckt")
+        else:
+            current.append(line)
+            if keyword == ".ends":
+                blocks.append("\n".join(current))
+                current = None
+    if current is not None:
+        raise ValueError("the last .subckt has no .ends")
+    if name not in ports:
+        raise ValueError(f"no .subckt {name}")
+    return Imported(name, ports[name], blocks)
+
+
 def single_net(name, port):
     return Subcircuit(name, [port])

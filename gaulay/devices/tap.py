@@ -23,16 +23,31 @@ def _sides(width, height, strip):
     ]
 
 
-def tap(kind, width, height, ring=True, thick_oxide=False):
-    """A tap strip, or a ring of tap whose outer edge is width by height, with li and met1 over its contacts."""
+WELLS = ("full", "band")
+
+
+def well_inside():
+    """How far the n-well of a well ring reaches inside the ring's tap, so that it keeps nwell.1."""
+    return snap_up(max(rule("difftap.10"), rule("nwell.1") - strip_width() - rule("difftap.10")))
+
+
+def tap(kind, width, height, ring=True, thick_oxide=False, well="full"):
+    """A tap strip, or a ring of tap whose outer edge is width by height, with li and met1 over its contacts.
+
+    An ntap's n-well covers the whole outline, or with well "band" only a band under a
+    ring, which leaves the inside to other wells and to n-type devices.
+    """
     if kind not in KINDS:
         raise InputError("kind", f"{kind!r} is not a tap; known are {', '.join(KINDS)}")
+    if well not in WELLS or (well == "band" and not ring):
+        raise InputError("well", f"{well!r} is not a well of a {'ring' if ring else 'strip'}")
     strip = strip_width()
     least = 3 * strip + rule("difftap.3") if ring else strip
     purpose = f"a {kind} {'ring' if ring else 'strip'}"
     width = arguments.extent(width, least, "width", purpose)
     height = arguments.extent(height, least, "height", purpose)
-    name = f"{kind}_{'ring' if ring else 'strip'}_{width:g}x{height:g}{'_hv' if thick_oxide else ''}".replace(".", "p")
+    name = f"{kind}_{'ring' if ring else 'strip'}_{width:g}x{height:g}{'_hv' if thick_oxide else ''}"
+    name = (name + ("_well_band" if well == "band" else "")).replace(".", "p")
     cell = gdstk.Cell(name)
     mcon, space, _ = CUT_RULES["mcon"]
     metal = snap_up(mcon + 2 * rule("m1.5"))
@@ -59,8 +74,13 @@ def tap(kind, width, height, ring=True, thick_oxide=False):
             centre = side.center[0]
             band = Box(snap(centre - metal / 2), 0, snap(centre + metal / 2), height)
         metals.append(rect(cell, "met1", band))
-    if kind == "ntap":
+    if kind == "ntap" and well == "full":
         rect(cell, "nwell", outer.grow(rule("difftap.10")))
+    elif kind == "ntap":
+        outline = outer.grow(rule("difftap.10"))
+        across = snap(rule("difftap.10") + strip + well_inside())
+        for side in _sides(outline.width, outline.height, across):
+            rect(cell, "nwell", side.moved(outline.x0, outline.y0))
     if thick_oxide:
         rect(cell, "hvi", outer.grow(rule("hvdifftap.22")))
     return finish(cell, [Pin("tap", "met1", metals[0])], netlist.single_net(name, "tap"))
