@@ -1,0 +1,194 @@
+import gdstk
+
+from gaulay import arguments, netlist
+from gaulay.devices.mim import frame, mim, unit
+from gaulay.devices.via import CUT_RULES
+from gaulay.draw import Box, Pin, cuts, finish, place, rect
+from gaulay.errors import InputError
+from gaulay.tech import rule, snap
+
+# capm to capm of neighbouring units. Units on separate met3 plates need capm.2b between
+# the plates, and Magic asks 1.34 um (capm.11) from a capm to another plate's met3. The
+# ring check takes at most 2.0 um between a unit and the next one of its ring.
+UNIT_SPACE = snap(max(rule("capm.2a"),
+                      rule("capm.2b") + 2 * rule("capm.3"),
+                      rule("m3.2") + 2 * rule("capm.3"),
+                      rule("capm.11") + rule("capm.3")))
+BOTTOMS = ("shared", "rows")
+PIN_SIDE = 0.5
+
+
+def _count(value, least, argument):
+    if isinstance(value, bool) or not isinstance(value, int) or value < least:
+        raise InputError(argument, f"{value!r} is not a whole number of at least {least}")
+    return value
+
+
+def _frame_fits(side):
+    """Whether every row of the unit's via3 frame holds a cut.
+
+    mim() stops with a bare ValueError on a unit too small for its frame, so such a
+    size is refused here first, naming c.
+    """
+    size = rule("via3.1")
+    rows, _ = frame(Box(0, 0, side, side))
+    return all(row.width >= size - 1e-9 and row.height >= size - 1e-9 for row in rows)
+
+
+def checked(device, c, rows, columns, dummies, dummy_width, bottom):
+    """The checked arguments, with the unit's side and the dummy width in um."""
+    device, _, side = unit(device, c)
+    if not _frame_fits(side):
+        raise InputError("c", f"{c!r} needs a {side:g} um side, too small for the via3 frame of a unit's top plate")
+    rows = _count(rows, 1, "rows")
+    columns = _count(columns, 1, "columns")
+    dummies = _count(dummies, 0, "dummies")
+    if dummy_width is None:
+        dummy_width = side
+    else:
+        dummy_width = arguments.extent(dummy_width, rule("capm.1"), "dummy_width", "a dummy's capm (capm.1)")
+        if dummy_width > side + 1e-9:
+            raise InputError("dummy_width", f"{dummy_width:g} um is over the unit's side of {side:g} um")
+    if bottom not in BOTTOMS:
+        raise InputError("bottom", f"{bottom!r} is not a bottom plate choice; known are {', '.join(BOTTOMS)}")
+    return device, side, rows, columns, dummies, dummy_width, bottom
+
+
+def name_of(device, c, rows, columns, dummies, dummy_width, bottom):
+    femto = arguments.capacitance(c) * 1e15
+    return f"capmim_{device.name}_{femto:g}f_{rows}x{columns}_d{dummies}_w{dummy_width:g}_{bottom}".replace(".", "p")
+
+
+def ports(rows, columns, dummies, bottom):
+    tops = [f"top{index + 1}" for index in range(rows * columns)]
+    bottoms = ["bottom"] if bottom == "shared" else [f"bottom{row + 1}" for row in range(rows)]
+    return tops + bottoms + (["dummy"] if dummies else [])
+
+
+def capmim_circuit(device="cap_mim_m3_1", c=5e-12, rows=1, columns=1, dummies=1, dummy_width=None,
+                   bottom="shared", name=None):
+    """The array's subcircuit, written from its arguments without drawing anything.
+
+    The dummies have only their port. Each has its top plate tied to its bottom plate,
+    and LVS drops such shorted devices from the extracted netlist.
+    """
+    device, side, rows, columns, dummies, dummy_width, bottom = checked(
+        device, c, rows, columns, dummies, dummy_width, bottom)
+    if name is None:
+        name = name_of(device, c, rows, columns, dummies, dummy_width, bottom)
+    circuit = netlist.Subcircuit(name, ports(rows, columns, dummies, bottom))
+    for row in range(rows):
+        plate = "bottom" if bottom == "shared" else f"bottom{row + 1}"
+        for column in range(columns):
+            index = row * columns + column + 1
+            circuit.mim(str(index), device, f"top{index}", plate, side, side)
+    return circuit
+
+
+def _tracks(sizes):
+    """Start of each row or column of units, the first capm lying capm.3 inside the origin."""
+    starts, position = [], rule("capm.3")
+    for size in sizes:
+        starts.append(snap(position))
+        position += size + UNIT_SPACE
+    return starts
+
+
+def _ring_step(row, column, last_row, last_column):
+    """Which neighbour of a dummy, along its own ring and counterclockwise, takes its tie."""
+    ring = min(row, column, last_row - row, last_column - column)
+    top, right = last_row - ring, last_column - ring
+    if row == ring and column < right:
+        return 1, 0
+    if column == right and row < top:
+        return 0, 1
+    if row == top and column > ring:
+        return -1, 0
+    return 0, -1
+
+
+def _tie(cell, plate, step):
+    """Via3 on the dummy's capm and on the met3 in the gap towards step, joined by met4."""
+    size, space, margin = CUT_RULES["via3"]
+    inset = rule("capm.4")
+    middle = UNIT_SPACE / 2
+    dx, dy = step
+    if dx:
+        edge = plate.x1 if dx > 0 else plate.x0
+        inner = snap(edge - dx * (inset + size / 2))
+        outer = snap(edge + dx * middle)
+        on_capm = Box(snap(inner - size / 2), snap(plate.y0 + inset), snap(inner + size / 2), snap(plate.y1 - inset))
+        in_gap = Box(snap(outer - size / 2), on_capm.y0, snap(outer + size / 2), on_capm.y1)
+    else:
+        edge = plate.y1 if dy > 0 else plate.y0
+        inner = snap(edge - dy * (inset + size / 2))
+        outer = snap(edge + dy * middle)
+        on_capm = Box(snap(plate.x0 + inset), snap(inner - size / 2), snap(plate.x1 - inset), snap(inner + size / 2))
+        in_gap = Box(on_capm.x0, snap(outer - size / 2), on_capm.x1, snap(outer + size / 2))
+    placed = cuts(cell, "via3", on_capm, size, space) + cuts(cell, "via3", in_gap, size, space)
+    reach = placed[0]
+    for cut in placed[1:]:
+        reach = reach.union(cut)
+    rect(cell, "met4", reach.grow(margin))
+
+
+def capmim(device="cap_mim_m3_1", c=5e-12, rows=1, columns=1, dummies=1, dummy_width=None, bottom="shared",
+           name=None):
+    device, side, rows, columns, dummies, dummy_width, bottom = checked(
+        device, c, rows, columns, dummies, dummy_width, bottom)
+    if name is None:
+        name = name_of(device, c, rows, columns, dummies, dummy_width, bottom)
+    circuit = capmim_circuit(device.name, c, rows, columns, dummies, dummy_width, bottom, name)
+    active = mim(device.name, c)
+    cell = gdstk.Cell(name)
+
+    # grid of units, dummy rings included
+    heights = [dummy_width] * dummies + [side] * rows + [dummy_width] * dummies
+    widths = [dummy_width] * dummies + [side] * columns + [dummy_width] * dummies
+    ys, xs = _tracks(heights), _tracks(widths)
+    last_row, last_column = len(heights) - 1, len(widths) - 1
+
+    # active units
+    pins, plates = [], []
+    for row in range(rows):
+        for column in range(columns):
+            x, y = xs[dummies + column], ys[dummies + row]
+            placed, _ = place(cell, active, x, y)
+            pins.append(Pin(f"top{row * columns + column + 1}", "met4", placed["top"].box))
+            plates.append(Box(x, y, snap(x + side), snap(y + side)))
+
+    # bottom plates, joined across the gaps
+    if bottom == "shared":
+        groups = [plates]
+    else:
+        groups = [plates[row * columns:(row + 1) * columns] for row in range(rows)]
+    for index, group in enumerate(groups):
+        span = group[0]
+        for plate in group[1:]:
+            span = span.union(plate)
+        metal = rect(cell, "met3", span.grow(rule("capm.3")))
+        port = "bottom" if bottom == "shared" else f"bottom{index + 1}"
+        pins.append(Pin(port, "met3", Box(metal.x0, metal.y0, snap(metal.x0 + PIN_SIDE), snap(metal.y0 + PIN_SIDE))))
+
+    if dummies:
+        # One met3 plate under every dummy, with a hole that keeps capm.2b from the active
+        # plates. It has a port: left floating, it would be a node with only capacitors in
+        # the extracted netlist, where ngspice finds a singular matrix.
+        block = plates[0].union(plates[-1])
+        outer = Box(0, 0, snap(xs[-1] + widths[-1] + rule("capm.3")), snap(ys[-1] + heights[-1] + rule("capm.3")))
+        hole = block.grow(snap(UNIT_SPACE - rule("capm.3")))
+        for strip in (Box(outer.x0, outer.y0, outer.x1, hole.y0), Box(outer.x0, hole.y1, outer.x1, outer.y1),
+                      Box(outer.x0, hole.y0, hole.x0, hole.y1), Box(hole.x1, hole.y0, outer.x1, hole.y1)):
+            rect(cell, "met3", strip)
+        pins.append(Pin("dummy", "met3", Box(outer.x0, outer.y0, snap(outer.x0 + PIN_SIDE), snap(outer.y0 + PIN_SIDE))))
+
+        # dummy units, each tied top to bottom in the gap to its next neighbour on the ring
+        for row in range(len(heights)):
+            for column in range(len(widths)):
+                if dummies <= row < dummies + rows and dummies <= column < dummies + columns:
+                    continue
+                x, y = xs[column], ys[row]
+                plate = rect(cell, "capm", Box(x, y, snap(x + widths[column]), snap(y + heights[row])))
+                _tie(cell, plate, _ring_step(row, column, last_row, last_column))
+
+    return finish(cell, pins, circuit)
