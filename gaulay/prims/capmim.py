@@ -7,9 +7,9 @@ from gaulay.draw import Box, Pin, cuts, finish, place, rect
 from gaulay.errors import InputError
 from gaulay.tech import rule, snap
 
-# capm to capm of neighbouring units. Units on separate met3 plates need capm.2b between
-# the plates, and Magic asks 1.34 um (capm.11) from a capm to another plate's met3. The
-# ring check takes at most 2.0 um between a unit and the next one of its ring.
+# capm to capm of neighbouring units. KLayout's deck keeps capm.2b between capms grown by
+# capm.3 even where their met3 is joined, and Magic asks 1.34 um (capm.11) from a capm to
+# another plate's met3. The ring check takes at most 2.0 um between neighbours of a ring.
 UNIT_SPACE = snap(max(rule("capm.2a"),
                       rule("capm.2b") + 2 * rule("capm.3"),
                       rule("m3.2") + 2 * rule("capm.3"),
