@@ -5,7 +5,10 @@ import sys
 from gaulay.errors import InputError
 
 # generator arguments whose command-line flag has another name
-FLAGS = {"device": "dev", "fingers_n": "fingers-n", "fingers_p": "fingers-p", "clamp_body": "clamp-body"}
+FLAGS = {"device": "dev", "fingers_n": "fingers-n", "fingers_p": "fingers-p", "clamp_body": "clamp-body",
+         "device_n": "dev-n", "device_p": "dev-p", "dummy_width": "dummy-width"}
+# where each primitive command notes the stem it wrote last, for --around
+LAST = os.path.join("build", "last")
 
 
 def _mos(options):
@@ -52,6 +55,46 @@ def _xcp5(options):
     if options.design not in DESIGNS:
         raise InputError("design", f"{options.design!r} is not a design of the study; known are {', '.join(DESIGNS)}")
     return schematic(DESIGNS[options.design]())
+
+
+def _pair(options):
+    from gaulay.prims.pair import pair
+    return pair(options.dev, options.w, options.l, options.fingers, style=options.style, dummies=options.dummies,
+                name=options.name)
+
+
+def _mirror(options):
+    from gaulay.prims.mirror import mirror
+    return mirror(options.dev, options.w, options.l, options.fingers, ratio=options.ratio, dummies=options.dummies,
+                  name=options.name)
+
+
+def _capmim(options):
+    from gaulay.prims.capmim import capmim
+    return capmim(options.dev, options.c, rows=options.rows, columns=options.columns, dummies=options.dummies,
+                  dummy_width=options.dummy_width, bottom=options.bottom, name=options.name)
+
+
+def _ring(options):
+    from gaulay.prims.ring import ring
+    return ring(options.kind_of_ring, last_written(options.around), name=options.name)
+
+
+def _tgate(options):
+    from gaulay.prims.tgate import tgate
+    return tgate(options.dev_n, options.dev_p, options.wn, options.wp, options.ln, options.lp, options.fingers_n,
+                 options.fingers_p, name=options.name)
+
+
+def last_written(target):
+    """The stem that the primitive command of that name wrote last, or else the target itself."""
+    record = os.path.join(LAST, target)
+    if os.sep not in target and os.path.isfile(record):
+        with open(record) as stream:
+            return stream.read().strip()
+    if os.sep in target or target.endswith(".gds"):
+        return target
+    return os.path.join("build", target)
 
 
 def _command(group, name, description, build):
@@ -116,6 +159,48 @@ def parser():
     command = _command(cells, "xcp5_stage", "one stage of the chosen xcp5 design at the study's sizes", _xcp5_stage)
     command.add_argument("--stage", type=int, required=True, help="stage number, from 1 at the input")
 
+    prim = kinds.add_parser("prim", help="a layout primitive, signed off on its own")
+    prims = prim.add_subparsers(dest="generator", required=True)
+    command = _command(prims, "pair", "matched pair with a common source, in one row with end dummies", _pair)
+    command.add_argument("--dev", required=True)
+    command.add_argument("--w", required=True, help="total width of each device, um")
+    command.add_argument("--l", required=True, help="length, um")
+    command.add_argument("--fingers", type=int, required=True, help="fingers of each device")
+    command.add_argument("--style", default="cc", help="cc, common centroid, or id, interdigitated")
+    command.add_argument("--dummies", type=int, default=1, help="dummy fingers at each end")
+
+    command = _command(prims, "mirror", "current mirror of ratio 1:k from unit fingers", _mirror)
+    command.add_argument("--dev", required=True)
+    command.add_argument("--w", default="4", help="total width of the reference device, um")
+    command.add_argument("--l", required=True, help="length, um")
+    command.add_argument("--fingers", type=int, default=2, help="fingers of the reference device")
+    command.add_argument("--ratio", default="1:1", help="reference to output, as 1:k")
+    command.add_argument("--dummies", type=int, default=1, help="dummy fingers at each end")
+
+    command = _command(prims, "capmim", "array of MIM unit capacitors inside rings of dummies", _capmim)
+    command.add_argument("--dev", default="cap_mim_m3_1")
+    command.add_argument("--c", required=True, help="capacitance of each unit, such as 5p")
+    command.add_argument("--rows", type=int, default=1)
+    command.add_argument("--columns", type=int, default=1)
+    command.add_argument("--dummies", type=int, default=1, help="rings of dummy units")
+    command.add_argument("--dummy-width", type=float, help="width of each dummy across its ring, um")
+    command.add_argument("--bottom", default="shared", help="shared, one bottom plate, or rows, one for each row")
+
+    command = _command(prims, "ring", "ptap ring, or n-well ring with ntap, around a cell", _ring)
+    command.add_argument("--kind", dest="kind_of_ring", required=True, help="ptap or ntap")
+    command.add_argument("--around", required=True,
+                         help="a primitive's name, for the last one written, or the stem of a cell's files")
+
+    command = _command(prims, "tgate", "transmission-gate switch", _tgate)
+    command.add_argument("--dev-n", default="nfet_03v3_nvt")
+    command.add_argument("--dev-p", default="pfet_g5v0d10v5")
+    command.add_argument("--wn", default="10", help="NMOS width, um")
+    command.add_argument("--wp", default="10", help="PMOS width, um")
+    command.add_argument("--ln", default="0.5")
+    command.add_argument("--lp", default="0.5")
+    command.add_argument("--fingers-n", type=int, default=2)
+    command.add_argument("--fingers-p", type=int, default=2)
+
     schematic = kinds.add_parser("schematic", help="a netlist with no layout yet")
     schematics = schematic.add_subparsers(dest="generator", required=True)
     command = _command(schematics, "xcp5", "the five-stage pump", _xcp5)
@@ -123,8 +208,17 @@ def parser():
     return top
 
 
+def _stem(options):
+    """The output stem, and for a primitive the cell name that an explicit -o gives it."""
+    if not options.output:
+        return None, None
+    stem = options.output[:-len(".gds")] if options.output.endswith(".gds") else options.output
+    return stem, os.path.basename(stem) if options.kind == "prim" else None
+
+
 def main(argv=None):
     options = parser().parse_args(argv)
+    stem, options.name = _stem(options)
     try:
         drawn = options.build(options)
     except InputError as error:
@@ -141,8 +235,12 @@ def main(argv=None):
         print(f"gaulay: wrote {path}")
         return 0
     from gaulay.draw import write
-    stem = options.output or os.path.join("build", drawn.name)
+    stem = stem or os.path.join("build", drawn.name)
     write(drawn, stem)
+    if options.kind == "prim":
+        os.makedirs(LAST, exist_ok=True)
+        with open(os.path.join(LAST, options.generator), "w") as stream:
+            stream.write(stem + "\n")
     print(f"gaulay: wrote {stem}.gds, {stem}.spice and {stem}.pins")
     return 0
 

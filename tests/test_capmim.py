@@ -36,7 +36,7 @@ def tops(count):
 @pytest.mark.parametrize("arguments, expected", [
     (dict(c="5p"), tops(1) + ["bottom", "dummy"]),
     (dict(c="1p", rows=2, columns=2, dummies=0), tops(4) + ["bottom"]),
-    (dict(c="5p", rows=2, columns=5, dummy_width=2, bottom="rows"), tops(10) + ["bottom1", "bottom2", "dummy"]),
+    (dict(c="5p", rows=2, columns=5, dummy_width=2.5, bottom="rows"), tops(10) + ["bottom1", "bottom2", "dummy"]),
     (dict(c="0.3p", rows=3, columns=1, dummy_width=1, bottom="rows"), tops(3) + ["bottom1", "bottom2", "bottom3", "dummy"]),
 ])
 def test_ports(arguments, expected):
@@ -49,7 +49,7 @@ def test_ports(arguments, expected):
     (dict(c="5p"), 9),
     (dict(c="1p", rows=2, columns=2, dummies=0), 4),
     (dict(c="2p", rows=1, columns=3, dummies=2), 35),
-    (dict(c="5p", rows=2, columns=5, dummy_width=2, bottom="rows"), 28),
+    (dict(c="5p", rows=2, columns=5, dummy_width=2.5, bottom="rows"), 28),
 ])
 def test_capm_count(arguments, count):
     assert len(shapes(capmim(**arguments), "capm")) == count
@@ -121,8 +121,8 @@ def test_total_active_capacitance(c, rows, columns, dummies, value):
 
 
 def test_drawing_and_netlist_agree():
-    drawn = capmim(c="5p", rows=2, columns=5, dummy_width=2, bottom="rows")
-    assert drawn.spice == capmim_circuit(c="5p", rows=2, columns=5, dummy_width=2, bottom="rows",
+    drawn = capmim(c="5p", rows=2, columns=5, dummy_width=2.5, bottom="rows")
+    assert drawn.spice == capmim_circuit(c="5p", rows=2, columns=5, dummy_width=2.5, bottom="rows",
                                          name=drawn.name).text()
 
 
@@ -133,7 +133,7 @@ def test_names():
 
 def test_limits_accepted():
     capmim(c="1p", dummies=0)
-    capmim(c="1p", dummy_width=1)
+    capmim(c="1p", dummy_width=1.11)
     capmim(c="1p", dummy_width=22.195)
     capmim(c="6.75f", dummy_width=1)
 
@@ -160,6 +160,8 @@ def test_limits_accepted():
     (dict(dummies=0.5), "dummies"),
     (dict(dummies=None), "dummies"),
     (dict(c="1p", dummy_width=0.995), "dummy_width"),
+    (dict(c="1p", dummy_width=1.105), "dummy_width"),
+    (dict(c="5p", dummy_width=2), "dummy_width"),
     (dict(c="1p", dummy_width=22.2), "dummy_width"),
     (dict(c="1p", dummy_width=1.003), "dummy_width"),
     (dict(c="1p", dummy_width=-1), "dummy_width"),

@@ -126,3 +126,9 @@ def test_cell_without_plate_fails(tmp_path):
     write(drawn, stem)
     with pytest.raises(CheckError):
         drawn_plates(stem + ".gds", drawn.name)
+
+
+def test_smallest_unit_holds_its_frame():
+    from gaulay.devices.mim import mim, smallest_side
+    drawn = mim("cap_mim_m3_1", "6.75f")
+    assert drawn.extent.width >= smallest_side()

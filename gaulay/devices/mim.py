@@ -32,12 +32,21 @@ def unit(device="cap_mim_m3_1", c=5e-12, argument="c"):
         raise InputError(argument, f"{c!r} needs a {side:g} um side, under the kit's minimum capm width of {rule('capm.1'):g} um")
     if side > LARGEST_SIDE:
         raise InputError(argument, f"{c!r} needs a {side:g} um side; a unit is at most {LARGEST_SIDE:g} um")
+    if side < smallest_side():
+        raise InputError(argument, f"{c!r} needs a {side:g} um side, too small for the via3 frame of the top plate, "
+                                   f"which needs {smallest_side():g} um")
     return device, f"{device.name}_{capacitance * 1e15:.0f}f", side
 
 
 def unit_circuit(device="cap_mim_m3_1", c=5e-12, argument="c"):
     device, name, side = unit(device, c, argument)
     return netlist.mim_unit(name, device, side, side)
+
+
+def smallest_side():
+    """The least side whose frame holds a via3 in each of its rows and columns."""
+    via, space, inset = rule("via3.1"), rule("via3.2"), rule("capm.4")
+    return snap(2 * inset + 2 * (via + 2 * space) + via)
 
 
 def frame(plate):

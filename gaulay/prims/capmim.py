@@ -1,7 +1,7 @@
 import gdstk
 
 from gaulay import arguments, netlist
-from gaulay.devices.mim import frame, mim, unit
+from gaulay.devices.mim import mim, unit
 from gaulay.devices.via import CUT_RULES
 from gaulay.draw import Box, Pin, cuts, finish, place, rect
 from gaulay.errors import InputError
@@ -24,22 +24,9 @@ def _count(value, least, argument):
     return value
 
 
-def _frame_fits(side):
-    """Whether every row of the unit's via3 frame holds a cut.
-
-    mim() stops with a bare ValueError on a unit too small for its frame, so such a
-    size is refused here first, naming c.
-    """
-    size = rule("via3.1")
-    rows, _ = frame(Box(0, 0, side, side))
-    return all(row.width >= size - 1e-9 and row.height >= size - 1e-9 for row in rows)
-
-
 def checked(device, c, rows, columns, dummies, dummy_width, bottom):
     """The checked arguments, with the unit's side and the dummy width in um."""
     device, _, side = unit(device, c)
-    if not _frame_fits(side):
-        raise InputError("c", f"{c!r} needs a {side:g} um side, too small for the via3 frame of a unit's top plate")
     rows = _count(rows, 1, "rows")
     columns = _count(columns, 1, "columns")
     dummies = _count(dummies, 0, "dummies")
@@ -49,6 +36,9 @@ def checked(device, c, rows, columns, dummies, dummy_width, bottom):
         dummy_width = arguments.extent(dummy_width, rule("capm.1"), "dummy_width", "a dummy's capm (capm.1)")
         if dummy_width > side + 1e-9:
             raise InputError("dummy_width", f"{dummy_width:g} um is over the unit's side of {side:g} um")
+        if side > rule("capm.6") * dummy_width + 1e-9:
+            raise InputError("dummy_width", f"{dummy_width:g} um along a {side:g} um side is longer than "
+                                            f"{rule('capm.6'):g} times its width (capm.6)")
     if bottom not in BOTTOMS:
         raise InputError("bottom", f"{bottom!r} is not a bottom plate choice; known are {', '.join(BOTTOMS)}")
     return device, side, rows, columns, dummies, dummy_width, bottom
