@@ -68,6 +68,8 @@ RULES = {
     "hvdifftap.14": 0.29,
     "hvdifftap.15a": 0.30,
     "hvdifftap.15b": 0.37,
+    "hvdifftap.19": 0.33,
+    "hvdifftap.20": 0.43,
     "hvdifftap.22": 0.18,
     "hvi.1": 0.60,
     "hvi.2a": 0.70,

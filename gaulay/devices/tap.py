@@ -60,7 +60,8 @@ def tap(kind, width, height, ring=True, thick_oxide=False):
             band = Box(snap(centre - metal / 2), 0, snap(centre + metal / 2), height)
         metals.append(rect(cell, "met1", band))
     if kind == "ntap":
-        rect(cell, "nwell", outer.grow(rule("difftap.10")))
+        well = rect(cell, "nwell", outer.grow(rule("hvdifftap.19") if thick_oxide else rule("difftap.10")))
     if thick_oxide:
-        rect(cell, "hvi", outer.grow(rule("hvdifftap.22")))
+        # A thick ntap's nwell reaches past hvdifftap.22, and nwell.9 wants it wholly inside hvi.
+        rect(cell, "hvi", well if kind == "ntap" else outer.grow(rule("hvdifftap.22")))
     return finish(cell, [Pin("tap", "met1", metals[0])], netlist.single_net(name, "tap"))
