@@ -26,9 +26,10 @@ def _sides(width, height, strip):
 WELLS = ("full", "band")
 
 
-def well_inside():
-    """How far the n-well of a well ring reaches inside the ring's tap, so that it keeps nwell.1."""
-    return snap_up(max(rule("difftap.10"), rule("nwell.1") - strip_width() - rule("difftap.10")))
+def well_inside(enclosure=None):
+    """How far the n-well band of a ring reaches inside the ring's tap, so that it keeps nwell.1."""
+    enclosure = rule("difftap.10") if enclosure is None else enclosure
+    return snap_up(max(enclosure, rule("nwell.1") - strip_width() - enclosure))
 
 
 def tap(kind, width, height, ring=True, thick_oxide=False, well="full"):
@@ -74,13 +75,15 @@ def tap(kind, width, height, ring=True, thick_oxide=False, well="full"):
             centre = side.center[0]
             band = Box(snap(centre - metal / 2), 0, snap(centre + metal / 2), height)
         metals.append(rect(cell, "met1", band))
+    enclosure = rule("hvdifftap.19") if thick_oxide else rule("difftap.10")
+    outline = outer.grow(enclosure)
     if kind == "ntap" and well == "full":
-        rect(cell, "nwell", outer.grow(rule("difftap.10")))
+        rect(cell, "nwell", outline)
     elif kind == "ntap":
-        outline = outer.grow(rule("difftap.10"))
-        across = snap(rule("difftap.10") + strip + well_inside())
+        across = snap(enclosure + strip + well_inside(enclosure))
         for side in _sides(outline.width, outline.height, across):
             rect(cell, "nwell", side.moved(outline.x0, outline.y0))
     if thick_oxide:
-        rect(cell, "hvi", outer.grow(rule("hvdifftap.22")))
+        # A thick ntap's nwell reaches past hvdifftap.22, and nwell.9 wants it wholly inside hvi.
+        rect(cell, "hvi", outline if kind == "ntap" else outer.grow(rule("hvdifftap.22")))
     return finish(cell, [Pin("tap", "met1", metals[0])], netlist.single_net(name, "tap"))
