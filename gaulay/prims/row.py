@@ -1,5 +1,6 @@
 from dataclasses import dataclass
 
+from gaulay.devices.mos import NATIVE_MARKER
 from gaulay.devices.tap import strip_width, tap
 from gaulay.draw import Box, cuts, place, rect
 from gaulay.errors import InputError
@@ -12,8 +13,7 @@ PAD_GAP = 0.3
 BUS_WIDTH = 0.5
 BUS_SPACE = 0.3
 RING_CLEARANCE = 0.5
-LEVELS = ("top", "bottom")
-SIDES = ("left", "right")
+BODY_PIN = 1.0
 
 
 @dataclass(frozen=True)
@@ -90,8 +90,8 @@ def draw_row(cell, device, finger, l, units, dummies, bars, buses):
     # diffusion
     diffusion = rect(cell, "diff", Box(0, 0, length, finger))
 
-    # strips: licons, li and mcons
-    columns, overs = [], []
+    # strip contacts
+    columns, landings = [], []
     for index in range(len(strips)):
         centre = strip_x(index) + strip / 2
         column = Box(snap(centre - contact / 2), rule("licon.5c"), snap(centre + contact / 2),
@@ -100,24 +100,22 @@ def draw_row(cell, device, finger, l, units, dummies, bars, buses):
         li = Box(column.x0, snap(placed[0].y0 - rule("li.5")), column.x1, snap(placed[-1].y1 + rule("li.5")))
         vias = cuts(cell, "mcon", li, mcon, rule("ct.2"))
         columns.append(li)
-        overs.append((snap(vias[0].y0 - rule("m1.5")), snap(vias[-1].y1 + rule("m1.5"))))
+        landings.append((snap(vias[0].y0 - rule("m1.5")), snap(vias[-1].y1 + rule("m1.5"))))
 
-    # dummy gates join on a short bar contacted over the end strip, at the level where no
-    # gate leaves on that side
-    level_of = {}
-    for bar in bars:
-        for owner in bar.owners:
-            level_of[owner] = bar.level
-    dummy_level = {}
-    for side in SIDES:
+    # Dummy gates join on a short bar contacted over the end strip, on the level where
+    # no gate li leaves on that side.
+    level_of = {owner: bar.level for bar in bars for owner in bar.owners}
+    ends = {}
+    for side in ("left", "right"):
         taken = {bar.level for bar in bars if bar.side == side}
-        free = [level for level in ("bottom", "top") if level not in taken]
-        dummy_level[side] = free[0]
+        ends[side] = "bottom" if "bottom" not in taken else "top"
+    finger_levels = [level_of[owner] if owner is not None else ends["left" if index < dummies else "right"]
+                     for index, owner in enumerate(fingers)]
     contacts = {"top": [], "bottom": []}
     poly = []
     if dummies:
         for side, end, inner in (("left", 0, dummies - 1), ("right", len(strips) - 1, len(fingers) - dummies)):
-            level = dummy_level[side]
+            level = ends[side]
             li = columns[end]
             spot = rect(cell, "licon", level_box(level, li.x0, li.x1))
             contacts[level].append(spot)
@@ -127,16 +125,11 @@ def draw_row(cell, device, finger, l, units, dummies, bars, buses):
             else:
                 x0, x1 = finger_x(inner), snap(spot.x1 + rule("licon.8"))
             poly.append(rect(cell, "poly", level_box(level, x0, x1, rule("licon.8a"))))
-            for index in range(len(fingers)):
-                if fingers[index] is None and (index <= inner if side == "left" else index >= inner):
-                    level_of[(side, index)] = level
     for li in columns:
         rect(cell, "li", li)
 
-    # fingers, each from its end cap on one side to its bar on the other
-    for index, owner in enumerate(fingers):
-        key = owner if owner is not None else ("left" if index < dummies else "right", index)
-        level = level_of[key]
+    # fingers from end cap to bar
+    for index, level in enumerate(finger_levels):
         band = levels[level]
         x0 = finger_x(index)
         if level == "top":
@@ -145,7 +138,7 @@ def draw_row(cell, device, finger, l, units, dummies, bars, buses):
             box = Box(x0, snap(band.y0 - rule("licon.8a")), snap(x0 + l), snap(finger + rule("poly.8")))
         poly.append(rect(cell, "poly", box))
 
-    # gate bars, their li and the li run to each met1 pad
+    # gate bars and their pads
     pads = []
     for bar in bars:
         members = [index for index, owner in enumerate(fingers) if owner in bar.owners]
@@ -171,13 +164,15 @@ def draw_row(cell, device, finger, l, units, dummies, bars, buses):
         cuts(cell, "mcon", pad.grow(-rule("m1.5")), mcon, rule("ct.2"))
         pads.append(pad)
 
+    # One npc band covers every poly contact of a level, so that no two npc shapes
+    # come closer than npc.2.
     for level, spots in contacts.items():
         if spots:
             x0 = min(spot.x0 for spot in spots)
             x1 = max(spot.x1 for spot in spots)
             rect(cell, "npc", level_box(level, x0, x1, rule("licon.15")).grow(rule("licon.15"), 0))
 
-    # buses on met2: drains stacked above the top bar level, the source below the bottom one
+    # bus heights
     top = max(box.y1 for box in poly)
     bottom = min(box.y0 for box in poly)
     stack = {}
@@ -188,12 +183,12 @@ def draw_row(cell, device, finger, l, units, dummies, bars, buses):
     drains_top = stack[buses[-1]][1]
     source_y = (snap(bottom - BUS_SPACE - BUS_WIDTH), snap(bottom - BUS_SPACE))
 
-    # straps, with a via only where a strap meets its own bus
+    # straps and their vias
     spans = {}
     for index, owner in enumerate(strips):
         centre = strip_x(index) + strip / 2
         x0, x1 = snap(centre - strap_width / 2), snap(centre + strap_width / 2)
-        low, high = overs[index]
+        low, high = landings[index]
         if owner is None:
             strap = Box(x0, source_y[0], x1, high)
             meets = source_y
@@ -213,7 +208,7 @@ def draw_row(cell, device, finger, l, units, dummies, bars, buses):
     x0, x1 = spans[None]
     source = rect(cell, "met2", Box(x0, source_y[0], x1, source_y[1]))
 
-    # pads in met1, one reaching up to its drain bus where the bar names one
+    # pad metal and buses
     for bar, pad in zip(bars, pads):
         metal = pad
         if bar.bus is not None:
@@ -233,7 +228,7 @@ def draw_row(cell, device, finger, l, units, dummies, bars, buses):
     if device.low_threshold:
         rect(cell, "lvtn", active.grow(rule("lvtn.4b")))
     if device.native:
-        rect(cell, "lvid", diffusion.grow(0.10))
+        rect(cell, "lvid", diffusion.grow(NATIVE_MARKER))
 
     (x0, y0), (x1, y1) = cell.bounding_box()
     extent = Box(snap(x0), snap(y0), snap(x1), snap(y1))
@@ -249,12 +244,13 @@ def enclose(cell, device, row):
     kind = "ptap" if device.polarity == "n" else "ntap"
     ring = tap(kind, outer.width, outer.height, ring=True, thick_oxide=device.thick_oxide)
     pins, _ = place(cell, ring, outer.x0, outer.y0)
-    # the tap ring draws its n-well for thin oxide; an MV ntap needs more, all of it under hvi
+    # The tap ring's n-well is wide enough for thin oxide only. An MV ntap needs
+    # hvdifftap.19, and all of that n-well must lie under hvi.
     if kind == "ntap" and device.thick_oxide:
         well = rect(cell, "nwell", outer.grow(rule("hvdifftap.19")))
         rect(cell, "hvi", well)
     band = pins["tap"].box
-    return ("vss" if device.polarity == "n" else "well"), Box(band.x0, band.y0, snap(band.x0 + 1.0), band.y1)
+    return ("vss" if device.polarity == "n" else "well"), Box(band.x0, band.y0, snap(band.x0 + BODY_PIN), band.y1)
 
 
 def row_device(circuit, name, device, nets, finger, l, fingers, outer):
