@@ -27,8 +27,7 @@ straps.
 
 The row sits inside a closed tap ring of the body: a ptap ring around NMOS,
 and an ntap ring with its n-well around PMOS. The ring is thick oxide where
-the device is. An MV ntap ring carries an n-well grown 0.33 µm past the tap
-(hvdifftap.19) with hvi over all of it.
+the device is.
 
 pair
 ----

@@ -244,11 +244,6 @@ def enclose(cell, device, row):
     kind = "ptap" if device.polarity == "n" else "ntap"
     ring = tap(kind, outer.width, outer.height, ring=True, thick_oxide=device.thick_oxide)
     pins, _ = place(cell, ring, outer.x0, outer.y0)
-    # The tap ring's n-well is wide enough for thin oxide only. An MV ntap needs
-    # hvdifftap.19, and all of that n-well must lie under hvi.
-    if kind == "ntap" and device.thick_oxide:
-        well = rect(cell, "nwell", outer.grow(rule("hvdifftap.19")))
-        rect(cell, "hvi", well)
     band = pins["tap"].box
     return ("vss" if device.polarity == "n" else "well"), Box(band.x0, band.y0, snap(band.x0 + BODY_PIN), band.y1)
 
