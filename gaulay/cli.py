@@ -174,7 +174,7 @@ def parser():
     command.add_argument("--w", default="4", help="total width of the reference device, um")
     command.add_argument("--l", required=True, help="length, um")
     command.add_argument("--fingers", type=int, default=2, help="fingers of the reference device")
-    command.add_argument("--ratio", default="1:1", help="reference to output, as 1:k")
+    command.add_argument("--ratio", default="1:4", help="reference to output, as 1:k")
     command.add_argument("--dummies", type=int, default=1, help="dummy fingers at each end")
 
     command = _command(prims, "capmim", "array of MIM unit capacitors inside rings of dummies", _capmim)

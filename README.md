@@ -1,6 +1,6 @@
 # gaulay
 
-gaulay is a Python package that draws SKY130 layout with gdstk, and the home of xcp5, the stage-trimmable charge pump of a thermoelectric harvester front end. Each generator returns its cell, its pins on labelled metal and a SPICE subcircuit written apart from the drawing code, so that LVS compares two independent descriptions. The signed-off cells are the stages of the pump. The whole pump exists as a schematic, which the sign-off simulates at nine corners until its layout lands. `doc/topology_study.rst` explains the stage's gate drive and sizes.
+gaulay is a Python package that draws SKY130 layout with gdstk, and the home of xcp5, the stage-trimmable charge pump of a thermoelectric harvester front end. Each generator returns its cell, its pins on labelled metal and a SPICE subcircuit written apart from the drawing code, so that LVS compares two independent descriptions. The sign-off judges the layout primitives and the stages of the pump in DRC, LVS and extraction. The whole pump exists as a schematic, which the sign-off simulates at nine corners until its layout lands. `doc/prims.rst` describes the primitives, and `doc/topology_study.rst` explains the stage's gate drive and sizes.
 
 ## Setting up a fresh machine
 
@@ -8,8 +8,8 @@ Two commands, run from a clone of the repository, do everything. Each creates th
 
 | command | what it does |
 |---|---|
-| `make signoff` | builds the stage cells and the pump's schematics into `build/` and signs them off with `signoff run signoff/xcp5.toml` |
-| `make test` | builds the same, runs the tests, runs the sign-off whole and prints the open items of `signoff/pending` |
+| `make signoff` | builds the primitives, the stage cells and the pump's schematics into `build/` and signs them off with `signoff/xcp5.toml` and `signoff/prims.toml` |
+| `make test` | builds the same, runs the tests, the ring and common-centroid checks and the sign-off, and prints the open items of `signoff/pending` |
 
 CI runs `.ci/run`, which installs what is missing and calls `make test` with an empty home folder.
 
@@ -23,7 +23,7 @@ CI runs `.ci/run`, which installs what is missing and calls `make test` with an 
 | sky130A under `$PDK_ROOT` | layer map, rule deck and device models |
 | Python 3.11 or newer | the package, with gdstk, numpy, klayout and pytest from PyPI |
 
-`signoff` is a tool this project needs and does not contain. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is on the list in `signoff/pending`, which CI prints.
+`signoff` is a tool this project needs and does not contain. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is on the list in `signoff/pending`, which CI prints. The run of the primitives leaves the spec check out and ends `SIGNOFF PARTIAL`, so they are not signed off: the spec check ends in an error on their specification, which holds only a stretch row, and `doc/prims.rst` says how the mirror bench runs instead.
 
 ## Generators
 
@@ -36,9 +36,17 @@ The generators are called from Python or from the command line. Without `-o`, a 
     gaulay cell xcp_stage --wn 40 --fingers-n 8 --wp 60 --fingers-p 12 --cboost 2p --clamp vout -o build/xcp_stage
     gaulay cell xcp5_stage --stage 1
 
+The layout primitives take the forms that the users typed. `doc/prims.rst` gives their arguments and ports, and `make prims` draws these and the fixed list of sizes that the sign-off judges.
+
+    gaulay prim pair --dev nfet_03v3_nvt --w 20 --l 0.5 --fingers 8 --style cc -o build/pair.gds
+    gaulay prim capmim --dev cap_mim_m3_1 --c 5p --dummies 1
+    gaulay prim ring --kind ptap --around pair
+    gaulay prim mirror --dev pfet_01v8_lvt --l 0.35 --ratio 1:4
+    gaulay prim tgate
+
 `gaulay cell xcp5_stage --stage N` draws stage N of the chosen design at the sizes of the topology study, as the cell `xcp5_stageN`, and `make stage` writes all five.
 
-A device the kit lacks, a size under the kit's minimum or a capacitance that is not a positive number stops the command with a message that names the argument, and nothing is written.
+A device the kit lacks, a size under the kit's minimum or a malformed value stops the command with a message that names the argument, and nothing is written.
 
 ## The pump
 
@@ -60,6 +68,10 @@ A device the kit lacks, a size under the kit's minimum or a capacitance that is 
 | `make study-fit` | rewrites `gaulay/model/fit_tt.json`, the hand model's switch loss and stage power fitted at tt |
 
 The last two change the design, so their outputs are committed with the sizes they give.
+
+## Layout checks
+
+`make rings` runs `python -m gaulay.checks.rings` on the stage cells and the primitives: every guard ring is one closed loop of tap with contacts and metal along it and encloses its devices, and every MIM array with dummies has its complete ring of them. `make centroids` runs `python -m gaulay.checks.centroid` on each common-centroid pair. `doc/prims.rst` gives their limits and outputs.
 
 ## Device stress check
 
@@ -90,8 +102,8 @@ A polarity without devices has no junction line. The last line is `stress_check 
 
 | folder | contents |
 |---|---|
-| `gaulay/` | technology, devices, blocks, the hand model and study, checks, netlist writer and command line |
-| `benches/` | ngspice benches of the pump |
+| `gaulay/` | technology, devices, primitives, blocks, the hand model and study, checks, netlist writer and command line |
+| `benches/` | ngspice benches of the pump and of the mirror |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
-| `tests/` | pytest, with the project's own inputs in `tests/cases` |
-| `doc/` | the stage cell's reference page, the topology study and the design review table |
+| `tests/` | pytest, with the project's own inputs in `tests/cases` and the planted faults in `tests/faults` |
+| `doc/` | the reference pages of the primitives and the stage cell, the topology study and the design review table |
