@@ -61,6 +61,12 @@ def fingers(value, argument="fingers"):
     return value
 
 
+def whole(value, argument, least=0):
+    if isinstance(value, bool) or not isinstance(value, int) or value < least:
+        raise InputError(argument, f"{value!r} is not a whole number of at least {least}")
+    return value
+
+
 def width(device, value, count, argument="w"):
     value = number(value, argument)
     finger = value / count

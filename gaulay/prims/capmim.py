@@ -18,18 +18,12 @@ BOTTOMS = ("shared", "rows")
 PIN_SIDE = 0.5
 
 
-def _count(value, least, argument):
-    if isinstance(value, bool) or not isinstance(value, int) or value < least:
-        raise InputError(argument, f"{value!r} is not a whole number of at least {least}")
-    return value
-
-
 def checked(device, c, rows, columns, dummies, dummy_width, bottom):
     """The checked arguments, with the unit's side and the dummy width in um."""
     device, _, side = unit(device, c)
-    rows = _count(rows, 1, "rows")
-    columns = _count(columns, 1, "columns")
-    dummies = _count(dummies, 0, "dummies")
+    rows = arguments.whole(rows, "rows", 1)
+    columns = arguments.whole(columns, "columns", 1)
+    dummies = arguments.whole(dummies, "dummies")
     if dummy_width is None:
         dummy_width = side
     else:

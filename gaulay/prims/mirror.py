@@ -5,7 +5,7 @@ import gdstk
 from gaulay import arguments, netlist
 from gaulay.draw import Pin, finish
 from gaulay.errors import InputError
-from gaulay.prims.row import Bar, count, draw_row, dummy_device, enclose, row_device
+from gaulay.prims.row import Bar, draw_row, dummy_device, enclose, row_device
 
 
 def ratio_of(value):
@@ -37,7 +37,7 @@ def checked(device, w, l, fingers, ratio, dummies):
         raise InputError("fingers", f"{fingers} is odd; each drain strip serves two fingers of one device")
     finger = arguments.width(device, w, fingers)
     ratio = ratio_of(ratio)
-    dummies = count(dummies, "dummies")
+    dummies = arguments.whole(dummies, "dummies")
     return device, round(finger * fingers, 3), l, fingers, finger, ratio, dummies
 
 

@@ -3,7 +3,7 @@ import gdstk
 from gaulay import arguments, netlist
 from gaulay.draw import Pin, finish
 from gaulay.errors import InputError
-from gaulay.prims.row import Bar, count, draw_row, dummy_device, enclose, row_device
+from gaulay.prims.row import Bar, draw_row, dummy_device, enclose, row_device
 
 STYLES = ("cc", "id")
 
@@ -25,7 +25,7 @@ def checked(device, w, l, fingers, style, dummies):
         raise InputError("fingers", f"{fingers} is no multiple of 4; common centroid places units of two "
                                     f"fingers as ABBA, an even number of units for each device")
     finger = arguments.width(device, w, fingers)
-    dummies = count(dummies, "dummies")
+    dummies = arguments.whole(dummies, "dummies")
     return device, round(finger * fingers, 3), l, fingers, finger, style, dummies
 
 

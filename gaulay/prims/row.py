@@ -3,7 +3,6 @@ from dataclasses import dataclass
 from gaulay.devices.mos import NATIVE_MARKER
 from gaulay.devices.tap import strip_width, tap
 from gaulay.draw import Box, cuts, place, rect
-from gaulay.errors import InputError
 from gaulay.tech import rule, snap, snap_up, source_drain_length
 
 # A gate bar clears the end caps of the fingers that it passes over by poly.2.
@@ -34,12 +33,6 @@ class Row:
     source: Box
     pads: list
     extent: Box
-
-
-def count(value, argument, least=0):
-    if isinstance(value, bool) or not isinstance(value, int) or value < least:
-        raise InputError(argument, f"{value!r} is not a whole number of at least {least}")
-    return value
 
 
 def owners_of(units, dummies):
