@@ -116,9 +116,9 @@ The subcircuit has one line for each device and one line ``Xdummy`` for the
 dummies, with all three nets on the source. LVS drops shorted devices from
 both netlists, and the line stays so that a simulation of the schematic sees
 the dummies' capacitance. Magic's extraction gives one dummy's terminal the whole
-diffusion of the source net while the other devices keep their shares, so
-the extracted source junction of the typed pair is 14.86 µm² against the
-7.975 µm² drawn. Only the source node's capacitance to the body is
+diffusion of the source net while the other devices keep their shares. In
+the netlist that ``make signoff-prims`` extracted from the typed pair, the
+source net's junctions add up to 14.86 µm² against the 7.975 µm² drawn. Only the source node's capacitance to the body is
 overstated; without dummies the two agree.
 
 capmim
