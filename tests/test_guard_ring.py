@@ -86,3 +86,9 @@ def test_garbled_cell_files_are_refused(stage, tmp_path, damage):
     with pytest.raises(InputError) as error:
         ring("ptap", stem)
     assert error.value.argument == "around"
+
+
+def test_ring_named_as_its_cell_is_refused(stage):
+    with pytest.raises(InputError) as error:
+        ring("ptap", stage, name="xcp_stage")
+    assert error.value.argument == "output"

@@ -52,7 +52,8 @@ def drawn_before(tmp_path, monkeypatch):
 def test_bad_input_names_argument_and_leaves_files(drawn_before, capsys, flag, arguments):
     before = snapshot(drawn_before)
     capsys.readouterr()
-    for output in ([], ["-o", "build/cell"]):
+    outputs = [[]] if "-o" in arguments else [[], ["-o", "build/cell"]]
+    for output in outputs:
         try:
             status = main(arguments + output)
         except SystemExit as stop:

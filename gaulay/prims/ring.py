@@ -57,6 +57,9 @@ def ring(kind, around, name=None):
     ports = list(inner.circuit.ports)
     net = SUBSTRATE if kind == "ptap" else _free(GUARD, ports)
     name = name or f"{inner.name}_{kind}_ring"
+    taken = {block.split()[1] for block in inner.circuit.definitions()}
+    if name in taken:
+        raise InputError("output", f"{name!r} is the name of a subcircuit inside the ring; give the ring another")
     cell = gdstk.Cell(name)
     pins, extent = place(cell, inner, 0.0, 0.0)
     outline = extent.grow(snap(CLEARANCE[kind] + strip_width()))
