@@ -1,4 +1,5 @@
 import os
+import re
 import shlex
 import subprocess
 import sys
@@ -91,3 +92,14 @@ def test_around_takes_the_last_pair_written(tmp_path, monkeypatch):
     with open("build/second_ntap_ring.spice") as stream:
         assert "Xinner" in stream.read()
     assert not os.path.exists("build/first_ntap_ring.gds")
+
+
+def test_fixed_list_is_drawn_and_signed_off():
+    import tomllib
+    with open(os.path.join(ROOT, "signoff", "prims.toml"), "rb") as stream:
+        cells = tomllib.load(stream)["library"]["cells"]
+    with open(os.path.join(ROOT, "Makefile")) as stream:
+        makefile = stream.read()
+    drawn = re.findall(r"-o build/prims/(\w+)$", makefile, re.MULTILINE)
+    assert len(cells) >= 12
+    assert sorted(drawn) == sorted(cells)
