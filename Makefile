@@ -23,7 +23,7 @@ PRIM_LAYOUTS := $(TYPED:%=build/%.gds) $(SIZES:%=build/prims/%.gds)
 CENTROID_PAIRS := build/pair build/pair_ptap_ring build/prims/pair_centroid_pfet_01v8 \
 	build/prims/pair_centroid_native_16 build/prims/pair_centroid_narrow
 
-.PHONY: all stage schematics prims rings centroids signoff-prims signoff test study study-table study-fit clean
+.PHONY: all stage schematics prims rings centroids signoff test study study-table study-fit clean
 
 all: stage schematics prims
 
@@ -90,16 +90,9 @@ centroids: build/prims.made
 		$(BIN)/python -m gaulay.checks.centroid $$stem.gds --nets gate_a,gate_b || exit 1; \
 	done
 
-# The spec check of the primitives ends in an error while their specification holds only
-# the stretch row mirror_ratio (signoff/pending, prims:spec:run), so their run leaves spec
-# out and the mirror bench is simulated on its own, printing the row's figure.
-signoff-prims: prims
-	signoff run signoff/prims.toml --only lock,drc,lvs,pex,faults
-	signoff sim signoff/prims.toml mirror
-
 signoff: stage schematics prims
 	signoff run signoff/xcp5.toml
-	$(MAKE) --no-print-directory signoff-prims
+	signoff run signoff/prims.toml
 	@echo "open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | grep -v '^ *$$'
 
@@ -107,7 +100,7 @@ test: stage schematics prims
 	$(BIN)/python -m pytest -q
 	$(MAKE) --no-print-directory rings centroids
 	signoff run signoff/xcp5.toml
-	$(MAKE) --no-print-directory signoff-prims
+	signoff run signoff/prims.toml
 	@echo "open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | grep -v '^ *$$'
 

@@ -117,7 +117,7 @@ dummies, with all three nets on the source. LVS drops shorted devices from
 both netlists, and the line stays so that a simulation of the schematic sees
 the dummies' capacitance. Magic's extraction gives one dummy's terminal the whole
 diffusion of the source net while the other devices keep their shares. In
-the netlist that ``make signoff-prims`` extracted from the typed pair, the
+the netlist that ``signoff run signoff/prims.toml`` extracted from the typed pair, the
 source net's junctions add up to 14.86 µm² against the 7.975 µm² drawn. Only the source node's capacitance to the body is
 overstated; without dummies the two agree.
 
@@ -249,10 +249,9 @@ output at the reference's drain voltage through a unity buffer, so that the
 ratio is the layout's alone.
 
 The spec check of ``signoff`` ends in an error on a specification without a
-binding row, which no pending row can cover. ``make signoff-prims`` therefore
-runs ``signoff run signoff/prims.toml --only lock,drc,lvs,pex,faults`` and
-simulates the mirror bench on its own with ``signoff sim``. The row
-``prims:spec:run`` of ``signoff/pending`` keeps this open.
+binding row. It still runs the mirror bench at nine corners and prints the
+stretch row's figure, and the row ``prims:spec:run`` of ``signoff/pending``
+keeps the error open, so the run of the primitives ends ``SIGNOFF OPEN``.
 
 .. list-table::
    :header-rows: 1

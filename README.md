@@ -23,7 +23,7 @@ CI runs `.ci/run`, which installs what is missing and calls `make test` with an 
 | sky130A under `$PDK_ROOT` | layer map, rule deck and device models |
 | Python 3.11 or newer | the package, with gdstk, numpy, klayout and pytest from PyPI |
 
-`signoff` is a tool this project needs and does not contain. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is on the list in `signoff/pending`, which CI prints. The run of the primitives leaves the spec check out and ends `SIGNOFF PARTIAL`, so they are not signed off: the spec check ends in an error on their specification, which holds only a stretch row, and `doc/prims.rst` says how the mirror bench runs instead.
+`signoff` is a tool this project needs and does not contain. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is on the list in `signoff/pending`, which CI prints. The run of the primitives ends `SIGNOFF OPEN` because the spec check ends in an error on their specification, which holds only a stretch row, so they are not signed off either. `doc/prims.rst` says more.
 
 ## Generators
 
