@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan of gaulay was reviewed before any design work, with findings R1 to
-R15, and again after its measurement was changed, with findings R16 to R20.
+The design review of the plan holds findings R1 to R15, written before any
+design work, and R16 to R20, written after the plan's measurement changed.
 The first table keeps each finding with the test or run that covers it in this
 repository. A finding is closed only when everything its row of the review
 asks for is covered. The second table holds the review of the stage's gate

@@ -5,7 +5,7 @@ import gdstk
 from gaulay import arguments, netlist
 from gaulay.draw import Pin, finish
 from gaulay.errors import InputError
-from gaulay.prims.row import Bar, draw_row, dummy_device, enclose, row_device
+from gaulay.prims.row import Bar, row_fingers, draw_row, dummy_device, enclose, row_device
 
 
 def ratio_of(value):
@@ -30,11 +30,7 @@ def name_of(device, w, l, fingers, ratio, dummies):
 
 def checked(device, w, l, fingers, ratio, dummies):
     """The device, reference width, length, fingers, finger width, ratio and dummies, checked."""
-    device = arguments.mos_device(device)
-    l = arguments.length(device, l)
-    fingers = arguments.fingers(fingers)
-    if fingers % 2:
-        raise InputError("fingers", f"{fingers} is odd; each drain strip serves two fingers of one device")
+    device, l, fingers = row_fingers(device, l, fingers)
     finger = arguments.width(device, w, fingers)
     ratio = ratio_of(ratio)
     dummies = arguments.whole(dummies, "dummies")

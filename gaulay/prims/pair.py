@@ -3,7 +3,7 @@ import gdstk
 from gaulay import arguments, netlist
 from gaulay.draw import Pin, finish
 from gaulay.errors import InputError
-from gaulay.prims.row import Bar, draw_row, dummy_device, enclose, row_device
+from gaulay.prims.row import Bar, row_fingers, draw_row, dummy_device, enclose, row_device
 
 STYLES = ("cc", "id")
 
@@ -14,11 +14,7 @@ def name_of(device, w, l, fingers, style, dummies):
 
 def checked(device, w, l, fingers, style, dummies):
     """The device, total width, length, fingers, finger width, style and dummies of each side, checked."""
-    device = arguments.mos_device(device)
-    l = arguments.length(device, l)
-    fingers = arguments.fingers(fingers)
-    if fingers % 2:
-        raise InputError("fingers", f"{fingers} is odd; each drain strip serves two fingers of one device")
+    device, l, fingers = row_fingers(device, l, fingers)
     if style not in STYLES:
         raise InputError("style", f"{style!r} is not a pair style; known are {', '.join(STYLES)}")
     if style == "cc" and fingers % 4:

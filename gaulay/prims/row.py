@@ -1,8 +1,10 @@
 from dataclasses import dataclass
 
+from gaulay import arguments
 from gaulay.devices.mos import NATIVE_MARKER
 from gaulay.devices.tap import strip_width, tap
 from gaulay.draw import Box, cuts, place, rect
+from gaulay.errors import InputError
 from gaulay.tech import rule, snap, snap_up, source_drain_length
 
 # A gate bar clears the end caps of the fingers that it passes over by poly.2.
@@ -33,6 +35,16 @@ class Row:
     source: Box
     pads: list
     extent: Box
+
+
+def row_fingers(device, l, fingers):
+    """The device, length and finger count of a row, checked; each drain strip serves two fingers."""
+    device = arguments.mos_device(device)
+    l = arguments.length(device, l)
+    fingers = arguments.fingers(fingers)
+    if fingers % 2:
+        raise InputError("fingers", f"{fingers} is odd; each drain strip serves two fingers of one device")
+    return device, l, fingers
 
 
 def owners_of(units, dummies):
