@@ -19,7 +19,15 @@ SIZES := pair_interdigitated_nfet_01v8 pair_centroid_pfet_01v8 pair_centroid_nat
 	pair_interdigitated_pfet_01v8_lvt pair_centroid_narrow mirror_nfet_01v8_1to1 mirror_nfet_01v8_1to3 \
 	mirror_nfet_01v8_1to8 mirror_pfet_g5v0d10v5_1to2 capmim_small capmim_2x2 capmim_two_rings capmim_pump \
 	capmim_narrow_dummies capmim_bare tgate_thin tgate_lvt tgate_wide tgate_odd ring_ntap_pair ring_ptap_mirror
-PRIM_LAYOUTS := $(TYPED:%=build/%.gds) $(SIZES:%=build/prims/%.gds)
+STAGE_SIZES := stage_wn20_wp40_four_fingers stage_wn5_wp10_one_finger stage_minimum stage_maximum stage_longest \
+	stage_clamp_vout_well stage_odd_fingers stage_narrow_fingers stage_study_largest stage_two_narrow_fingers \
+	stage_smallest_capacitors stage_small_boost
+DEVICE_SIZES := nfet_01v8_w0p42_l0p15_f1 nfet_01v8_w10_l0p15_f4 nfet_01v8_w120_l20p2_f12 \
+	pfet_01v8_w0p42_l0p15_f1 pfet_01v8_w6_l0p15_f3 pfet_01v8_w60_l4_f8 \
+	pfet_01v8_lvt_w0p42_l0p35_f1 pfet_01v8_lvt_w25_l0p35_f5 pfet_01v8_lvt_w120_l20p2_f10 \
+	nfet_03v3_nvt_w0p42_l0p5_f1 nfet_03v3_nvt_w2_l0p5_f2 nfet_03v3_nvt_w120_l0p905_f12 \
+	pfet_g5v0d10v5_w0p42_l0p5_f1 pfet_g5v0d10v5_w10_l0p5_f2 pfet_g5v0d10v5_w100_l20p2_f8
+PRIM_LAYOUTS := $(TYPED:%=build/%.gds) $(foreach cell,$(SIZES) $(STAGE_SIZES) $(DEVICE_SIZES),build/prims/$(cell).gds)
 CENTROID_PAIRS := build/pair build/pair_ptap_ring build/prims/pair_centroid_pfet_01v8 \
 	build/prims/pair_centroid_native_16 build/prims/pair_centroid_narrow
 
@@ -48,7 +56,8 @@ build/xcp5_%.spice: $(BIN)/installed $(SOURCES) gaulay/model/branch_reference.cs
 schematics: $(SCHEMATICS)
 
 # the primitives: the commands as the users typed them, then the fixed list of sizes that
-# the sign-off judges, each under a name of its own
+# the sign-off judges, each under a name of its own, with the stage and each MOS device
+# drawn alone at sizes across what their generators accept
 build/prims.made: $(SOURCES) | $(BIN)/installed
 	rm -rf build/prims build/last $(PRIM_LAYOUTS)
 	$(GAULAY) prim pair --dev nfet_03v3_nvt --w 20 --l 0.5 --fingers 8 --style cc -o build/pair.gds
@@ -77,6 +86,38 @@ build/prims.made: $(SOURCES) | $(BIN)/installed
 	$(GAULAY) prim tgate --wn 9 --wp 15 --fingers-n 3 --fingers-p 5 -o build/prims/tgate_odd
 	$(GAULAY) prim ring --kind ntap --around build/pair -o build/prims/ring_ntap_pair
 	$(GAULAY) prim ring --kind ptap --around build/$(MIRROR) -o build/prims/ring_ptap_mirror
+	$(GAULAY) cell xcp_stage --wn 20 --wp 40 --fingers-n 4 --fingers-p 4 --cfly 2p -o build/prims/stage_wn20_wp40_four_fingers
+	$(GAULAY) cell xcp_stage --wn 5 --wp 10 --fingers-n 1 --fingers-p 2 --cfly 1p -o build/prims/stage_wn5_wp10_one_finger
+	$(GAULAY) cell xcp_stage --wn 0.42 --wp 0.42 --fingers-n 1 --fingers-p 1 --cfly 0.5p --cboost 0.25p --wclamp 0.42 \
+		-o build/prims/stage_minimum
+	$(GAULAY) cell xcp_stage --wn 120 --wp 120 --fingers-n 12 --fingers-p 12 --cfly 10p --cboost 2p -o build/prims/stage_maximum
+	$(GAULAY) cell xcp_stage --wn 15 --wp 50 --fingers-n 3 --fingers-p 5 --ln 0.905 --lp 20.2 --lclamp 20.2 --cfly 3.3p \
+		-o build/prims/stage_longest
+	$(GAULAY) cell xcp_stage --wn 36 --wp 64 --fingers-n 6 --fingers-p 8 --ln 0.6 --lp 1 --cfly 8p --wclamp 3 --lclamp 2 \
+		--clamp vout --clamp-body well -o build/prims/stage_clamp_vout_well
+	$(GAULAY) cell xcp_stage --wn 35 --wp 77 --fingers-n 7 --fingers-p 11 --cfly 6p --cboost 1p --clamp vout \
+		-o build/prims/stage_odd_fingers
+	$(GAULAY) cell xcp_stage --wn 5.04 --wp 5.04 --fingers-n 12 --fingers-p 12 --cfly 1p -o build/prims/stage_narrow_fingers
+	$(GAULAY) cell xcp_stage --wn 60 --wp 120 --fingers-n 12 --fingers-p 10 --cfly 8p -o build/prims/stage_study_largest
+	$(GAULAY) cell xcp_stage --wn 0.84 --wp 1.68 --fingers-n 2 --fingers-p 2 --lp 0.5 --cfly 0.5p --clamp-body well \
+		-o build/prims/stage_two_narrow_fingers
+	$(GAULAY) cell xcp_stage --cfly 6.75f --cboost 6.75f -o build/prims/stage_smallest_capacitors
+	$(GAULAY) cell xcp_stage --cboost 50f --clamp vout -o build/prims/stage_small_boost
+	$(GAULAY) device mos --dev nfet_01v8 --w 0.42 --l 0.15 --fingers 1 -o build/prims/nfet_01v8_w0p42_l0p15_f1
+	$(GAULAY) device mos --dev nfet_01v8 --w 10 --l 0.15 --fingers 4 -o build/prims/nfet_01v8_w10_l0p15_f4
+	$(GAULAY) device mos --dev nfet_01v8 --w 120 --l 20.2 --fingers 12 -o build/prims/nfet_01v8_w120_l20p2_f12
+	$(GAULAY) device mos --dev pfet_01v8 --w 0.42 --l 0.15 --fingers 1 -o build/prims/pfet_01v8_w0p42_l0p15_f1
+	$(GAULAY) device mos --dev pfet_01v8 --w 6 --l 0.15 --fingers 3 -o build/prims/pfet_01v8_w6_l0p15_f3
+	$(GAULAY) device mos --dev pfet_01v8 --w 60 --l 4 --fingers 8 -o build/prims/pfet_01v8_w60_l4_f8
+	$(GAULAY) device mos --dev pfet_01v8_lvt --w 0.42 --l 0.35 --fingers 1 -o build/prims/pfet_01v8_lvt_w0p42_l0p35_f1
+	$(GAULAY) device mos --dev pfet_01v8_lvt --w 25 --l 0.35 --fingers 5 -o build/prims/pfet_01v8_lvt_w25_l0p35_f5
+	$(GAULAY) device mos --dev pfet_01v8_lvt --w 120 --l 20.2 --fingers 10 -o build/prims/pfet_01v8_lvt_w120_l20p2_f10
+	$(GAULAY) device mos --dev nfet_03v3_nvt --w 0.42 --l 0.5 --fingers 1 -o build/prims/nfet_03v3_nvt_w0p42_l0p5_f1
+	$(GAULAY) device mos --dev nfet_03v3_nvt --w 2 --l 0.5 --fingers 2 -o build/prims/nfet_03v3_nvt_w2_l0p5_f2
+	$(GAULAY) device mos --dev nfet_03v3_nvt --w 120 --l 0.905 --fingers 12 -o build/prims/nfet_03v3_nvt_w120_l0p905_f12
+	$(GAULAY) device mos --dev pfet_g5v0d10v5 --w 0.42 --l 0.5 --fingers 1 -o build/prims/pfet_g5v0d10v5_w0p42_l0p5_f1
+	$(GAULAY) device mos --dev pfet_g5v0d10v5 --w 10 --l 0.5 --fingers 2 -o build/prims/pfet_g5v0d10v5_w10_l0p5_f2
+	$(GAULAY) device mos --dev pfet_g5v0d10v5 --w 100 --l 20.2 --fingers 8 -o build/prims/pfet_g5v0d10v5_w100_l20p2_f8
 	touch $@
 
 prims: build/prims.made

@@ -235,8 +235,11 @@ Sign-off
 --------
 
 ``signoff/prims.toml`` signs off the cells of the typed commands and a fixed
-list of 21 more sizes, which ``make prims`` draws into ``build/prims/``. The
-fixed list covers pairs of both styles from the kit's minimum finger width
+list of 21 more sizes of the primitives, which ``make prims`` draws into
+``build/prims/``. The same list holds ten sizes of the pump stage and three of
+each MOS device drawn alone, described under Sign-off in the pages xcp_stage
+and Devices and layout pieces. The primitives' part of the list covers pairs
+of both styles from the kit's minimum finger width
 to 16 fingers, mirrors of 1:1 to 1:8 in thin and thick oxide, MIM arrays from
 0.25 pF to 5 pF units with none, one and two dummy rings and narrow dummies,
 transmission gates in thin, low-threshold and thick devices with odd finger
@@ -266,3 +269,7 @@ keeps the error open, so the run of the primitives ends ``SIGNOFF OPEN``.
      - ``tests/faults/ring_gap.patch`` leaves out the tap of one side of every
        guard ring that ``gaulay.prims.ring`` draws
      - ``make rings``, as a command fault
+   * - untapped device
+     - ``tests/faults/untapped_device.patch`` draws a MOS device alone without
+       the tap ring of its body
+     - drc

@@ -73,7 +73,10 @@ The widths, finger counts, lengths and capacitances are arguments of the
 generator (``wn``, ``wp``, ``fingers_n``, ``fingers_p``, ``ln``, ``lp``,
 ``cfly``, ``cboost``, ``wclamp``, ``lclamp``). ``gaulay cell xcp_stage``
 takes each of them, and ``--clamp`` and ``--clamp-body``, under the same
-name.
+name. Each finger must be at least the kit's minimum width, each length
+inside the kit's range for its device, and each capacitor at least the
+smallest MIM unit, 6.75 fF. With ``-o`` the cell takes the last part of the
+stem as its name.
 
 Ports
 -----
@@ -122,6 +125,8 @@ Under each hangs the boost capacitor on the same clock, ckb under the left end
 of ca and cka under the right end of cb. The two capacitors of a clock share
 one met3 bottom plate: their met3 lies 1.2 µm apart (capm.2b between plates),
 and met3 fills the gap, so clk1 and clk2 are each one plate with one pin.
+Where the two plates overlap by less than 1 µm, as small units do, the met3
+runs along the gap from one plate to the other and onto each by 1 µm.
 
 Between the boost capacitors, below the flying ones, sit the device rings.
 The two charge switches lie side by side inside one ptap ring, with thick
@@ -139,7 +144,12 @@ Each gate leaves on a met2 stub to the bottom edge. The stubs of the transfer
 gates start at a met1 to met4 stack on the gate bar, at the left end of mpb's
 bar and at the right end of mpa's, next to the clamps. From each stack a met4
 route runs out to the near side of the boost capacitor's top-plate frame:
-pgate_b to the right side of ckb, pgate_a to the left side of cka.
+pgate_b to the right side of ckb, pgate_a to the left side of cka. On its way
+the route passes under the met4 of the a or b node's stack and keeps 0.3 µm
+(m4.2) below it. A small boost plate, such as one of 50 fF at the default
+sizes, hangs too high for a route at that depth to land on its side, and the
+route then runs below the plate with the side of the frame reaching down to
+it.
 
 The clamp drains join the transfer gates in met3. mka's drain runs along the
 gate line to the stack on mpa. mkb's drain runs down to the bottom strip of

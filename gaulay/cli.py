@@ -12,8 +12,8 @@ LAST = os.path.join("build", "last")
 
 
 def _mos(options):
-    from gaulay.devices.mos import mos
-    return mos(options.dev, options.w, options.l, options.fingers)
+    from gaulay.devices.mos import mos_cell
+    return mos_cell(options.dev, options.w, options.l, options.fingers, name=options.name)
 
 
 def _mim(options):
@@ -209,11 +209,11 @@ def parser():
 
 
 def _stem(options):
-    """The output stem, and for a primitive the cell name that an explicit -o gives it."""
+    """The output stem, and the cell name that an explicit -o gives a layout."""
     if not options.output:
         return None, None
     stem = options.output[:-len(".gds")] if options.output.endswith(".gds") else options.output
-    return stem, os.path.basename(stem) if options.kind == "prim" else None
+    return stem, os.path.basename(stem) if options.kind != "schematic" else None
 
 
 def main(argv=None):
@@ -221,6 +221,9 @@ def main(argv=None):
     stem, options.name = _stem(options)
     try:
         drawn = options.build(options)
+        if options.name and drawn.name != options.name:
+            from gaulay.draw import rename
+            rename(drawn, options.name)
     except InputError as error:
         flag = FLAGS.get(error.argument, error.argument)
         print(f"gaulay: argument --{flag}: {error.detail}", file=sys.stderr)

@@ -6,6 +6,7 @@ from dataclasses import dataclass
 import gdstk
 
 from gaulay import netlist
+from gaulay.errors import InputError
 from gaulay.tech import GRID, LABELS, LAYERS, PINS, ROUTING, snap
 
 
@@ -124,6 +125,17 @@ def finish(cell, pins, circuit):
     (x0, y0), (x1, y1) = cell.bounding_box()
     extent = Box(snap(x0), snap(y0), snap(x1), snap(y1))
     return Drawn(cell.name, cell, list(pins), circuit, extent)
+
+
+def rename(drawn, name):
+    """Give a drawn cell and its subcircuit another name, unless a subcircuit inside already has it."""
+    inside = {block.split()[1] for block in drawn.circuit.definitions()[:-1]}
+    if name in inside:
+        raise InputError("output", f"{name!r} is the name of a subcircuit inside the cell; give the cell another")
+    drawn.cell.name = name
+    drawn.circuit.name = name
+    drawn.name = name
+    return drawn
 
 
 def flat_cell(drawn):

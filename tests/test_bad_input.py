@@ -3,7 +3,7 @@ import pytest
 from gaulay.blocks.xcp_stage import xcp_stage
 from gaulay.cli import main
 from gaulay.devices.mim import mim
-from gaulay.devices.mos import mos
+from gaulay.devices.mos import mos, mos_cell
 from gaulay.errors import InputError
 
 CASES = [
@@ -12,6 +12,8 @@ CASES = [
     (lambda: mos("nfet_03v3_nvt", 40, 0.495, 8), "l"),
     (lambda: mos("pfet_01v8_lvt", 80, 0.345, 8), "l"),
     (lambda: mos("nfet_03v3_nvt", 3.32, 0.5, 8), "w"),
+    (lambda: mos_cell("nfet_01v8", 0.4, 0.15, 1), "w"),
+    (lambda: mos_cell("pfet_g5v0d10v5", 4, 0.5, 0), "fingers"),
     (lambda: mim("cap_mim_m3_1", "-5p"), "c"),
     (lambda: mim("cap_mim_m3_1", 0), "c"),
     (lambda: mim("cap_mim_m3_1", "five"), "c"),
@@ -42,6 +44,8 @@ COMMANDS = [
     (["device", "mim", "--dev", "nokit", "--c", "5p"], "--dev"),
     (["device", "mos", "--dev", "nfet_03v3_nvt", "--w", "40", "--l", "0.45", "--fingers", "8"], "--l"),
     (["device", "mos", "--dev", "pfet_01v8_lvt", "--w", "2", "--l", "0.35", "--fingers", "8"], "--w"),
+    # the kit's longest native device, 0.908 um, lies off the grid; 0.905 um is the longest drawn
+    (["device", "mos", "--dev", "nfet_03v3_nvt", "--w", "2", "--l", "0.908", "--fingers", "2"], "--l"),
     (["device", "mim", "--c=-5p"], "--c"),
     (["device", "mim", "--c", "0"], "--c"),
     (["device", "mim", "--c", "5 picofarads"], "--c"),

@@ -55,6 +55,10 @@ SIZES = [
     # under the range: one to three fingers leave from the far ends of their buses
     dict(wn=5, fingers_n=1, wp=8, fingers_p=1),
     dict(wp=21, fingers_p=3, clamp="vout"),
+    # the smallest units that mim() draws, whose plates on one clock do not overlap, and
+    # a boost plate small enough to hang above the pump node stacks
+    dict(cfly="6.75f", cboost="6.75f"),
+    dict(cboost="50f"),
 ]
 
 

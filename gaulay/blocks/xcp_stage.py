@@ -35,6 +35,8 @@ SHARED_GAP = rule("capm.2b")
 BOOST_GAP = 1.5
 # how far inside a plate's frame a met4 tongue or route lands
 LANDING = 1.0
+# the least overlap along which the met3 of two plates on one clock joins across their gap
+JOIN = 1.0
 
 
 def _riser(cell, layer, x, y0, y1):
@@ -99,6 +101,12 @@ def _gate_stub(cell, gate, y_bottom, top="met2", side=None, end="left"):
     via_box = draw_vias(cell, "met1", top, pad)
     stub = _riser(cell, "met2", x, via_box.y1, y_bottom)
     return Box(stub.x0, y_bottom, stub.x1, snap(y_bottom + PIN_SIDE)), via_box
+
+
+def _landing(start, end, width):
+    """Where the centre of a piece of that width may land on a span, LANDING inside its ends where it can."""
+    margin = min(LANDING, max(0.0, (end - start - width) / 2))
+    return snap(start + margin + width / 2), snap(end - margin - width / 2)
 
 
 def _clamped(value, low, high, what):
@@ -229,9 +237,15 @@ def xcp_stage(wn=20, wp=25, fingers_n=4, fingers_p=5, ln=0.5, lp=0.35, cfly=5e-1
     cap_b, cap_b_box = put(flying, cb_x, y_fly)
     kick_b, kick_b_box = put(boost, 0.0, y_kick)
     kick_a, kick_a_box = put(boost, cka_x, y_kick)
-    # one bottom plate for each clock: the met3 across the gap joins the two
+    # One bottom plate for each clock: the met3 across the gap joins the two. Small
+    # plates may overlap too little or not at all, and the met3 then runs along the
+    # gap from one to the other, JOIN onto each.
     for upper, lower in ((cap_a_box, kick_b_box), (cap_b_box, kick_a_box)):
-        rect(cell, "met3", Box(max(upper.x0, lower.x0), lower.y1, min(upper.x1, lower.x1), upper.y0))
+        x0, x1 = max(upper.x0, lower.x0), min(upper.x1, lower.x1)
+        if x1 - x0 < JOIN:
+            first, second = sorted((upper, lower), key=lambda box: box.x0)
+            x0, x1 = snap(first.x1 - JOIN), snap(second.x0 + JOIN)
+        rect(cell, "met3", Box(x0, lower.y1, x1, upper.y0))
     left, right = 0.0, width
     y_bottom = snap(min(ring_bottom - STUB_LENGTH, y_kick))
 
@@ -271,15 +285,31 @@ def xcp_stage(wn=20, wp=25, fingers_n=4, fingers_p=5, ln=0.5, lp=0.35, cfly=5e-1
     if clamp_body == "source":
         _riser(cell, "met1", x_clamp, sources.center[1], snap(k_ring.y1 - strip_width() / 2))
 
+    # pump node stacks: a over the ptap ring's left side, b past the right side of the
+    # rings, each under its own plate
+    stack_a = _clamped(stack_a_x, *_landing(cap_a_box.x0, cap_a_box.x1, STACK_SIDE), "the a stack")
+    low, high = _landing(cap_b_box.x0, cap_b_box.x1, STACK_SIDE)
+    stack_b = _clamped(ring_right - half_stack, low, min(high, kick_a_box.x0 - BOOST_GAP - half_stack), "the b stack")
+
     # boost plates: a met4 route from each transfer gate's stack to the near side of its
-    # plate's frame, ckb's right side and cka's left side
-    for stack, side in ((stack_pb, frame_of(kick_b["bottom"].box)[3]), (stack_pa, frame_of(kick_a["bottom"].box)[2])):
+    # plate's frame, ckb's right side and cka's left side. The route passes under the
+    # pump node stack on its way, a's or b's, and keeps m4.2 below it. A small boost
+    # plate hangs too high for that: the route then runs below the plate, and the side
+    # of the frame reaches down to it.
+    for stack, side, y_node in ((stack_pb, frame_of(kick_b["bottom"].box)[3], y_a),
+                                (stack_pa, frame_of(kick_a["bottom"].box)[2], y_b)):
         x, y = stack.center
-        y_route = _clamped(y, side.y0 + LANDING, side.y1 - LANDING, "a boost route")
+        ceiling = snap(y_node - half_stack - rule("m4.2") - half)
+        y_route = _clamped(y, *_landing(side.y0, side.y1, 0.0), "a boost route")
+        if y_route <= ceiling:
+            xs = (snap(x - half), snap(x + half), snap(side.center[0] - half), snap(side.center[0] + half))
+        else:
+            y_route = min(ceiling, snap(side.y0 - half))
+            rect(cell, "met4", Box(side.x0, y_route, side.x1, side.y0))
+            xs = (snap(x - half), snap(x + half), side.x0, side.x1)
         if y_route != y:
             rect(cell, "met4", Box(stack.x0, min(stack.y0, y_route - half), stack.x1, max(stack.y1, y_route + half)))
-        xs = (x, side.center[0])
-        rect(cell, "met4", Box(snap(min(xs) - half), snap(y_route - half), snap(max(xs) + half), snap(y_route + half)))
+        rect(cell, "met4", Box(min(xs), snap(y_route - half), max(xs), snap(y_route + half)))
 
     # exits: a met2 riser for vin and vout, a met3 riser for the pump nodes. Each device's
     # source leaves at three quarters of its source bus and its drain at a quarter of its
@@ -318,12 +348,7 @@ def xcp_stage(wn=20, wp=25, fingers_n=4, fingers_p=5, ln=0.5, lp=0.35, cfly=5e-1
         draw_vias(cell, "met2", "met3", _pad(x, y_b))
     (vin_x if clamp == "vin" else vout_x).append(x_clamp)
 
-    # pump node stacks, joined to the top plates by a met4 tongue: a over the ptap ring's
-    # left side, b past the right side of the rings, each under its own plate
-    stack_a = _clamped(stack_a_x, cap_a_box.x0 + LANDING + half_stack, cap_a_box.x1 - LANDING - half_stack,
-                       "the a stack")
-    stack_b = _clamped(ring_right - half_stack, cap_b_box.x0 + LANDING + half_stack,
-                       min(cap_b_box.x1 - LANDING, kick_a_box.x0 - BOOST_GAP) - half_stack, "the b stack")
+    # pump node stacks, joined to the top plates by a met4 tongue
     for x, y, cap in ((stack_a, y_a, cap_a), (stack_b, y_b, cap_b)):
         stack = draw_vias(cell, "met2", "met4", _pad(x, y, STACK_SIDE))
         rect(cell, "met4", Box(stack.x0, stack.y0, stack.x1, cap["top"].box.y1))

@@ -41,5 +41,7 @@ def contact(base, width, height):
         rect(cell, implant, outline.grow(rule("nsd/psd.5a")))
     if base == "poly":
         rect(cell, "npc", outline.grow(rule("licon.15")))
+    if base == "ntap":
+        rect(cell, "nwell", outline.grow(rule("difftap.10")))
     li = draw_contacts(cell, outline.grow(-enclosure))
     return finish(cell, [Pin("net", "li", li)], netlist.single_net(name, "net"))

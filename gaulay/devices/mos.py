@@ -1,8 +1,9 @@
 import gdstk
 
 from gaulay import arguments, netlist
+from gaulay.devices.tap import strip_width, tap
 from gaulay.devices.via import minimum_side
-from gaulay.draw import Box, Pin, cuts, finish, rect
+from gaulay.draw import Box, Pin, cuts, finish, place, rect
 from gaulay.tech import rule, snap, snap_up, source_drain_length
 
 # The gate contacts sit this far past the diffusion edge. The li of the strips
@@ -13,6 +14,9 @@ SOURCE_BUS_HEIGHT = 0.50
 # LVID has no DRC rule. LVS needs it over the gate to tell the 3.3 V native
 # device from the 5 V one, and Magic draws it this far past the gate.
 NATIVE_MARKER = 0.10
+# the device's outline to the inner edge of its body ring when drawn alone
+BODY_CLEARANCE = 0.5
+BODY_PIN = 1.0
 
 
 def name_of(device, w, l, fingers):
@@ -120,3 +124,24 @@ def mos(device, w, l, fingers=1):
     pins = [Pin("d", "met2", drain_bus), Pin("g", "met1", gate_metal), Pin("s", "met1", source_bus)]
     circuit = netlist.mos_fingers(name, device, w, l, fingers)
     return finish(cell, pins, circuit)
+
+
+def mos_cell(device, w, l, fingers=1, name=None):
+    """A device drawn alone, inside a closed tap ring of its body with the port b on the ring's met1.
+
+    An NMOS gets a ptap ring and a PMOS an ntap ring whose n-well covers the device's.
+    """
+    bare = mos(device, w, l, fingers)
+    device, w, l, fingers, _ = checked(device, w, l, fingers)
+    name = name or bare.name
+    bare.cell.name = f"{name}_device"
+    cell = gdstk.Cell(name)
+    pins, extent = place(cell, bare, 0.0, 0.0)
+    outer = extent.grow(snap(BODY_CLEARANCE + strip_width()))
+    kind = "ptap" if device.polarity == "n" else "ntap"
+    ring = tap(kind, outer.width, outer.height, ring=True, thick_oxide=device.thick_oxide)
+    ring_pins, _ = place(cell, ring, outer.x0, outer.y0)
+    band = ring_pins["tap"].box
+    body = Pin("b", "met1", Box(band.x0, band.y0, snap(band.x0 + BODY_PIN), band.y1))
+    circuit = netlist.mos_fingers(name, device, w, l, fingers)
+    return finish(cell, [pins["d"], pins["g"], pins["s"], body], circuit)

@@ -67,8 +67,12 @@ def tap(kind, width, height, ring=True, thick_oxide=False, well="full"):
         li = draw_contacts(cell, inner)
         # side strips keep their mcons a cut space clear of the corner ones
         keep = li if index < 2 else li.grow(0, -space)
-        cuts(cell, "mcon", keep, mcon, space)
-        if side.width >= side.height:
+        placed = cuts(cell, "mcon", keep, mcon, space)
+        if not ring:
+            # a strip's contacts may fill it in both directions; its met1 covers them all
+            band = Box(min(c.x0 for c in placed), min(c.y0 for c in placed),
+                       max(c.x1 for c in placed), max(c.y1 for c in placed)).grow(rule("m1.5"))
+        elif side.width >= side.height:
             centre = side.center[1]
             band = Box(side.x0, snap(centre - metal / 2), side.x1, snap(centre + metal / 2))
         else:

@@ -1,6 +1,6 @@
 # gaulay
 
-gaulay is a Python package that draws SKY130 layout with gdstk, and the home of xcp5, the stage-trimmable charge pump of a thermoelectric harvester front end. Each generator returns its cell, its pins on labelled metal and a SPICE subcircuit written apart from the drawing code, so that LVS compares two independent descriptions. The sign-off judges the layout primitives and the stages of the pump in DRC, LVS and extraction. The whole pump exists as a schematic, which the sign-off simulates at nine corners until its layout lands. `doc/prims.rst` describes the primitives, and `doc/topology_study.rst` explains the stage's gate drive and sizes.
+gaulay is a Python package that draws SKY130 layout with gdstk, and the home of xcp5, the stage-trimmable charge pump of a thermoelectric harvester front end. Each generator returns its cell, its pins on labelled metal and a SPICE subcircuit written apart from the drawing code, so that LVS compares two independent descriptions. The sign-off judges the layout primitives, the stages of the pump and the MOS devices drawn alone in DRC, LVS and extraction. The whole pump exists as a schematic, which the sign-off simulates at nine corners until its layout lands. The reference page Layout primitives describes the primitives, Devices and layout pieces the devices, and Topology study explains the stage's gate drive and sizes.
 
 ## Setting up a fresh machine
 
@@ -23,11 +23,11 @@ CI runs `.ci/run`, which installs what is missing and calls `make test` with an 
 | sky130A under `$PDK_ROOT` | layer map, rule deck and device models |
 | Python 3.11 or newer | the package, with gdstk, numpy, klayout and pytest from PyPI |
 
-`signoff` is a tool this project needs and does not contain. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is on the list in `signoff/pending`, which CI prints. The run of the primitives ends `SIGNOFF OPEN` because the spec check ends in an error on their specification, which holds only a stretch row, so they are not signed off either. `doc/prims.rst` says more.
+`signoff` is a tool this project needs and does not contain. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is on the list in `signoff/pending`, which CI prints. The run of the primitives ends `SIGNOFF OPEN` because the spec check ends in an error on their specification, which holds only a stretch row, so they are not signed off either. The page Layout primitives, section Sign-off, says more.
 
 ## Generators
 
-The generators are called from Python or from the command line. Without `-o`, a cell goes to `build/NAME.gds` with `build/NAME.spice` and `build/NAME.pins` beside it.
+The generators are called from Python or from the command line. Without `-o`, a cell goes to `build/NAME.gds` with `build/NAME.spice` and `build/NAME.pins` beside it. With `-o`, the files take the stem given and the cell takes its last part as its name. `gaulay device mos` draws the device inside a closed tap ring of its body, with the body port `b` on the ring.
 
     gaulay device mos --dev nfet_03v3_nvt --w 40 --l 0.5 --fingers 8
     gaulay device mim --c 5p
@@ -36,7 +36,7 @@ The generators are called from Python or from the command line. Without `-o`, a 
     gaulay cell xcp_stage --wn 40 --fingers-n 8 --wp 60 --fingers-p 12 --cboost 2p --clamp vout -o build/xcp_stage
     gaulay cell xcp5_stage --stage 1
 
-The layout primitives take the forms that the users typed. `doc/prims.rst` gives their arguments and ports, and `make prims` draws these and the fixed list of sizes that the sign-off judges.
+The layout primitives take the forms that the users typed. The page Layout primitives gives their arguments and ports. `make prims` draws these and the fixed list of sizes that the sign-off judges, which also holds ten sizes of the stage and three of each MOS device alone.
 
     gaulay prim pair --dev nfet_03v3_nvt --w 20 --l 0.5 --fingers 8 --style cc -o build/pair.gds
     gaulay prim capmim --dev cap_mim_m3_1 --c 5p --dummies 1
@@ -71,7 +71,7 @@ The last two change the design, so their outputs are committed with the sizes th
 
 ## Layout checks
 
-`make rings` runs `python -m gaulay.checks.rings` on the stage cells and the primitives: every guard ring is one closed loop of tap with contacts and metal along it and encloses its devices, and every MIM array with dummies has its complete ring of them. `make centroids` runs `python -m gaulay.checks.centroid` on each common-centroid pair. `doc/prims.rst` gives their limits and outputs.
+`make rings` runs `python -m gaulay.checks.rings` on the stage cells and the primitives: every guard ring is one closed loop of tap with contacts and metal along it and encloses its devices, and every MIM array with dummies has its complete ring of them. `make centroids` runs `python -m gaulay.checks.centroid` on each common-centroid pair. The page Layout primitives gives their limits and outputs.
 
 ## Device stress check
 
@@ -106,4 +106,4 @@ A polarity without devices has no junction line. The last line is `stress_check 
 | `benches/` | ngspice benches of the pump and of the mirror |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `tests/` | pytest, with the project's own inputs in `tests/cases` and the planted faults in `tests/faults` |
-| `doc/` | the reference pages of the primitives and the stage cell, the topology study and the design review table |
+| `doc/` | the reference pages of the primitives, the devices and the stage cell, the topology study and the design review table |
