@@ -253,6 +253,69 @@ adds 125 µm² at the smallest of these sizes and 204 µm² at the largest. At
 the default sizes it adds none, since the flying capacitors set the width
 there.
 
+``signoff/prims.toml`` signs off twelve more sizes of the stage in CI, each
+under a name of its own, which ``make prims`` draws into ``build/prims/``.
+Arguments not named keep their defaults. Widths are in µm with their finger
+counts, and lengths in µm. The areas are the bounding boxes that ``signoff
+run signoff/prims.toml`` gave on 2026-12-20 on the sources they are committed
+with, in a run where all twelve were clean in drc, lvs and pex.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Sizes
+     - Area, µm²
+   * - stage_minimum
+     - wn 0.42 in 1, wp 0.42 in 1, cfly 0.5 pF, cboost 0.25 pF, wclamp 0.42
+     - 1,705.8
+   * - stage_two_narrow_fingers
+     - wn 0.84 in 2, wp 1.68 in 2, lp 0.5, cfly 0.5 pF, clamps in the
+       stage's well
+     - 2,183.9
+   * - stage_wn5_wp10_one_finger
+     - wn 5 in 1, wp 10 in 2, cfly 1 pF
+     - 2,766.3
+   * - stage_narrow_fingers
+     - wn 5.04 in 12, wp 5.04 in 12, cfly 1 pF
+     - 3,822.3
+   * - stage_wn20_wp40_four_fingers
+     - wn 20 in 4, wp 40 in 4, cfly 2 pF
+     - 4,121.1
+   * - stage_longest
+     - wn 15 in 3, wp 50 in 5, ln 0.905, lp 20.2, lclamp 20.2, cfly 3.3 pF
+     - 20,396
+   * - stage_odd_fingers
+     - wn 35 in 7, wp 77 in 11, cfly 6 pF, cboost 1 pF, clamps on vout
+     - 8,782.0
+   * - stage_clamp_vout_well
+     - wn 36 in 6, wp 64 in 8, ln 0.6, lp 1, cfly 8 pF, clamps 3 by 2 on
+       vout in the stage's well
+     - 11,017
+   * - stage_study_largest
+     - wn 60 in 12, wp 120 in 10, cfly 8 pF
+     - 11,532
+   * - stage_maximum
+     - wn 120 in 12, wp 120 in 12, cfly 10 pF, cboost 2 pF
+     - 14,906
+   * - stage_smallest_capacitors
+     - cfly 6.75 fF, cboost 6.75 fF
+     - 995.3
+   * - stage_small_boost
+     - cboost 50 fF, clamps on vout
+     - 7,089.1
+
+Scratch runs of ``signoff run --only drc,lvs,pex`` on 2026-12-20, outside
+the repository, passed 138 more random sizes. 58 had one to twelve fingers,
+widths up to 124 µm and cfly 0.5 to 10 pF, and 80 had up to 24 fingers,
+widths up to 239 µm, cfly 6.75 fF to 20 pF, cboost 6.75 fF to 5 pF and
+clamps up to 25 µm wide. Magic's DRC crashed in 2 of 4 runs of one list of
+40 of these sizes, as told below, and found them clean in the other two.
+Before the two changes for small capacitors above,
+every one of seven sizes with a 50 fF boost capacitor failed met4.2, and a
+stage with either capacitor at 10 fF or less stopped with a bare
+``ValueError``.
+
 Magic's DRC crashed (exit -11, after loading its DRC CIF style) on one of the
 random sizes: wn 35.77 µm in 7 fingers, wp 28.77 µm in 7, cboost 0.58 pF,
 cfly 4.40 pF, clamps 2.63 µm by 0.53 µm on vout in their own well. Run again,
