@@ -1,7 +1,7 @@
 import gdstk
 
 from gaulay import arguments, netlist
-from gaulay.devices.tap import strip_width, tap
+from gaulay.devices.tap import body_ring
 from gaulay.devices.via import minimum_side
 from gaulay.draw import Box, Pin, cuts, finish, place, rect
 from gaulay.tech import rule, snap, snap_up, source_drain_length
@@ -16,7 +16,6 @@ SOURCE_BUS_HEIGHT = 0.50
 NATIVE_MARKER = 0.10
 # the device's outline to the inner edge of its body ring when drawn alone
 BODY_CLEARANCE = 0.5
-BODY_PIN = 1.0
 
 
 def name_of(device, w, l, fingers):
@@ -127,21 +126,13 @@ def mos(device, w, l, fingers=1):
 
 
 def mos_cell(device, w, l, fingers=1, name=None):
-    """A device drawn alone, inside a closed tap ring of its body with the port b on the ring's met1.
-
-    An NMOS gets a ptap ring and a PMOS an ntap ring whose n-well covers the device's.
-    """
+    """A device drawn alone, inside a closed tap ring of its body with the port b on the ring's met1."""
     bare = mos(device, w, l, fingers)
     device, w, l, fingers, _ = checked(device, w, l, fingers)
     name = name or bare.name
     bare.cell.name = f"{name}_device"
     cell = gdstk.Cell(name)
     pins, extent = place(cell, bare, 0.0, 0.0)
-    outer = extent.grow(snap(BODY_CLEARANCE + strip_width()))
-    kind = "ptap" if device.polarity == "n" else "ntap"
-    ring = tap(kind, outer.width, outer.height, ring=True, thick_oxide=device.thick_oxide)
-    ring_pins, _ = place(cell, ring, outer.x0, outer.y0)
-    band = ring_pins["tap"].box
-    body = Pin("b", "met1", Box(band.x0, band.y0, snap(band.x0 + BODY_PIN), band.y1))
+    body = Pin("b", "met1", body_ring(cell, device, extent, BODY_CLEARANCE))
     circuit = netlist.mos_fingers(name, device, w, l, fingers)
     return finish(cell, [pins["d"], pins["g"], pins["s"], body], circuit)

@@ -3,11 +3,12 @@ import gdstk
 from gaulay import arguments, netlist
 from gaulay.devices.contact import draw_contacts
 from gaulay.devices.via import CUT_RULES
-from gaulay.draw import Box, Pin, cuts, finish, rect
+from gaulay.draw import Box, Pin, cuts, finish, place, rect
 from gaulay.errors import InputError
 from gaulay.tech import rule, snap, snap_up
 
 KINDS = {"ptap": "psdm", "ntap": "nsdm"}
+BODY_PIN = 1.0
 
 
 def strip_width():
@@ -91,3 +92,15 @@ def tap(kind, width, height, ring=True, thick_oxide=False, well="full"):
         # A thick ntap's nwell reaches past hvdifftap.22, and nwell.9 wants it wholly inside hvi.
         rect(cell, "hvi", outline if kind == "ntap" else outer.grow(rule("hvdifftap.22")))
     return finish(cell, [Pin("tap", "met1", metals[0])], netlist.single_net(name, "tap"))
+
+
+def body_ring(cell, device, extent, clearance):
+    """The closed tap ring of a device's body drawn clearance outside extent, and a piece of its met1 for the pin.
+
+    An NMOS gets a ptap ring, a PMOS an ntap ring whose n-well covers the inside.
+    """
+    outer = extent.grow(snap(clearance + strip_width()))
+    kind = "ptap" if device.polarity == "n" else "ntap"
+    ring = tap(kind, outer.width, outer.height, ring=True, thick_oxide=device.thick_oxide)
+    band = place(cell, ring, outer.x0, outer.y0)[0]["tap"].box
+    return Box(band.x0, band.y0, snap(band.x0 + BODY_PIN), band.y1)

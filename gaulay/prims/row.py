@@ -2,8 +2,8 @@ from dataclasses import dataclass
 
 from gaulay import arguments
 from gaulay.devices.mos import NATIVE_MARKER
-from gaulay.devices.tap import strip_width, tap
-from gaulay.draw import Box, cuts, place, rect
+from gaulay.devices.tap import body_ring
+from gaulay.draw import Box, cuts, rect
 from gaulay.errors import InputError
 from gaulay.tech import rule, snap, snap_up, source_drain_length
 
@@ -14,7 +14,6 @@ PAD_GAP = 0.3
 BUS_WIDTH = 0.5
 BUS_SPACE = 0.3
 RING_CLEARANCE = 0.5
-BODY_PIN = 1.0
 
 
 @dataclass(frozen=True)
@@ -241,16 +240,8 @@ def draw_row(cell, device, finger, l, units, dummies, bars, buses):
 
 
 def enclose(cell, device, row):
-    """The closed tap ring of the body around a drawn row: ptap around NMOS, ntap with its n-well around PMOS.
-
-    Returns the body port's name and a piece of the ring's metal for its pin.
-    """
-    outer = row.extent.grow(RING_CLEARANCE + strip_width())
-    kind = "ptap" if device.polarity == "n" else "ntap"
-    ring = tap(kind, outer.width, outer.height, ring=True, thick_oxide=device.thick_oxide)
-    pins, _ = place(cell, ring, outer.x0, outer.y0)
-    band = pins["tap"].box
-    return ("vss" if device.polarity == "n" else "well"), Box(band.x0, band.y0, snap(band.x0 + BODY_PIN), band.y1)
+    """The closed tap ring of the body around a drawn row; returns the body port's name and its pin's box."""
+    return ("vss" if device.polarity == "n" else "well"), body_ring(cell, device, row.extent, RING_CLEARANCE)
 
 
 def row_device(circuit, name, device, nets, finger, l, fingers, outer):
