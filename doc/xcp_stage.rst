@@ -324,6 +324,19 @@ that set one of its arguments back to the default crashed it in 6 of 32 runs.
 The default sizes with cfly 4.40 pF passed 8 runs of 8. No run with any other
 size in ``build/xcp_stage`` crashed it.
 
+The wider scratch runs met the same crash. ``signoff run`` places a list's
+cells side by side in one layout for Magic, and a list of 40 sizes crashed it
+in 2 of 4 runs. Bisected over 80 more runs, the crash came from one size, wn
+63.765 µm in 9 fingers, wp 135.825 µm in 15, cfly 10 pF, cboost 5 pF, clamps
+1 µm by 0.5 µm on vin in the stage's well. Placed away from the origin of the
+layout, next to another cell or alone and moved by 100 µm, it crashed Magic
+in about half the runs. At the origin it passed 10 runs of 10. Run by hand
+with address-space randomisation turned off, each placement gave the same
+result every time, so the chance lies in Magic's memory layout. Which shape
+Magic fails on is not known. Magic has not crashed on the fixed list: its
+drc passed in all 9 runs of the primitives' sign-off made with the twelve
+sizes in it.
+
 The capacitances are checked apart from the sign-off. The tests read the capm
 rectangles from the written layout and run ngspice on the kit's typical model
 of each. On 2026-12-20 that gave 4.997 pF for each flying unit against the
