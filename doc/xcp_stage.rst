@@ -334,7 +334,7 @@ in about half the runs. At the origin it passed 10 runs of 10. Run by hand
 with address-space randomisation turned off, each placement gave the same
 result every time, so the chance lies in Magic's memory layout. Which shape
 Magic fails on is not known. Magic has not crashed on the fixed list: its
-drc passed in all 9 runs of the primitives' sign-off made with the twelve
+drc passed in all 10 runs of the primitives' sign-off made with the twelve
 sizes in it.
 
 The capacitances are checked apart from the sign-off. The tests read the capm
