@@ -70,6 +70,12 @@ class Drawn:
         return self.circuit.text()
 
 
+def bounds(boxes):
+    """The box around all of the given boxes."""
+    return Box(min(box.x0 for box in boxes), min(box.y0 for box in boxes),
+               max(box.x1 for box in boxes), max(box.y1 for box in boxes))
+
+
 def rect(cell, layer, box):
     number, datatype = LAYERS[layer]
     cell.add(gdstk.rectangle((snap(box.x0), snap(box.y0)), (snap(box.x1), snap(box.y1)),

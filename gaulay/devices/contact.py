@@ -1,7 +1,7 @@
 import gdstk
 
 from gaulay import arguments, netlist
-from gaulay.draw import Box, Pin, cuts, finish, rect
+from gaulay.draw import Box, Pin, bounds, cuts, finish, rect
 from gaulay.errors import InputError
 from gaulay.tech import rule
 
@@ -18,7 +18,7 @@ BASES = {
 def draw_contacts(cell, box):
     """Licons filling box, and the li over them, enclosed along the long side."""
     placed = cuts(cell, "licon", box, rule("licon.1"), rule("licon.2"))
-    row = Box(min(c.x0 for c in placed), min(c.y0 for c in placed), max(c.x1 for c in placed), max(c.y1 for c in placed))
+    row = bounds(placed)
     if row.width >= row.height:
         li = row.grow(rule("li.5"), 0)
     else:

@@ -3,7 +3,7 @@ import gdstk
 from gaulay import arguments, netlist
 from gaulay.devices.tap import body_ring
 from gaulay.devices.via import minimum_side
-from gaulay.draw import Box, Pin, cuts, finish, place, rect
+from gaulay.draw import Box, Pin, bounds, cuts, finish, place, rect
 from gaulay.tech import rule, snap, snap_up, source_drain_length
 
 # The gate contacts sit this far past the diffusion edge. The li of the strips
@@ -101,8 +101,7 @@ def mos(device, w, l, fingers=1):
         column = Box(snap(metal.x0 + (metal.width - via) / 2), snap(metal.y0 + rule("via.5a")),
                      snap(metal.x0 + (metal.width + via) / 2), snap(metal.y1 - rule("via.5a")))
         drain_vias += cuts(cell, "via", column, via, rule("via.2"))
-    drain_bus = Box(snap(min(v.x0 for v in drain_vias) - rule("m2.5")), snap(min(v.y0 for v in drain_vias) - rule("m2.4")),
-                    snap(max(v.x1 for v in drain_vias) + rule("m2.5")), snap(max(v.y1 for v in drain_vias) + rule("m2.4")))
+    drain_bus = bounds(drain_vias).grow(rule("m2.5"), rule("m2.4"))
     rect(cell, "met2", drain_bus)
 
     # implants and markers
@@ -128,11 +127,10 @@ def mos(device, w, l, fingers=1):
 def mos_cell(device, w, l, fingers=1, name=None):
     """A device drawn alone, inside a closed tap ring of its body with the port b on the ring's met1."""
     bare = mos(device, w, l, fingers)
-    device, w, l, fingers, _ = checked(device, w, l, fingers)
     name = name or bare.name
     bare.cell.name = f"{name}_device"
+    bare.circuit.name = name
     cell = gdstk.Cell(name)
     pins, extent = place(cell, bare, 0.0, 0.0)
-    body = Pin("b", "met1", body_ring(cell, device, extent, BODY_CLEARANCE))
-    circuit = netlist.mos_fingers(name, device, w, l, fingers)
-    return finish(cell, [pins["d"], pins["g"], pins["s"], body], circuit)
+    body = Pin("b", "met1", body_ring(cell, arguments.mos_device(device), extent, BODY_CLEARANCE))
+    return finish(cell, [pins["d"], pins["g"], pins["s"], body], bare.circuit)

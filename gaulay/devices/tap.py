@@ -3,7 +3,7 @@ import gdstk
 from gaulay import arguments, netlist
 from gaulay.devices.contact import draw_contacts
 from gaulay.devices.via import CUT_RULES
-from gaulay.draw import Box, Pin, cuts, finish, place, rect
+from gaulay.draw import Box, Pin, bounds, cuts, finish, place, rect
 from gaulay.errors import InputError
 from gaulay.tech import rule, snap, snap_up
 
@@ -71,8 +71,7 @@ def tap(kind, width, height, ring=True, thick_oxide=False, well="full"):
         placed = cuts(cell, "mcon", keep, mcon, space)
         if not ring:
             # a strip's contacts may fill it in both directions; its met1 covers them all
-            band = Box(min(c.x0 for c in placed), min(c.y0 for c in placed),
-                       max(c.x1 for c in placed), max(c.y1 for c in placed)).grow(rule("m1.5"))
+            band = bounds(placed).grow(rule("m1.5"))
         elif side.width >= side.height:
             centre = side.center[1]
             band = Box(side.x0, snap(centre - metal / 2), side.x1, snap(centre + metal / 2))
