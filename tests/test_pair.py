@@ -87,6 +87,13 @@ def test_pair_without_dummies():
     assert cc["Xa"][2]["as"] > cc["Xb"][2]["as"]
 
 
+def pair_centres(tmp_path, device, w, l, fingers, style, dummies):
+    """The gate count and centroid of each device of a written pair."""
+    stem = str(tmp_path / "pair")
+    write(pair(device, w, l, fingers, style, dummies), stem)
+    return gate_centres(stem, "gate_a"), gate_centres(stem, "gate_b")
+
+
 @pytest.mark.parametrize("device, w, l, fingers, dummies", [
     ("nfet_03v3_nvt", 20, 0.5, 8, 1),
     ("pfet_01v8", 8, 0.5, 4, 2),
@@ -94,10 +101,7 @@ def test_pair_without_dummies():
     ("nfet_01v8", 1.68, 0.15, 4, 3),
 ])
 def test_common_centroid_gates_coincide(tmp_path, device, w, l, fingers, dummies):
-    stem = str(tmp_path / "pair")
-    write(pair(device, w, l, fingers, "cc", dummies), stem)
-    count_a, centre_a = gate_centres(stem, "gate_a")
-    count_b, centre_b = gate_centres(stem, "gate_b")
+    (count_a, centre_a), (count_b, centre_b) = pair_centres(tmp_path, device, w, l, fingers, "cc", dummies)
     assert count_a == count_b == fingers
     assert centre_a == pytest.approx(centre_b, abs=0.01)
 
@@ -108,10 +112,7 @@ def test_common_centroid_gates_coincide(tmp_path, device, w, l, fingers, dummies
     ("nfet_03v3_nvt", 8, 0.5, 4, 0),
 ])
 def test_interdigitated_gates_one_unit_apart(tmp_path, device, w, l, fingers, dummies):
-    stem = str(tmp_path / "pair")
-    write(pair(device, w, l, fingers, "id", dummies), stem)
-    count_a, centre_a = gate_centres(stem, "gate_a")
-    count_b, centre_b = gate_centres(stem, "gate_b")
+    (count_a, centre_a), (count_b, centre_b) = pair_centres(tmp_path, device, w, l, fingers, "id", dummies)
     assert count_a == count_b == fingers
     assert centre_b - centre_a == pytest.approx(2 * (source_drain_length() + l), abs=0.001)
 
