@@ -6,6 +6,17 @@ from gaulay.tech import GRID, MIM, MOS
 
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
 
+# upper bounds of the size arguments; the README states each of them
+MOST_FINGER_WIDTH = 100.0
+MOST_WIDTH = 240.0
+MOST_FINGERS = 24
+MOST_CAPACITANCE = 20e-12
+MOST_PIECE_SIDE = 100.0
+MOST_RING_SIDE = 3000.0
+MOST_UNITS = 10
+MOST_DUMMY_RINGS = 3
+MOST_DUMMY_FINGERS = 4
+
 
 def mos_device(name, argument="device"):
     if name not in MOS:
@@ -47,29 +58,40 @@ def length(device, value, argument="l"):
     return on_grid(value, argument)
 
 
-def extent(value, least, argument, purpose):
-    """A width or height in um, on the grid and at least what the purpose needs."""
+def extent(value, least, argument, purpose, most=None):
+    """A width or height in um, on the grid, at least what the purpose needs and at most its bound."""
     value = number(value, argument)
     if value < least - 1e-9:
         raise InputError(argument, f"{value:g} um is under the {least:g} um that {purpose} needs")
+    if most is not None and value > most + 1e-9:
+        raise InputError(argument, f"{value:g} um is over the {most:g} um that gaulay draws for {purpose}")
     return on_grid(value, argument)
 
 
 def fingers(value, argument="fingers"):
     if isinstance(value, bool) or not isinstance(value, int) or value < 1:
         raise InputError(argument, f"{value!r} is not a positive whole number")
+    if value > MOST_FINGERS:
+        raise InputError(argument, f"{value} is over the {MOST_FINGERS} fingers that gaulay draws for one device")
     return value
 
 
-def whole(value, argument, least=0):
+def whole(value, argument, least=0, most=None):
     if isinstance(value, bool) or not isinstance(value, int) or value < least:
         raise InputError(argument, f"{value!r} is not a whole number of at least {least}")
+    if most is not None and value > most:
+        raise InputError(argument, f"{value} is over the {most} that gaulay draws")
     return value
 
 
 def width(device, value, count, argument="w"):
     value = number(value, argument)
+    if value > MOST_WIDTH + 1e-9:
+        raise InputError(argument, f"{value:g} um is over the {MOST_WIDTH:g} um that gaulay draws for one device")
     finger = value / count
+    if finger > MOST_FINGER_WIDTH + 1e-9:
+        raise InputError(argument, f"{value:g} um over {count} fingers gives {finger:g} um a finger, "
+                                   f"over the kit's widest model of {MOST_FINGER_WIDTH:g} um")
     if finger < device.min_width - 1e-9:
         raise InputError(argument, f"{value:g} um over {count} fingers gives {finger:g} um a finger, "
                                    f"under the kit's minimum width of {device.min_width:g} um for {device.name}")
@@ -90,4 +112,6 @@ def capacitance(value, argument="c"):
         result = number(value, argument)
     if not math.isfinite(result) or result <= 0:
         raise InputError(argument, f"{value!r} is not a positive capacitance")
+    if result > MOST_CAPACITANCE * (1 + 1e-9):
+        raise InputError(argument, f"{value!r} is over the {MOST_CAPACITANCE * 1e12:g} pF that gaulay draws as one unit")
     return result

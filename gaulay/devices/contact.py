@@ -32,8 +32,8 @@ def contact(base, width, height):
     layer, implant, enclosure = BASES[base]
     side = rule("licon.1") + 2 * enclosure
     purpose = f"one licon on {base}"
-    width = arguments.extent(width, side, "width", purpose)
-    height = arguments.extent(height, side, "height", purpose)
+    width = arguments.extent(width, side, "width", purpose, arguments.MOST_PIECE_SIDE)
+    height = arguments.extent(height, side, "height", purpose, arguments.MOST_PIECE_SIDE)
     name = f"contact_{base}_{width:g}x{height:g}".replace(".", "p")
     cell = gdstk.Cell(name)
     outline = rect(cell, layer, Box(0, 0, width, height))

@@ -46,8 +46,9 @@ def tap(kind, width, height, ring=True, thick_oxide=False, well="full"):
     strip = strip_width()
     least = 3 * strip + rule("difftap.3") if ring else strip
     purpose = f"a {kind} {'ring' if ring else 'strip'}"
-    width = arguments.extent(width, least, "width", purpose)
-    height = arguments.extent(height, least, "height", purpose)
+    most = arguments.MOST_RING_SIDE if ring else arguments.MOST_PIECE_SIDE
+    width = arguments.extent(width, least, "width", purpose, most)
+    height = arguments.extent(height, least, "height", purpose, most)
     name = f"{kind}_{'ring' if ring else 'strip'}_{width:g}x{height:g}{'_hv' if thick_oxide else ''}"
     name = (name + ("_well_band" if well == "band" else "")).replace(".", "p")
     cell = gdstk.Cell(name)

@@ -45,8 +45,8 @@ def minimum_side(bottom, top):
 def via_stack(bottom, top, width, height):
     side = minimum_side(bottom, top)
     purpose = f"one cut from {bottom} to {top}"
-    width = arguments.extent(width, side, "width", purpose)
-    height = arguments.extent(height, side, "height", purpose)
+    width = arguments.extent(width, side, "width", purpose, arguments.MOST_PIECE_SIDE)
+    height = arguments.extent(height, side, "height", purpose, arguments.MOST_PIECE_SIDE)
     name = f"via_{bottom}_{top}_{width:g}x{height:g}".replace(".", "p")
     cell = gdstk.Cell(name)
     box = draw_vias(cell, bottom, top, Box(0, 0, width, height))

@@ -21,9 +21,9 @@ PIN_SIDE = 0.5
 def checked(device, c, rows, columns, dummies, dummy_width, bottom):
     """The checked arguments, with the unit's side and the dummy width in um."""
     device, _, side = unit(device, c)
-    rows = arguments.whole(rows, "rows", 1)
-    columns = arguments.whole(columns, "columns", 1)
-    dummies = arguments.whole(dummies, "dummies")
+    rows = arguments.whole(rows, "rows", 1, arguments.MOST_UNITS)
+    columns = arguments.whole(columns, "columns", 1, arguments.MOST_UNITS)
+    dummies = arguments.whole(dummies, "dummies", 0, arguments.MOST_DUMMY_RINGS)
     if dummy_width is None:
         dummy_width = side
     else:

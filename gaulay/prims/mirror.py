@@ -33,7 +33,7 @@ def checked(device, w, l, fingers, ratio, dummies):
     device, l, fingers = row_fingers(device, l, fingers)
     finger = arguments.width(device, w, fingers)
     ratio = ratio_of(ratio)
-    dummies = arguments.whole(dummies, "dummies")
+    dummies = arguments.whole(dummies, "dummies", 0, arguments.MOST_DUMMY_FINGERS)
     return device, round(finger * fingers, 3), l, fingers, finger, ratio, dummies
 
 

@@ -21,7 +21,7 @@ def checked(device, w, l, fingers, style, dummies):
         raise InputError("fingers", f"{fingers} is no multiple of 4; common centroid places units of two "
                                     f"fingers as ABBA, an even number of units for each device")
     finger = arguments.width(device, w, fingers)
-    dummies = arguments.whole(dummies, "dummies")
+    dummies = arguments.whole(dummies, "dummies", 0, arguments.MOST_DUMMY_FINGERS)
     return device, round(finger * fingers, 3), l, fingers, finger, style, dummies
 
 
