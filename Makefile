@@ -59,7 +59,7 @@ schematics: $(SCHEMATICS)
 # the sign-off judges, each under a name of its own, with the stage and each MOS device
 # drawn alone at sizes across what their generators accept
 build/prims.made: $(SOURCES) | $(BIN)/installed
-	rm -rf build/prims build/last $(PRIM_LAYOUTS)
+	rm -rf build/prims $(PRIM_LAYOUTS)
 	$(GAULAY) prim pair --dev nfet_03v3_nvt --w 20 --l 0.5 --fingers 8 --style cc -o build/pair.gds
 	$(GAULAY) prim capmim --dev cap_mim_m3_1 --c 5p --dummies 1
 	$(GAULAY) prim ring --kind ptap --around pair

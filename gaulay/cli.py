@@ -1,5 +1,6 @@
 import argparse
 import os
+import re
 import sys
 
 from gaulay.errors import InputError
@@ -7,8 +8,8 @@ from gaulay.errors import InputError
 # generator arguments whose command-line flag has another name
 FLAGS = {"device": "dev", "fingers_n": "fingers-n", "fingers_p": "fingers-p", "clamp_body": "clamp-body",
          "device_n": "dev-n", "device_p": "dev-p", "dummy_width": "dummy-width"}
-# where each primitive command notes the stem it wrote last, for --around
-LAST = os.path.join("build", "last")
+# a cell name that SPICE, GDS, Magic and Netgen all take as it is
+CELL_NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
 
 
 def _mos(options):
@@ -76,8 +77,11 @@ def _capmim(options):
 
 
 def _ring(options):
-    from gaulay.prims.ring import ring
-    return ring(options.kind_of_ring, last_written(options.around), name=options.name)
+    from gaulay.prims.ring import around_cell, ring
+    stem = around(options.around)
+    inner = around_cell(stem)
+    print(f"gaulay: the ring wraps {inner.name} from {stem}.gds")
+    return ring(options.kind_of_ring, inner, name=options.name)
 
 
 def _tgate(options):
@@ -86,15 +90,19 @@ def _tgate(options):
                  options.fingers_p, name=options.name)
 
 
-def last_written(target):
-    """The stem that the primitive command of that name wrote last, or else the target itself."""
-    record = os.path.join(LAST, target)
-    if os.sep not in target and os.path.isfile(record):
-        with open(record) as stream:
-            return stream.read().strip()
-    if os.sep in target or target.endswith(".gds"):
-        return target
-    return os.path.join("build", target)
+def around(target):
+    """The stem of the cell that --around names: a cell written under build/ first, else a path."""
+    path = target[:-len(".gds")] if target.endswith(".gds") else target
+    stems = [path]
+    if os.sep not in target and not target.endswith(".gds"):
+        stems.insert(0, os.path.join("build", target))
+    for stem in stems:
+        if os.path.isfile(stem + ".gds"):
+            return stem
+    if os.path.isfile(target):
+        raise InputError("around", f"{target!r} is a file but not the GDS of a cell")
+    tried = " nor ".join(stem + ".gds" for stem in stems)
+    raise InputError("around", f"{target!r} names no cell: there is neither {tried}")
 
 
 def _command(group, name, description, build):
@@ -189,7 +197,7 @@ def parser():
     command = _command(prims, "ring", "ptap ring, or n-well ring with ntap, around a cell", _ring)
     command.add_argument("--kind", dest="kind_of_ring", required=True, help="ptap or ntap")
     command.add_argument("--around", required=True,
-                         help="a primitive's name, for the last one written, or the stem of a cell's files")
+                         help="a cell written under build/, such as pair for build/pair.gds, or the path of a cell's GDS")
 
     command = _command(prims, "tgate", "transmission-gate switch", _tgate)
     command.add_argument("--dev-n", default="nfet_03v3_nvt")
@@ -212,39 +220,51 @@ def _stem(options):
     """The output stem, and the cell name that an explicit -o gives a layout."""
     if not options.output:
         return None, None
+    if options.kind == "schematic":
+        return options.output, None
     stem = options.output[:-len(".gds")] if options.output.endswith(".gds") else options.output
-    return stem, os.path.basename(stem) if options.kind != "schematic" else None
+    name = os.path.basename(stem)
+    if not CELL_NAME.fullmatch(name):
+        raise InputError("output", f"{options.output!r} gives the cell name {name!r}; a cell name is a letter "
+                                   f"followed by letters, digits and underscores, such as build/pair_a")
+    return stem, name
+
+
+def _write(options, drawn, stem):
+    """Write the schematic or the three files of a layout, and return what was written."""
+    from gaulay.draw import write, write_text
+    if options.kind == "schematic":
+        path = stem or os.path.join("build", drawn.name + ".spice")
+        written = path
+    else:
+        stem = stem or os.path.join("build", drawn.name)
+        written = f"{stem}.gds, {stem}.spice and {stem}.pins"
+    try:
+        if options.kind == "schematic":
+            write_text(path, drawn.text())
+        else:
+            write(drawn, stem)
+    except FileExistsError as error:
+        raise InputError("output", f"cannot write {written}: {error.filename} is a file, not a folder") from None
+    except OSError as error:
+        raise InputError("output", f"cannot write {written}: {error.strerror or error}") from None
+    return written
 
 
 def main(argv=None):
     options = parser().parse_args(argv)
-    stem, options.name = _stem(options)
     try:
+        stem, options.name = _stem(options)
         drawn = options.build(options)
         if options.name and drawn.name != options.name:
             from gaulay.draw import rename
             rename(drawn, options.name)
+        written = _write(options, drawn, stem)
     except InputError as error:
         flag = FLAGS.get(error.argument, error.argument)
         print(f"gaulay: argument --{flag}: {error.detail}", file=sys.stderr)
         return 2
-    if options.kind == "schematic":
-        path = options.output or os.path.join("build", drawn.name + ".spice")
-        folder = os.path.dirname(path) or "."
-        os.makedirs(folder, exist_ok=True)
-        with open(path + ".part", "w") as stream:
-            stream.write(drawn.text())
-        os.replace(path + ".part", path)
-        print(f"gaulay: wrote {path}")
-        return 0
-    from gaulay.draw import write
-    stem = stem or os.path.join("build", drawn.name)
-    write(drawn, stem)
-    if options.kind == "prim":
-        os.makedirs(LAST, exist_ok=True)
-        with open(os.path.join(LAST, options.generator), "w") as stream:
-            stream.write(stem + "\n")
-    print(f"gaulay: wrote {stem}.gds, {stem}.spice and {stem}.pins")
+    print(f"gaulay: wrote {written}")
     return 0
 
 

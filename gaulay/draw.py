@@ -157,6 +157,31 @@ def flat_cell(drawn):
     return flat
 
 
+def _staged(folder, suffix):
+    """A new file beside its final place, with the mode that open() would give it."""
+    handle, path = tempfile.mkstemp(suffix=suffix, dir=folder)
+    os.close(handle)
+    # mkstemp leaves 0600; read the umask back by setting it, as no call only reads it
+    mask = os.umask(0)
+    os.umask(mask)
+    os.chmod(path, 0o666 & ~mask)
+    return path
+
+
+def write_text(path, text):
+    """Write one text file whole or not at all."""
+    folder = os.path.dirname(path) or "."
+    os.makedirs(folder, exist_ok=True)
+    staged = _staged(folder, ".part")
+    try:
+        with open(staged, "w") as stream:
+            stream.write(text)
+        os.replace(staged, path)
+    finally:
+        if os.path.exists(staged):
+            os.remove(staged)
+
+
 def write(drawn, stem):
     """Write stem.gds, stem.spice and stem.pins, all or none."""
     folder = os.path.dirname(stem) or "."
@@ -168,8 +193,7 @@ def write(drawn, stem):
     staged = []
     try:
         for suffix, content in ((".gds", None), (".spice", drawn.spice), (".pins", "\n".join(pin_lines) + "\n")):
-            handle, path = tempfile.mkstemp(suffix=suffix, dir=folder)
-            os.close(handle)
+            path = _staged(folder, suffix)
             staged.append((path, stem + suffix))
             if content is None:
                 library.write_gds(path)

@@ -10,6 +10,7 @@ from gaulay.cli import main
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases", "prim_bad_input.txt")
+COMMAND_CASES = os.path.join(ROOT, "tests", "cases", "command_bad_input.txt")
 TYPED = [
     "gaulay prim pair --dev nfet_03v3_nvt --w 20 --l 0.5 --fingers 8 --style cc -o build/pair.gds",
     "gaulay prim capmim --dev cap_mim_m3_1 --c 5p --dummies 1",
@@ -19,9 +20,9 @@ TYPED = [
 ]
 
 
-def bad_cases():
+def bad_cases(path=CASES):
     cases = []
-    with open(CASES) as stream:
+    with open(path) as stream:
         for line in stream:
             if line.strip() and not line.startswith("#"):
                 flag, arguments = line.split(None, 1)
@@ -49,7 +50,7 @@ def drawn_before(tmp_path, monkeypatch):
     return tmp_path
 
 
-@pytest.mark.parametrize("flag, arguments", bad_cases())
+@pytest.mark.parametrize("flag, arguments", bad_cases() + bad_cases(COMMAND_CASES))
 def test_bad_input_names_argument_and_leaves_files(drawn_before, capsys, flag, arguments):
     before = snapshot(drawn_before)
     capsys.readouterr()
@@ -84,14 +85,63 @@ def test_typed_commands_run_as_typed(tmp_path):
             assert os.path.getsize(f"{stem}.spice") > 0 and os.path.getsize(f"{stem}.pins") > 0
 
 
-def test_around_takes_the_last_pair_written(tmp_path, monkeypatch):
+def inner_of(stem):
+    with open(f"{stem}.spice") as stream:
+        return re.search(r"^Xinner .* (\w+)$", stream.read(), re.MULTILINE).group(1)
+
+
+def test_around_takes_the_cell_under_build_whatever_was_written_since(drawn_before, capsys):
+    assert main(["prim", "pair", "--dev", "nfet_01v8", "--w", "8", "--l", "0.15", "--fingers", "4", "-o",
+                 "build/other"]) == 0
+    capsys.readouterr()
+    assert main(["prim", "ring", "--kind", "ntap", "--around", "pair", "-o", "build/wrapped"]) == 0
+    assert "wraps pair from build/pair.gds" in capsys.readouterr().out
+    assert inner_of("build/wrapped") == "pair"
+    assert not os.path.exists("build/last")
+
+
+@pytest.mark.parametrize("target", ["build/other", "build/other.gds", "other"])
+def test_around_takes_a_path_or_a_name_under_build(drawn_before, capsys, target):
+    assert main(["prim", "pair", "--dev", "nfet_01v8", "--w", "8", "--l", "0.15", "--fingers", "4", "-o",
+                 "build/other"]) == 0
+    assert main(["prim", "ring", "--kind", "ptap", "--around", target, "-o", "build/wrapped"]) == 0
+    assert "wraps other from build/other.gds" in capsys.readouterr().out
+    assert inner_of("build/wrapped") == "other"
+
+
+def test_around_a_file_that_is_no_cell_names_only_that_file(drawn_before, capsys):
+    (drawn_before / "README.md").write_text("gaulay\n")
+    assert main(["prim", "ring", "--kind", "ptap", "--around", "README.md"]) == 2
+    error = capsys.readouterr().err
+    assert "argument --around: 'README.md' is a file but not the GDS of a cell" in error
+    assert "build/README.md" not in error
+
+
+@pytest.mark.parametrize("mask", [0o022, 0o027])
+def test_written_files_take_the_mode_of_other_output(tmp_path, monkeypatch, mask):
     monkeypatch.chdir(tmp_path)
-    for stem in ("build/first", "build/second"):
-        assert main(["prim", "pair", "--dev", "nfet_01v8", "--w", "4", "--l", "0.15", "--fingers", "4", "-o", stem]) == 0
-    assert main(["prim", "ring", "--kind", "ntap", "--around", "pair"]) == 0
-    with open("build/second_ntap_ring.spice") as stream:
-        assert "Xinner" in stream.read()
-    assert not os.path.exists("build/first_ntap_ring.gds")
+    old = os.umask(mask)
+    try:
+        assert main(["device", "mim", "--c", "1p", "-o", "build/unit"]) == 0
+        assert main(["schematic", "xcp5", "-o", "build/xcp5.spice"]) == 0
+    finally:
+        os.umask(old)
+    for name in ("unit.gds", "unit.spice", "unit.pins", "xcp5.spice"):
+        assert os.stat(tmp_path / "build" / name).st_mode & 0o777 == 0o666 & ~mask
+
+
+@pytest.mark.parametrize("arguments", [
+    ["device", "mos", "--dev", "nfet_01v8", "--w", "100", "--l", "0.15"],
+    ["device", "mos", "--dev", "nfet_01v8", "--w", "240", "--l", "0.15", "--fingers", "24"],
+    ["device", "mim", "--c", "20p"],
+    ["device", "tap", "--kind", "ptap", "--width", "100", "--height", "1", "--strip"],
+    ["device", "contact", "--base", "ndiff", "--width", "100", "--height", "1"],
+    ["prim", "capmim", "--c", "0.25p", "--rows", "10", "--columns", "10", "--dummies", "3"],
+    ["prim", "pair", "--dev", "nfet_01v8", "--w", "4", "--l", "0.15", "--fingers", "4", "--dummies", "4"],
+])
+def test_sizes_at_their_bounds_are_drawn(tmp_path, arguments):
+    assert main(arguments + ["-o", str(tmp_path / "cell")]) == 0
+    assert os.path.getsize(tmp_path / "cell.gds") > 0
 
 
 def test_fixed_list_is_drawn_and_signed_off():
