@@ -27,15 +27,20 @@ The commands take the forms that the users typed.
 Without ``-o`` a cell goes to ``build/NAME.gds``, with ``build/NAME.spice`` and
 ``build/NAME.pins`` beside it, and NAME is made from the arguments. With
 ``-o`` the three files take the stem given, with or without ``.gds``, and the
-cell takes the stem's last part as its name. Each command notes the stem it
-wrote last in ``build/last/``, so that ``--around pair`` wraps the last pair
-written. ``--around`` also takes the stem of any cell that gaulay wrote.
+cell takes the stem's last part as its name, which must be a letter followed
+by letters, digits and underscores. ``--around NAME`` wraps ``build/NAME.gds``
+when that file exists, and otherwise takes NAME as the path of a cell's GDS,
+with or without ``.gds``. It prints which cell it wraps and keeps no record of
+earlier commands, so ``--around pair`` wraps the pair of the first typed
+command.
 
-A device the kit lacks, a size under its minimum, a malformed value such as
-``5q`` or ``1:x``, a negative width or an ``--around`` target that does not
-exist stops the command with a message that names the argument and a
-non-zero exit. Nothing is written, and files written before stay as they
-were. ``tests/cases/prim_bad_input.txt`` lists the refused commands that the
+A device the kit lacks, a size under its minimum or over its upper bound
+(README, section Generators), a malformed value such as ``5q`` or ``1:x``, a
+negative width, a cell name that is not valid, a folder that cannot be
+written or an ``--around`` target that does not exist stops the command with
+a message that names the argument and exit status 2. Nothing is written, and
+files written before stay as they were. ``tests/cases/prim_bad_input.txt``
+and ``tests/cases/command_bad_input.txt`` list the refused commands that the
 tests run.
 
 pair and mirror
@@ -245,16 +250,48 @@ to 16 fingers, mirrors of 1:1 to 1:8 in thin and thick oxide, MIM arrays from
 transmission gates in thin, low-threshold and thick devices with odd finger
 counts, and both kinds of guard ring.
 
-The specification of the primitives holds one row, the stretch row
-``mirror_ratio``, measured by ``benches/mirror.sp``. The bench feeds the
-reference of the typed 1:4 pfet_01v8_lvt mirror with 10 µA and holds the
-output at the reference's drain voltage through a unity buffer, so that the
-ratio is the layout's alone.
+The specification of the primitives holds two rows, both measured by
+``benches/mirror.sp`` on the typed 1:4 pfet_01v8_lvt mirror. The bench feeds
+the reference with 10 µA and holds the output at the reference's drain
+voltage through a unity buffer, so that the ratio is the layout's alone. The
+binding row ``mirror_ratio`` judges the ratio error at nine corners. The
+stretch row ``mirror_ratio_mc`` judges it in 40 fixed-seed mismatch samples
+at tt, against the same 1 % limit, and gates nothing.
 
-The spec check of ``signoff`` ends in an error on a specification without a
-binding row. It still runs the mirror bench at nine corners and prints the
-stretch row's figure, and the row ``prims:spec:run`` of ``signoff/pending``
-keeps the error open, so the run of the primitives ends ``SIGNOFF OPEN``.
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Typed mirror, 2 x 2/0.35 µm reference
+     - Scaled mirror, 2 x 20/14.4 µm reference
+   * - ``mirror_ratio``, worst of nine corners
+     - 5.2e-11 %
+     - 5.2e-10 %
+   * - ``mirror_ratio_mc``, worst of 40 samples
+     - 20.3 %, met by 6 samples
+     - 0.32 %, met by all
+   * - ratio spread (one sigma) in the 40 samples
+     - 0.327, 8.2 % of 4
+     - 0.0062, 0.16 % of 4
+
+The typed mirror's column comes from ``signoff run signoff/prims.toml`` and
+``signoff sim signoff/prims.toml mirror --samples 40`` on commit 8826a9c,
+which gave the same figures. The systematic error is nil because the bench
+holds both drains at one voltage and the extracted devices are identical.
+
+The typed mirror's units are far too small for a 1 % match. The ratio error
+of a mirror falls with the square root of the reference's gate area, so a
+1 % worst sample needs 20.3² ≈ 410 times the area, 287 µm² a finger instead
+of 0.7 µm². The scaled column checks that estimate with one more run, which
+keeps the ratio and the finger count and draws each finger 20 µm wide and
+14.4 µm long (288 µm²) with ``gaulay prim mirror --dev pfet_01v8_lvt --w 40
+--l 14.4 --ratio 1:4``. It was made by ``signoff sim CONFIG mirror --samples
+40`` in a scratch folder outside the repository, with a copy of
+``benches/mirror.sp`` naming that cell and a configuration holding that cell
+and the locked limits of the primitives. Its spread is 52 times smaller
+where area alone predicts 20 times, so area scaling overstates the area that
+1 % needs for this change of shape. The typed mirror keeps its size, because
+the locked specification names it.
 
 .. list-table::
    :header-rows: 1

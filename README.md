@@ -23,7 +23,7 @@ CI runs `.ci/run`, which installs what is missing and calls `make test` with an 
 | sky130A under `$PDK_ROOT` | layer map, rule deck and device models |
 | Python 3.11 or newer | the package, with gdstk, numpy, klayout and pytest from PyPI |
 
-`signoff` is a tool this project needs and does not contain. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is on the list in `signoff/pending`, which CI prints. The run of the primitives ends `SIGNOFF OPEN` because the spec check ends in an error on their specification, which holds only a stretch row, so they are not signed off either. The page Layout primitives, section Sign-off, says more.
+`signoff` is a tool this project needs and does not contain. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is on the list in `signoff/pending`, which CI prints. The primitives, the stage sizes and the devices drawn alone end `SIGNOFF PASS` in `signoff run signoff/prims.toml`. The pump ends `SIGNOFF OPEN` in `signoff run signoff/xcp5.toml` until its layout and benches are built.
 
 ## Generators
 
@@ -46,7 +46,23 @@ The layout primitives take the forms that the users typed. The page Layout primi
 
 `gaulay cell xcp5_stage --stage N` draws stage N of the chosen design at the sizes of the topology study, as the cell `xcp5_stageN`, and `make stage` writes all five.
 
-A device the kit lacks, a size under the kit's minimum or a malformed value stops the command with a message that names the argument, and nothing is written.
+`--around NAME` wraps the cell in `build/NAME.gds` when that file exists, and otherwise takes NAME as the path of a cell's GDS, with or without `.gds`. It prints which cell it wraps and keeps no record of earlier commands.
+
+A device the kit lacks, a size under the kit's minimum or over the bounds below, a malformed value, a cell name from `-o` that is not a letter followed by letters, digits and underscores, or a folder that cannot be written stops the command with exit status 2 and a message that names the argument. Nothing is written, and files written before stay as they were. Written files get the mode that the umask gives any other output.
+
+| size | upper bound | arguments |
+|---|---|---|
+| width of one MOS device | 240 µm | `--w`, `--wn`, `--wp` |
+| width of one finger | 100 µm, the widest of the kit's model bins | `--w`, `--wn`, `--wp`, `--wclamp` over the fingers |
+| fingers of one MOS device | 24 | `--fingers`, `--fingers-n`, `--fingers-p` |
+| length | the kit's longest model, 20.2 µm, or 0.905 µm for nfet_03v3_nvt | `--l`, `--ln`, `--lp`, `--lclamp` |
+| dummy fingers at each end of a row | 4 | `--dummies` of pair and mirror |
+| one MIM unit | 20 pF | `--c`, `--cfly`, `--cboost` |
+| rows or columns of a MIM array | 10 | `--rows`, `--columns` |
+| rings of dummy MIM units | 3 | `--dummies` of capmim |
+| width of a dummy MIM unit | the side of a unit | `--dummy-width` |
+| side of a tap strip, via stack or contact | 100 µm | `--width`, `--height` |
+| side of a tap ring | 3,000 µm | `--width`, `--height` with a ring |
 
 ## The pump
 
