@@ -113,6 +113,85 @@ def test_fit_recovers_known_loss():
         assert getattr(found, name) == pytest.approx(getattr(truth, name), rel=1e-6, abs=1e-9)
 
 
+SPAN = (0.2, 0.6, 1.0)
+
+
+def switch_loss(low_end, high_end):
+    """A SwitchLoss whose resistance is low_end at the least vsb of SPAN and high_end at the greatest."""
+    slope = (high_end - low_end) / (SPAN[-1] - SPAN[0])
+    return hand.SwitchLoss(low_end - slope * SPAN[0], slope, 0.1, -0.02)
+
+
+def points_of(truth):
+    return [(current, vsb, truth(current, vsb)) for current in (1e-6, 10e-6) for vsb in SPAN]
+
+
+@pytest.mark.parametrize("low_end, high_end, where", [
+    (-0.01, 800.0, "0.200"),
+    (800.0, -0.01, "1.000"),
+])
+def test_fit_refuses_resistance_just_under_zero_at_an_end(low_end, high_end, where):
+    message = rf"which is -0.01 ohm at vsb {where} V within the points' span of 0.200 to 1.000 V"
+    with pytest.raises(ValueError, match=message):
+        hand.fit_loss(points_of(switch_loss(low_end, high_end)))
+
+
+@pytest.mark.parametrize("low_end, high_end", [(0.01, 800.0), (800.0, 0.01)])
+def test_fit_takes_resistance_just_over_zero_at_an_end(low_end, high_end):
+    found = hand.fit_loss(points_of(switch_loss(low_end, high_end)))
+    assert min(found.resistance_at(SPAN[0]), found.resistance_at(SPAN[-1])) == pytest.approx(0.01, abs=1e-4)
+
+
+@pytest.mark.parametrize("low_end, high_end, where", [(-200.0, 600.0, "0.200"), (600.0, -200.0, "1.000")])
+def test_fit_refuses_resistance_that_changes_sign_over_the_span(low_end, high_end, where):
+    with pytest.raises(ValueError, match=rf"which is -200 ohm at vsb {where} V"):
+        hand.fit_loss(points_of(switch_loss(low_end, high_end)))
+
+
+def test_refusal_names_the_fitted_resistance():
+    with pytest.raises(ValueError, match=r"a switch resistance of -400 ohm plus 1000 ohm/V times vsb"):
+        hand.fit_loss(points_of(hand.SwitchLoss(-400.0, 1000.0, 0.1, -0.02)))
+
+
+@pytest.mark.parametrize("index", [0, 1, 2])
+def test_fit_with_a_point_not_a_number_fails(index):
+    points = points_of(switch_loss(400.0, 1200.0))
+    point = list(points[2])
+    point[index] = float("nan")
+    points[2] = tuple(point)
+    with pytest.raises(ValueError, match="not a finite number"):
+        hand.fit_loss(points)
+
+
+@pytest.fixture
+def fake_load_runs(monkeypatch):
+    """Replaces the load runs of the fit by node voltages that a given SwitchLoss would give."""
+    def use(truth):
+        def load_point(design, corner, load, stages=5):
+            voltages = hand.stage_voltages(study.pump_of(design, corner, stages), load, truth)
+            return {**{f"v{index}": value for index, value in enumerate(voltages)}, "pclk_uw": 20.0}
+        monkeypatch.setattr(study, "load_point", load_point)
+    return use
+
+
+def test_fit_command_refuses_negative_resistance_and_writes_nothing(fake_load_runs, tmp_path, capsys):
+    fake_load_runs(hand.SwitchLoss(-600.0, 1400.0, 0.1, -0.02))
+    target = tmp_path / "fit.json"
+    assert study.main(["fit", "-o", str(target)]) == 1
+    assert "fit of boost_input at tt: the switch-loss fit gives" in capsys.readouterr().err
+    assert not target.exists()
+
+
+def test_fit_command_writes_a_positive_resistance(fake_load_runs, tmp_path):
+    truth = hand.SwitchLoss(400.0, 1400.0, 0.1, -0.02)
+    fake_load_runs(truth)
+    target = tmp_path / "fit.json"
+    assert study.main(["fit", "-o", str(target)]) == 0
+    loss, _ = study.read_fit(str(target))
+    assert loss.resistance == pytest.approx(truth.resistance, rel=1e-6)
+    assert loss.resistance_slope == pytest.approx(truth.resistance_slope, rel=1e-6)
+
+
 @pytest.mark.parametrize("points", [
     [(1e-6, 0.2, 0.1)] * 3,
     [(1e-6, 0.2, 0.1), (1e-6, 0.2, 0.11), (10e-6, 0.2, 0.2), (10e-6, 0.2, 0.21)],

@@ -31,8 +31,11 @@ class SwitchLoss:
     offset: float = 0.0
     offset_slope: float = 0.0
 
+    def resistance_at(self, vsb):
+        return self.resistance + self.resistance_slope * vsb
+
     def __call__(self, current, vsb):
-        return current * (self.resistance + self.resistance_slope * vsb) + self.offset + self.offset_slope * vsb
+        return current * self.resistance_at(vsb) + self.offset + self.offset_slope * vsb
 
 
 NO_LOSS = SwitchLoss()
@@ -81,16 +84,30 @@ def efficiency(pump, vout, iout, iin, pclk):
 
 
 def fit_loss(points):
-    """Least-squares SwitchLoss from (current, vsb, loss) points, at least four of them."""
+    """Least-squares SwitchLoss from (current, vsb, loss) points, at least four of them.
+
+    The fit is refused where its switch resistance is zero or negative anywhere over the
+    span of vsb that the points cover.
+    """
     import numpy
     if len(points) < 4:
         raise ValueError("a switch-loss fit needs at least four points")
     rows = numpy.array([[current, current * vsb, 1.0, vsb] for current, vsb, _ in points])
     losses = numpy.array([loss for _, _, loss in points])
+    if not (numpy.isfinite(rows).all() and numpy.isfinite(losses).all()):
+        raise ValueError("a switch-loss point is not a finite number")
     solution, _, rank, _ = numpy.linalg.lstsq(rows, losses, rcond=None)
     if rank < 4:
         raise ValueError("the switch-loss points do not span current and vsb")
-    return SwitchLoss(*(float(value) for value in solution))
+    loss = SwitchLoss(*(float(value) for value in solution))
+    low, high = min(vsb for _, vsb, _ in points), max(vsb for _, vsb, _ in points)
+    least, where = min((loss.resistance_at(vsb), vsb) for vsb in (low, high))
+    if least <= 0:
+        raise ValueError(f"the switch-loss fit gives a switch resistance of {loss.resistance:.4g} ohm plus "
+                         f"{loss.resistance_slope:.4g} ohm/V times vsb, which is {least:.4g} ohm at vsb {where:.3f} V "
+                         f"within the points' span of {low:.3f} to {high:.3f} V, and a switch resistance must be "
+                         f"above zero")
+    return loss
 
 
 def measured_losses(pump, iout, voltages):

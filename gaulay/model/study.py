@@ -191,7 +191,12 @@ def main(argv=None):
                 failed = failed or not report.passed
         return 1 if failed else 0
     if options.what == "fit":
-        result = fit(designs.DESIGNS[options.design](), spice.corner("tt"), workers=options.workers)
+        design = designs.DESIGNS[options.design]()
+        try:
+            result = fit(design, spice.corner("tt"), workers=options.workers)
+        except ValueError as error:
+            print(f"{parser.prog} fit of {design.name} at tt: {error}", file=sys.stderr)
+            return 1
         path = options.output if options.output != TABLE else FIT
         with open(path, "w") as stream:
             json.dump(result, stream, indent=2)
