@@ -1,4 +1,5 @@
 import json
+from dataclasses import replace
 
 import pytest
 
@@ -30,9 +31,29 @@ def transistor_run():
     return study.load_point(design, spice.corner("tt"), 5e-6)
 
 
+def resistance(levels):
+    """Output resistance from the output voltage at two loads, given as {load: vout}."""
+    (low, first), (high, second) = sorted(levels.items())
+    return (first - second) / (high - low)
+
+
+def simulated_resistance(runs):
+    return resistance({load: figures["vout"] for load, figures in runs.items()})
+
+
+def model_resistance(pump, loads):
+    return resistance({load: hand.output(pump, load) for load in loads})
+
+
+def test_resistance_takes_the_loads_in_either_order():
+    assert resistance({20e-6: 1.0, 100e-6: 0.6}) == pytest.approx(5000.0)
+    assert resistance({100e-6: 0.6, 20e-6: 1.0}) == pytest.approx(5000.0)
+
+
 def test_output_resistance_by_hand():
     # 5 / (2 x 100 MHz x 5 pF)
-    assert hand.output_resistance(hand.Pump(stages=5, cfly=5e-12)) == pytest.approx(5000.0)
+    pump = hand.Pump(stages=5, cfly=5e-12, source_resistance=0.0)
+    assert model_resistance(pump, (1e-6, 2e-6)) == pytest.approx(5000.0)
 
 
 def test_lossless_stages_add_alpha_swing():
@@ -43,22 +64,15 @@ def test_lossless_stages_add_alpha_swing():
     assert voltages[-1] - voltages[0] == pytest.approx(3 * step)
 
 
-def ideal_resistance(runs):
-    (low, first), (high, second) = sorted(runs.items())
-    return (first["vout"] - second["vout"]) / (high - low)
-
-
 def test_output_resistance_matches_ideal_switches(ideal_runs):
-    assert relative(hand.output_resistance(IDEAL_PUMP), ideal_resistance(ideal_runs)) < TOLERANCE
+    model = model_resistance(IDEAL_PUMP, ideal_runs)
+    assert relative(model, simulated_resistance(ideal_runs)) < TOLERANCE
 
 
-@pytest.mark.parametrize("wrong", [
-    lambda pump: pump.stages / (pump.frequency * (pump.cfly + pump.parasitic)),
-    lambda pump: hand.output_resistance(hand.Pump(pump.stages - 1, pump.cfly, pump.parasitic)),
-    lambda pump: hand.output_resistance(hand.Pump(pump.stages + 1, pump.cfly, pump.parasitic)),
-])
-def test_output_resistance_catches_wrong_models(ideal_runs, wrong):
-    assert relative(wrong(IDEAL_PUMP), ideal_resistance(ideal_runs)) > TOLERANCE
+@pytest.mark.parametrize("stages", [4, 6])
+def test_output_resistance_catches_wrong_stage_count(ideal_runs, stages):
+    model = model_resistance(replace(IDEAL_PUMP, stages=stages), ideal_runs)
+    assert relative(model, simulated_resistance(ideal_runs)) > TOLERANCE
 
 
 @pytest.mark.parametrize("load", [20e-6, 100e-6])

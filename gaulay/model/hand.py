@@ -41,13 +41,11 @@ class SwitchLoss:
 NO_LOSS = SwitchLoss()
 
 
-def output_resistance(pump):
-    """N / (2 f (C + Cp)): each of the two branches moves Iout / 2f a period."""
-    return pump.stages / (2 * pump.frequency * (pump.cfly + pump.parasitic))
-
-
 def ideal_gain(pump, iout):
-    """A stage's gain with ideal switches: the coupled swing less what each branch gives up to the load."""
+    """A stage's gain with ideal switches: the coupled swing less what each branch gives up to the load.
+
+    Each of the two branches moves Iout / 2f a period, so the stage loses Iout / (2 f (C + Cp)).
+    """
     return pump.alpha * pump.swing - iout / (2 * pump.frequency * (pump.cfly + pump.parasitic))
 
 
