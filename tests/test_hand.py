@@ -1,5 +1,9 @@
 import json
-from dataclasses import replace
+import os
+import shutil
+import subprocess
+import sys
+from dataclasses import asdict, replace
 
 import pytest
 
@@ -12,6 +16,8 @@ from conftest import case
 IDEAL = spice.Corner("ideal", "tt", 0.2, 27)
 IDEAL_PUMP = hand.Pump(stages=5, cfly=5e-12, parasitic=0.5e-12, source_resistance=0.0)
 TOLERANCE = 0.10
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SINGLE_BRANCH_GAIN = os.path.join(ROOT, "tests", "faults", "single_branch_gain.patch")
 
 
 def relative(model, simulated):
@@ -73,6 +79,70 @@ def test_output_resistance_matches_ideal_switches(ideal_runs):
 def test_output_resistance_catches_wrong_stage_count(ideal_runs, stages):
     model = model_resistance(replace(IDEAL_PUMP, stages=stages), ideal_runs)
     assert relative(model, simulated_resistance(ideal_runs)) > TOLERANCE
+
+
+def planted_copy(folder):
+    """A copy of the package with the single-branch gain applied, beside the tree's benches and corners."""
+    shutil.copytree(os.path.join(ROOT, "gaulay"), folder / "gaulay", ignore=shutil.ignore_patterns("__pycache__"))
+    for name in ("benches", "signoff"):
+        os.symlink(os.path.join(ROOT, name), folder / name)
+    return subprocess.run(["git", "apply", SINGLE_BRANCH_GAIN], cwd=folder, capture_output=True, text=True)
+
+
+def run_copy(folder, *arguments):
+    environment = dict(os.environ, PYTHONPATH=str(folder))
+    return subprocess.run([sys.executable, *arguments], cwd=folder, env=environment, capture_output=True, text=True)
+
+
+# levels of the copy's output() at the loads of the ideal runs, and the file it was imported from
+COPY_LEVELS = """
+import json, sys
+from gaulay.model import hand
+pump = hand.Pump(**json.loads(sys.argv[1]))
+loads = json.loads(sys.argv[2])
+print(json.dumps({"module": hand.__file__, "levels": [hand.output(pump, load) for load in loads]}))
+"""
+
+
+@pytest.fixture(scope="module")
+def single_branch_gain(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("single_branch_gain")
+    applied = planted_copy(folder)
+    assert applied.returncode == 0, applied.stderr
+    return folder
+
+
+def test_single_branch_gain_applies_cleanly(tmp_path):
+    applied = planted_copy(tmp_path)
+    assert applied.returncode == 0, applied.stderr
+    assert applied.stderr == ""
+    # The change is read back, because inside another git work tree git apply skips paths
+    # outside its folder without an error.
+    with open(os.path.join(ROOT, "gaulay", "model", "hand.py")) as stream:
+        tree = stream.read().splitlines()
+    with open(tmp_path / "gaulay" / "model" / "hand.py") as stream:
+        copy = stream.read().splitlines()
+    changed = [(old, new) for old, new in zip(tree, copy) if old != new]
+    assert len(changed) == 1 and "2 * pump.frequency" in changed[0][0] and "2 *" not in changed[0][1]
+
+
+def test_output_resistance_catches_single_branch_gain(ideal_runs, single_branch_gain):
+    loads = sorted(ideal_runs)
+    result = run_copy(single_branch_gain, "-c", COPY_LEVELS, json.dumps(asdict(IDEAL_PUMP)), json.dumps(loads))
+    assert result.returncode == 0, result.stderr
+    printed = json.loads(result.stdout)
+    assert printed["module"].startswith(str(single_branch_gain))
+    model = resistance(dict(zip(loads, printed["levels"])))
+    assert relative(model, simulated_resistance(ideal_runs)) > TOLERANCE
+
+
+def test_refit_with_single_branch_gain_is_refused(single_branch_gain, tmp_path):
+    # two load runs at tt on two workers
+    target = tmp_path / "fit.json"
+    result = run_copy(single_branch_gain, "-m", "gaulay.model.study", "fit", "-o", str(target))
+    assert result.returncode == 1, result.stdout + result.stderr
+    assert "a switch resistance must be above zero" in result.stderr
+    assert not target.exists()
 
 
 @pytest.mark.parametrize("load", [20e-6, 100e-6])
