@@ -289,15 +289,24 @@ miss.
 Hand model
 ----------
 
-``gaulay.model.hand`` is the plan's model with the dual-branch factor. The
-switch loss of each stage is fitted against the stage input, which is the
-source-to-substrate voltage of its native switches, from load runs at tt with
-1 and 10 µA (``python -m gaulay.model.study fit``, written to
-``gaulay/model/fit_tt.json``). The clock power is N times α·Vφ·Iout plus a
-per-stage switch term fitted from the same runs. The tests compare it with an
-ideal-switch pump for output resistance and clock power, and with one
-transistor-level run at tt and 5 µA. A model with one stage too many or too
-few, or without the factor 2, fails each comparison.
+``gaulay.model.hand`` is the plan's model with the dual-branch factor: each of
+the two branches moves Iout / 2f a period, so a stage loses
+Iout / (2·f·(C + Cp)). The switch loss of each stage is fitted against the
+stage input, which is the source-to-substrate voltage of its native switches,
+from load runs at tt with 1 and 10 µA (``python -m gaulay.model.study fit``,
+written to ``gaulay/model/fit_tt.json``). Its resistance is linear in that
+voltage, and the fit refuses a resistance that is zero or negative anywhere
+over the span of stage inputs that its runs cover, with a message that gives
+the fitted terms, and writes no file. The clock power is N times α·Vφ·Iout
+plus a per-stage switch term fitted from the same runs.
+
+The tests compare the model with an ideal-switch pump and with one
+transistor-level run at tt and 5 µA. The ideal pump's output resistance is
+compared with the difference of ``output()`` at its two loads over the
+difference of the loads, and its clock power with ``clock_power()``. A model
+with one stage too many or too few fails each comparison. A model without the
+factor 2, applied as a patch to a copy of the package, fails the
+output-resistance comparison, and its refit is refused.
 
 Cost
 ----
