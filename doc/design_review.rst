@@ -2,11 +2,12 @@ Design review
 =============
 
 The design review of the plan holds findings R1 to R15, written before any
-design work, and R16 to R20, written after the plan's measurement changed.
-The first table keeps each finding with the test or run that covers it in this
-repository. A finding is closed only when everything its row of the review
-asks for is covered. The second table holds the review of the stage's gate
-drive that the topology study changed.
+design work, R16 to R20, written after the plan's measurement changed, and
+R21 to R25, from simulations of the chosen design made outside this
+repository. The first table keeps each finding with the test or run that
+covers it here. A finding is closed only when everything its row of the
+review asks for is covered. The second table holds the review of the stage's
+gate drive that the topology study changed.
 
 Findings of the plan
 --------------------
@@ -46,8 +47,9 @@ Findings of the plan
      - medium
      - The fault phase reruns spec rows at nine corners and breaks the CI
        budget.
-     - Open in part. The closing notes give measured CI minutes. No fault is
-       built yet.
+     - Open in part. The README, section Setting up a fresh machine, gives
+       the measured minutes of CI on 2 cores with the run that made them. The
+       faults of the primitives are built and run. The pump's are not built.
    * - R5
      - medium
      - A bench built to the plan's figure names leaves binding rows without
@@ -70,16 +72,17 @@ Findings of the plan
      - Closed for the schematic. The tap gates are 10 µm of nfet_03v3_nvt and
        pfet_g5v0d10v5. ``gaulay.checks.stress`` runs in ``tests/test_stress_run.py``
        at VTEG 0.3 V with stages 4 and 5 unloaded and both trims at ss
-       −20 °C, and the topology study ran it at nine corners: no device
-       exceeds its rating, the least margin being 0.29 V on a stage-5 native
-       switch. The load bench at tap 3 runs at ss −20 °C in every sign-off.
+       −20 °C, and ``python -m gaulay.model.study stress`` ran it at nine
+       corners: no device exceeds its rating, the least margin being 0.29 V
+       on a stage-5 native switch. The load bench at tap 3 runs at ss −20 °C in every sign-off.
        The extracted netlist is not checked yet.
    * - R9
      - medium
      - PMOS wells tied to the stage input forward-bias their junction past
        the model's range.
      - Open. The wells are on each stage's output and the netlist writer
-       writes ad, as, pd and ps. The stress check flags the trim from tap 3
+       writes ad, as, pd and ps. The stress check, run at nine corners by
+       ``python -m gaulay.model.study stress``, flags the trim from tap 3
        to tap 5, where the stage-5 transfer switches forward-bias their
        junctions by up to 0.66 V, and 0.12 V in steady state at ff 85 °C and
        VTEG 0.3 V. ``tests/test_stress_run.py`` keeps the trim case as a
@@ -92,9 +95,11 @@ Findings of the plan
    * - R11
      - high
      - Bench processes and the fault phase exceed 60 minutes on 2 cores.
-     - Open in part. The closing notes give measured CI minutes on 2 cores;
-       the load bench costs about 1 s of one core per simulated µs. No fault
-       is built.
+     - Open in part. The README gives the measured minutes of CI on 2 cores.
+       One tt load run of 8 µs took 14.3 s of one core, models loaded, in
+       ``signoff sim signoff/xcp5.toml load --schematic --corner tt
+       --samples 0 --at stages=5`` while other work shared the machine. The
+       pump's faults are not built.
    * - R12
      - high
      - Coarse time steps read high.
@@ -107,8 +112,10 @@ Findings of the plan
        ss −20 °C, and vout5 fails at the cold corners for every width.
      - Closed on the schematic. The topology study's fourth attempt boosts
        each transfer gate under a clamp at the stage input. Its branch
-       currents at 0.16 V a stage are at least 29 µA at nine corners, and
-       vout5 is at least 1.335 V at nine corners and 1.606 V over 40 samples.
+       currents at 0.16 V a stage are at least 29 µA at nine corners in
+       ``python -m gaulay.model.study currents``, and the spec check of
+       ``signoff run signoff/xcp5.toml`` reads vout5 at least 1.335 V at nine
+       corners and 1.606 V over 40 samples.
    * - R14
      - medium
      - The stage-5 native switch passes 3.1 µA where stage 1 passes
@@ -159,6 +166,48 @@ Findings of the plan
      - Settle and calib runs break the CI budget.
      - Open in part. The load bench's cost is measured. No settle or calib
        bench yet.
+   * - R21
+     - high
+     - One nfet_01v8 charge switch leaves vout5 at 1.273 V or more, so a
+       vout5 fault entry with one swapped switch survives.
+     - Open. The vout5 fault now swaps both charge switches of stage 5 and
+       the single swap belongs to the branch-balance check. Neither fault nor
+       the check is built, and the pending row
+       ``gaulay:fault:nfet_01v8_switch`` names both.
+   * - R22
+     - high
+     - The trim from tap 3 to tap 5 forward-biases the stage-5 transfer
+       switches' junctions by 0.659 V at ss −20 °C.
+     - Open, as R9. No attempt at the well bias or the trim sequence has
+       been made yet.
+   * - R23
+     - medium
+     - Refitted with the factor 2 of the stage gain missing, the switch
+       resistance goes to −570 Ω and nothing refuses it, and the ideal-pump
+       tests bypass output().
+     - Closed. ``gaulay.model.hand.fit_loss`` refuses a switch resistance at
+       or below zero anywhere over the span of stage inputs that its points
+       cover, and the fit command then writes no file. ``tests/test_hand.py``
+       refuses −0.01 Ω at either end of the span, takes +0.01 Ω, and refuses
+       a resistance that changes sign in either direction. The ideal-pump
+       comparison takes the output resistance from output() at 20 and
+       100 µA. The planted patch ``tests/faults/single_branch_gain.patch``
+       drops the factor 2 in a copy, which then misses the ideal pump's
+       output resistance by more than 10 % and whose refit is refused.
+   * - R24
+     - medium
+     - The primitives' locked specification held only a stretch row, so the
+       spec check ended in an error that the project listed as a fault of
+       the sign-off command.
+     - Closed. The locked specification makes ``mirror_ratio`` binding and
+       adds the stretch row ``mirror_ratio_mc``, and the pending row that
+       blamed the command is gone. ``signoff run signoff/prims.toml`` ends
+       ``SIGNOFF PASS`` in CI. The page Layout primitives, section Sign-off,
+       gives the mismatch figures.
+   * - R25
+     - high
+     - An rc-extracted load run took 13.6 times as long as the schematic's.
+     - Open. The whole pump has no layout and no extracted run yet.
 
 Review of the changed gate drive
 --------------------------------
@@ -169,7 +218,8 @@ from the previous stage, and the clamps sit in an n-well of their own. A fresh
 reviewer, given only the specification, the plan and a description of the
 change, worked failing cases on a schematic of its own with the kit's models
 (no layout parasitics, 0.1 ns maximum step). Its reconstruction read vout5 as
-1.349 V at ff 85 °C, against this repository's 1.335 V. Its findings:
+1.349 V at ff 85 °C, against 1.335 V in the spec check of ``signoff run
+signoff/xcp5.toml``. Its findings:
 
 .. list-table::
    :header-rows: 1
@@ -186,24 +236,25 @@ change, worked failing cases on a schematic of its own with the kit's models
        back flow raises the clock power to 101 µW at ff 85 °C, and the
        efficiency row misses at tt 85 °C (23 %), ff 27 °C (24 %) and
        ff 85 °C (13 %), and at tt 27 °C with VTEG 0.3 V (18 %).
-     - Open. The sign-off reads the stretch row efficiency below 35 % at the
-       same three corners. The reviewer's remedy, a gate that swings by the
+     - Open. The spec check of ``signoff run signoff/xcp5.toml`` reads the
+       stretch row efficiency below 35 % at the same three corners. The reviewer's remedy, a gate that swings by the
        stage gain plus the boost swing, is not simulated here.
    * - C2
      - high
      - At ff 85 °C the boost nodes rise above the clamp wells and the top
        plates above the transfer wells by 0.10 to 0.12 V in steady state,
        past the model's 0.1 V.
-     - Open, and seen by the stress check here as 0.12 V at ff 85 °C and
-       VTEG 0.3 V. Listed under R9.
+     - Open, and seen by ``python -m gaulay.model.study stress`` as 0.12 V
+       at ff 85 °C and VTEG 0.3 V. Listed under R9.
    * - C3
      - medium
      - The trim from tap 3 to tap 5 pulls v5 down by 0.31 V at tt 27 °C, and
        the stage-5 transfer well is forward-biased by 0.45 V at tt 27 °C and
        0.52 V at ss −20 °C at 1 µA. A 3 µs select ramp leaves 0.20 V at
        ss −20 °C, so the select logic would need a current limit.
-     - Open. The stress run here gives 0.66 V at ss −20 °C with 10 µA, and
-       ``tests/test_stress_run.py`` keeps it as a listed miss.
+     - Open. ``python -m gaulay.model.study stress`` gives 0.66 V at
+       ss −20 °C with 10 µA, and ``tests/test_stress_run.py`` keeps it as a
+       listed miss.
    * - C4
      - medium
      - Starting from 0 V at VTEG 0.17 V, the top plates and boost nodes rise
