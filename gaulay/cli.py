@@ -169,12 +169,13 @@ def parser():
     command.add_argument("--style", default="cc", help="cc, common centroid, or id, interdigitated")
     command.add_argument("--dummies", type=int, default=1, help="dummy fingers at each end")
 
-    command = _command(prims, "mirror", "current mirror of ratio 1:k from unit fingers", _mirror)
+    command = _command(prims, "mirror", "current mirror of ratio m:n from unit fingers", _mirror)
     command.add_argument("--dev", required=True)
     command.add_argument("--w", default="4", help="total width of the reference device, um")
     command.add_argument("--l", required=True, help="length, um")
-    command.add_argument("--fingers", type=int, default=2, help="fingers of the reference device")
-    command.add_argument("--ratio", default="1:4", help="reference to output, as 1:k")
+    command.add_argument("--fingers", type=int,
+                         help="fingers of the reference device; default the least that the ratio allows")
+    command.add_argument("--ratio", default="1:4", help="reference to output, as m:n in lowest terms, or k for 1:k")
     command.add_argument("--dummies", type=int, default=1, help="dummy fingers at each end")
 
     command = _command(prims, "capmim", "array of MIM unit capacitors inside rings of dummies", _capmim)
