@@ -17,6 +17,7 @@ TGATE := tgate_nfet_03v3_nvt_w10_l0p5_f2_pfet_g5v0d10v5_w10_l0p5_f2
 TYPED := pair pair_ptap_ring $(CAPMIM) $(MIRROR) $(TGATE)
 SIZES := pair_interdigitated_nfet_01v8 pair_centroid_pfet_01v8 pair_centroid_native_16 \
 	pair_interdigitated_pfet_01v8_lvt pair_centroid_narrow mirror_nfet_01v8_1to1 mirror_nfet_01v8_1to3 \
+	mirror_nfet_01v8_2to5 mirror_pfet_01v8_lvt_3to4 mirror_pfet_01v8_5to3_bare \
 	mirror_nfet_01v8_1to8 mirror_pfet_g5v0d10v5_1to2 capmim_small capmim_2x2 capmim_two_rings capmim_pump \
 	capmim_narrow_dummies capmim_bare tgate_thin tgate_lvt tgate_wide tgate_odd ring_ntap_pair ring_ptap_mirror
 STAGE_SIZES := stage_wn20_wp40_four_fingers stage_wn5_wp10_one_finger stage_minimum stage_maximum stage_longest \
@@ -74,6 +75,9 @@ build/prims.made: $(SOURCES) | $(BIN)/installed
 	$(GAULAY) prim mirror --dev nfet_01v8 --l 0.5 --ratio 1:3 -o build/prims/mirror_nfet_01v8_1to3
 	$(GAULAY) prim mirror --dev nfet_01v8 --l 0.5 --ratio 1:8 -o build/prims/mirror_nfet_01v8_1to8
 	$(GAULAY) prim mirror --dev pfet_g5v0d10v5 --l 0.5 --ratio 1:2 -o build/prims/mirror_pfet_g5v0d10v5_1to2
+	$(GAULAY) prim mirror --dev nfet_01v8 --l 0.5 --ratio 2:5 -o build/prims/mirror_nfet_01v8_2to5
+	$(GAULAY) prim mirror --dev pfet_01v8_lvt --w 6 --l 0.35 --ratio 3:4 -o build/prims/mirror_pfet_01v8_lvt_3to4
+	$(GAULAY) prim mirror --dev pfet_01v8 --w 15 --l 0.15 --fingers 30 --ratio 5:3 --dummies 0 -o build/prims/mirror_pfet_01v8_5to3_bare
 	$(GAULAY) prim capmim --c 0.5p -o build/prims/capmim_small
 	$(GAULAY) prim capmim --c 1p --rows 2 --columns 2 -o build/prims/capmim_2x2
 	$(GAULAY) prim capmim --c 2p --columns 3 --dummies 2 -o build/prims/capmim_two_rings
