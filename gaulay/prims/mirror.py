@@ -15,9 +15,7 @@ MOST_FINGERS = 48
 def ratio_of(value):
     """The reference and output parts of a ratio given as "m:n", or as k for 1:k, in lowest terms."""
     found = None
-    if isinstance(value, bool):
-        found = None
-    elif isinstance(value, int):
+    if isinstance(value, int) and not isinstance(value, bool):
         found = (1, value)
     elif isinstance(value, str):
         match = re.fullmatch(r"\s*(?:(\d+)\s*:\s*)?(\d+)\s*", value)
@@ -48,6 +46,7 @@ def reference_fingers(ratio, fingers):
         raise InputError("fingers", f"{fingers} is no multiple of {least}; ratio {reference}:{output} splits the "
                                     f"reference into {reference} equal parts of whole units of two fingers and "
                                     f"gives the output {output} such parts")
+    # row_fingers refuses an odd count for 1:k
     total = fingers + fingers * output // reference
     if not fingers % least and total > MOST_FINGERS:
         most = least * (MOST_FINGERS // 2 // (reference + output))
