@@ -73,12 +73,62 @@ at each end.
 In style cc the row is symmetric and the gate centroids of A and B coincide.
 In style id the centroid of B lies one unit pitch right of that of A.
 
-``mirror(device, w=4, l, fingers=2, ratio="1:4", dummies=1)`` draws a mirror
-of ratio 1:k. The reference device has the total width ``w`` in ``fingers``
-fingers, and the output device k times as many fingers of the same width. The
-reference units lie in the middle of the row and the output units on both
-sides, the odd one on the right. All gates join on one bar, whose pad reaches
-up to the reference drain bus and ties it to the gates.
+``mirror(device, w=4, l, fingers=None, ratio="1:4", dummies=1)`` draws a
+mirror of ratio m:n, reference to output, with m and n whole numbers from 1
+up. ``ratio`` is a string ``"m:n"``, or a whole number k for 1:k. The
+reference device has the total width ``w`` in ``fingers`` fingers, and the
+output device n/m times as many fingers of the same width. The reference's
+units must split into m equal parts and the output's into n, so ``fingers``
+is a multiple of 2m, and without it the mirror takes 2m. ``w`` keeps its
+default of 4 µm for every ratio, so a ratio such as 3:4, whose 6 reference
+fingers do not divide 4 µm onto the grid, needs ``w`` given. All gates join on
+one bar, whose pad reaches up to the reference drain bus and ties it to the
+gates. The cell's name carries the ratio as ``_r4_`` for 1:4 and as
+``_r2to5_`` for 2:5.
+
+A ratio not in lowest terms, such as 2:4, is refused, because it would draw
+the cell of 1:2 under a second name. A row holds at most 48 fingers of
+reference and output together, ``MOST_FINGERS`` in ``gaulay.prims.mirror``,
+dummies aside. A ratio whose least finger counts already make a longer row
+is refused naming ``--ratio``, and a finger count that makes the row longer
+is refused naming ``--fingers``.
+
+In a mirror of ratio 1:k the reference units lie together in the middle of
+the row and the output units on both sides, the odd one on the right. For
+any other ratio the reference's units spread among the output's. With a
+reference units and N units in all, counted from 0 at the left, reference
+unit i of the left half sits at the middle of its equal share of the row,
+(2i + 1)N/2a − 1/2 rounded half down, and its partner in the right half at
+the mirrored place. An odd unit left over takes the middle of the row, or the
+place just left of it when N is even. The row is then symmetric and both
+devices share a centroid, unless both have an odd number of units. No
+placement of such counts shares a centroid, and this one keeps the
+centroids N/2ab unit pitches apart, the least that the counts allow.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ratio
+     - reference fingers
+     - units from left to right, R reference and O output
+   * - 1:4
+     - 2
+     - O O R O O
+   * - 1:3
+     - 4
+     - O O O R R O O O
+   * - 2:5
+     - 4
+     - O R O O O R O
+   * - 2:5
+     - 8
+     - O R O O O R O O R O O O R O
+   * - 3:4
+     - 6
+     - O R O R O R O
+   * - 5:3
+     - 30
+     - R O R R O R O R R O R R O R O R R O R O R R O R
 
 .. list-table::
    :header-rows: 1
@@ -120,6 +170,12 @@ diffusion of the source net while the other devices keep their shares. In
 the netlist that ``signoff run signoff/prims.toml`` extracted from the typed pair, the
 source net's junctions add up to 14.86 µm² against the 7.975 µm² drawn. Only the source node's capacitance to the body is
 overstated; without dummies the two agree.
+
+Without dummies each end finger owns its outer source strip, and the
+subcircuit gives those strips to the device at each end, found from the sizes
+alone. A mirror of ratio 1:k has output at its right end, and at its left end
+too unless the output has a single unit. Any other mirror has one device at
+both ends, the reference when m is greater than n and the output otherwise.
 
 capmim
 ------
@@ -235,12 +291,13 @@ Sign-off
 --------
 
 ``signoff/prims.toml`` signs off the cells of the typed commands and a fixed
-list of 21 more sizes of the primitives, which ``make prims`` draws into
+list of 24 more sizes of the primitives, which ``make prims`` draws into
 ``build/prims/``. The same list holds ten sizes of the pump stage and three of
 each MOS device drawn alone, described under Sign-off in the pages xcp_stage
 and Devices and layout pieces. The primitives' part of the list covers pairs
 of both styles from the kit's minimum finger width
-to 16 fingers, mirrors of 1:1 to 1:8 in thin and thick oxide, MIM arrays from
+to 16 fingers, mirrors of 1:1 to 1:8 in thin and thick oxide, of 2:5 and 3:4,
+and of 5:3 without dummies in a row as long as the bound allows, MIM arrays from
 0.25 pF to 5 pF units with none, one and two dummy rings and narrow dummies,
 transmission gates in thin, low-threshold and thick devices with odd finger
 counts, and both kinds of guard ring.
