@@ -56,6 +56,7 @@ A device the kit lacks, a size under the kit's minimum or over the bounds below,
 | width of one finger | 100 µm, the widest of the kit's model bins | `--w`, `--wn`, `--wp`, `--wclamp` over the fingers |
 | fingers of one MOS device | 24 | `--fingers`, `--fingers-n`, `--fingers-p` |
 | length | the kit's longest model, 20.2 µm, or 0.905 µm for nfet_03v3_nvt | `--l`, `--ln`, `--lp`, `--lclamp` |
+| reference and output fingers of a mirror together | 48 | `--ratio`, `--fingers` of mirror |
 | dummy fingers at each end of a row | 4 | `--dummies` of pair and mirror |
 | one MIM unit | 20 pF | `--c`, `--cfly`, `--cboost` |
 | rows or columns of a MIM array | 10 | `--rows`, `--columns` |
