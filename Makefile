@@ -16,13 +16,15 @@ MIRROR := mirror_pfet_01v8_lvt_w4_l0p35_f2_r4_d1
 TGATE := tgate_nfet_03v3_nvt_w10_l0p5_f2_pfet_g5v0d10v5_w10_l0p5_f2
 TYPED := pair pair_ptap_ring $(CAPMIM) $(MIRROR) $(TGATE)
 SIZES := pair_interdigitated_nfet_01v8 pair_centroid_pfet_01v8 pair_centroid_native_16 \
-	pair_interdigitated_pfet_01v8_lvt pair_centroid_narrow mirror_nfet_01v8_1to1 mirror_nfet_01v8_1to3 \
-	mirror_nfet_01v8_1to8 mirror_pfet_g5v0d10v5_1to2 capmim_small capmim_2x2 capmim_two_rings capmim_pump \
-	capmim_narrow_dummies capmim_bare tgate_thin tgate_lvt tgate_wide tgate_odd ring_ntap_pair ring_ptap_mirror
+	pair_interdigitated_pfet_01v8_lvt pair_centroid_narrow pair_centroid_nfet_01v8_lvt mirror_nfet_01v8_1to1 \
+	mirror_nfet_01v8_1to3 mirror_nfet_01v8_1to8 mirror_pfet_g5v0d10v5_1to2 mirror_nfet_01v8_lvt_1to4 capmim_small capmim_2x2 capmim_two_rings capmim_pump \
+	capmim_narrow_dummies capmim_bare tgate_thin tgate_lvt tgate_nfet_01v8_lvt tgate_wide tgate_odd ring_ntap_pair \
+	ring_ptap_mirror
 STAGE_SIZES := stage_wn20_wp40_four_fingers stage_wn5_wp10_one_finger stage_minimum stage_maximum stage_longest \
 	stage_clamp_vout_well stage_odd_fingers stage_narrow_fingers stage_study_largest stage_two_narrow_fingers \
 	stage_smallest_capacitors stage_small_boost
 DEVICE_SIZES := nfet_01v8_w0p42_l0p15_f1 nfet_01v8_w10_l0p15_f4 nfet_01v8_w120_l20p2_f12 \
+	nfet_01v8_lvt_w0p42_l0p15_f1 nfet_01v8_lvt_w12_l0p5_f3 nfet_01v8_lvt_w120_l20p2_f10 \
 	pfet_01v8_w0p42_l0p15_f1 pfet_01v8_w6_l0p15_f3 pfet_01v8_w60_l4_f8 \
 	pfet_01v8_lvt_w0p42_l0p35_f1 pfet_01v8_lvt_w25_l0p35_f5 pfet_01v8_lvt_w120_l20p2_f10 \
 	nfet_03v3_nvt_w0p42_l0p5_f1 nfet_03v3_nvt_w2_l0p5_f2 nfet_03v3_nvt_w120_l0p905_f12 \
@@ -70,10 +72,12 @@ build/prims.made: $(SOURCES) | $(BIN)/installed
 	$(GAULAY) prim pair --dev nfet_03v3_nvt --w 40 --l 0.5 --fingers 16 --dummies 0 -o build/prims/pair_centroid_native_16
 	$(GAULAY) prim pair --dev pfet_01v8_lvt --w 6 --l 0.35 --fingers 6 --style id -o build/prims/pair_interdigitated_pfet_01v8_lvt
 	$(GAULAY) prim pair --dev nfet_01v8 --w 1.68 --l 0.15 --fingers 4 -o build/prims/pair_centroid_narrow
+	$(GAULAY) prim pair --dev nfet_01v8_lvt --w 8 --l 0.15 --fingers 8 -o build/prims/pair_centroid_nfet_01v8_lvt
 	$(GAULAY) prim mirror --dev nfet_01v8 --l 0.5 --ratio 1:1 -o build/prims/mirror_nfet_01v8_1to1
 	$(GAULAY) prim mirror --dev nfet_01v8 --l 0.5 --ratio 1:3 -o build/prims/mirror_nfet_01v8_1to3
 	$(GAULAY) prim mirror --dev nfet_01v8 --l 0.5 --ratio 1:8 -o build/prims/mirror_nfet_01v8_1to8
 	$(GAULAY) prim mirror --dev pfet_g5v0d10v5 --l 0.5 --ratio 1:2 -o build/prims/mirror_pfet_g5v0d10v5_1to2
+	$(GAULAY) prim mirror --dev nfet_01v8_lvt --l 0.15 --ratio 1:4 -o build/prims/mirror_nfet_01v8_lvt_1to4
 	$(GAULAY) prim capmim --c 0.5p -o build/prims/capmim_small
 	$(GAULAY) prim capmim --c 1p --rows 2 --columns 2 -o build/prims/capmim_2x2
 	$(GAULAY) prim capmim --c 2p --columns 3 --dummies 2 -o build/prims/capmim_two_rings
@@ -82,6 +86,8 @@ build/prims.made: $(SOURCES) | $(BIN)/installed
 	$(GAULAY) prim capmim --c 1p --rows 2 --columns 2 --dummies 0 -o build/prims/capmim_bare
 	$(GAULAY) prim tgate --dev-n nfet_01v8 --dev-p pfet_01v8 --wn 2 --wp 2 --ln 0.15 --lp 0.15 --fingers-n 1 --fingers-p 1 -o build/prims/tgate_thin
 	$(GAULAY) prim tgate --dev-n nfet_01v8 --dev-p pfet_01v8_lvt --wn 4 --wp 8 --ln 0.15 --lp 0.35 --fingers-p 4 -o build/prims/tgate_lvt
+	$(GAULAY) prim tgate --dev-n nfet_01v8_lvt --dev-p pfet_01v8_lvt --wn 6 --wp 12 --ln 0.15 --lp 0.35 --fingers-n 3 \
+		--fingers-p 4 -o build/prims/tgate_nfet_01v8_lvt
 	$(GAULAY) prim tgate --wn 20 --wp 20 --ln 0.6 --lp 0.6 --fingers-n 4 --fingers-p 4 -o build/prims/tgate_wide
 	$(GAULAY) prim tgate --wn 9 --wp 15 --fingers-n 3 --fingers-p 5 -o build/prims/tgate_odd
 	$(GAULAY) prim ring --kind ntap --around build/pair -o build/prims/ring_ntap_pair
@@ -106,6 +112,9 @@ build/prims.made: $(SOURCES) | $(BIN)/installed
 	$(GAULAY) device mos --dev nfet_01v8 --w 0.42 --l 0.15 --fingers 1 -o build/prims/nfet_01v8_w0p42_l0p15_f1
 	$(GAULAY) device mos --dev nfet_01v8 --w 10 --l 0.15 --fingers 4 -o build/prims/nfet_01v8_w10_l0p15_f4
 	$(GAULAY) device mos --dev nfet_01v8 --w 120 --l 20.2 --fingers 12 -o build/prims/nfet_01v8_w120_l20p2_f12
+	$(GAULAY) device mos --dev nfet_01v8_lvt --w 0.42 --l 0.15 --fingers 1 -o build/prims/nfet_01v8_lvt_w0p42_l0p15_f1
+	$(GAULAY) device mos --dev nfet_01v8_lvt --w 12 --l 0.5 --fingers 3 -o build/prims/nfet_01v8_lvt_w12_l0p5_f3
+	$(GAULAY) device mos --dev nfet_01v8_lvt --w 120 --l 20.2 --fingers 10 -o build/prims/nfet_01v8_lvt_w120_l20p2_f10
 	$(GAULAY) device mos --dev pfet_01v8 --w 0.42 --l 0.15 --fingers 1 -o build/prims/pfet_01v8_w0p42_l0p15_f1
 	$(GAULAY) device mos --dev pfet_01v8 --w 6 --l 0.15 --fingers 3 -o build/prims/pfet_01v8_w6_l0p15_f3
 	$(GAULAY) device mos --dev pfet_01v8 --w 60 --l 4 --fingers 8 -o build/prims/pfet_01v8_w60_l4_f8

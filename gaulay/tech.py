@@ -198,7 +198,8 @@ class MimDevice:
     min_side: float
 
 
-# length and width bounds are those of the kit's model bins
+# The least length and width are those of the kit's model bins. The bins of the thin-oxide
+# devices and of pfet_g5v0d10v5 run on to 100 um, and the table stops them at 20.2 um.
 MOS = {
     "nfet_03v3_nvt": MosDevice(
         name="nfet_03v3_nvt",
@@ -242,6 +243,18 @@ MOS = {
         polarity="n",
         thick_oxide=False,
         low_threshold=False,
+        native=False,
+        min_length=0.15,
+        max_length=20.2,
+        min_width=0.42,
+        rated_volts=1.8,
+    ),
+    "nfet_01v8_lvt": MosDevice(
+        name="nfet_01v8_lvt",
+        model="sky130_fd_pr__nfet_01v8_lvt",
+        polarity="n",
+        thick_oxide=False,
+        low_threshold=True,
         native=False,
         min_length=0.15,
         max_length=20.2,
