@@ -11,6 +11,9 @@ CASES = [
     (lambda: mim("nokit", "5p"), "device"),
     (lambda: mos("nfet_03v3_nvt", 40, 0.495, 8), "l"),
     (lambda: mos("pfet_01v8_lvt", 80, 0.345, 8), "l"),
+    (lambda: mos("nfet_01v8_lvt", 4, 0.145, 2), "l"),
+    (lambda: mos_cell("nfet_01v8_lvt", 4, 20.205, 2), "l"),
+    (lambda: mos_cell("nfet_01v8_lvt", 0.83, 0.15, 2), "w"),
     (lambda: mos("nfet_03v3_nvt", 3.32, 0.5, 8), "w"),
     (lambda: mos_cell("nfet_01v8", 0.4, 0.15, 1), "w"),
     (lambda: mos_cell("pfet_g5v0d10v5", 4, 0.5, 0), "fingers"),
@@ -44,6 +47,8 @@ COMMANDS = [
     (["device", "mim", "--dev", "nokit", "--c", "5p"], "--dev"),
     (["device", "mos", "--dev", "nfet_03v3_nvt", "--w", "40", "--l", "0.45", "--fingers", "8"], "--l"),
     (["device", "mos", "--dev", "pfet_01v8_lvt", "--w", "2", "--l", "0.35", "--fingers", "8"], "--w"),
+    (["device", "mos", "--dev", "nfet_01v8_lvt", "--w", "4", "--l", "0.145", "--fingers", "2"], "--l"),
+    (["device", "mos", "--dev", "nfet_01v8_lvt", "--w", "4", "--l", "20.205", "--fingers", "2"], "--l"),
     # the kit's longest native device, 0.908 um, lies off the grid; 0.905 um is the longest drawn
     (["device", "mos", "--dev", "nfet_03v3_nvt", "--w", "2", "--l", "0.908", "--fingers", "2"], "--l"),
     (["device", "mim", "--c=-5p"], "--c"),

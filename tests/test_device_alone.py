@@ -98,3 +98,42 @@ def test_ntap_contact_sits_in_its_n_well(tmp_path):
     unit = layout.dbu
     inside = region(layout, "nwell").sized(-round(rule("difftap.10") / unit))
     assert (region(layout, "tap") - inside).is_empty()
+
+
+def test_low_threshold_nmos_alone(tmp_path):
+    stem = str(tmp_path / "lvt")
+    write(mos_cell("nfet_01v8_lvt", 4, 0.15, 2), stem)
+    with open(stem + ".spice") as stream:
+        models = {line.split()[5] for line in stream if line.startswith("X")}
+    assert models == {"sky130_fd_pr__nfet_01v8_lvt"}
+    layout = read(stem)
+    unit = layout.dbu
+    gates = region(layout, "poly") & region(layout, "diff")
+    lvtn = region(layout, "lvtn")
+    assert gates.count() == 2
+    assert (gates.sized(round(rule("lvtn.4b") / unit)) - lvtn).is_empty()
+    assert lvtn.count() == 1
+    assert region(layout, "nwell").is_empty() and region(layout, "hvi").is_empty()
+
+    # body on a closed ptap ring clear of the marker
+    ptap = region(layout, "tap") & region(layout, "psdm")
+    ring, = list(ptap.each())
+    assert ring.holes() == 1
+    assert (lvtn & region(layout, "tap")).is_empty()
+    (x0, y0, x1, y1), = [corners for name, _, corners in read_pins(stem) if name == "b"]
+    pin = db.Region(db.Box(round(x0 / unit), round(y0 / unit), round(x1 / unit), round(y1 / unit)))
+    assert (pin - ptap).is_empty() and (pin - region(layout, "met1")).is_empty()
+
+
+def test_nmos_without_low_threshold_draws_no_marker(tmp_path):
+    stem = str(tmp_path / "nfet")
+    write(mos_cell("nfet_01v8", 4, 0.15, 2), stem)
+    assert region(read(stem), "lvtn").is_empty()
+
+
+@pytest.mark.parametrize("l", [0.15, 20.2])
+def test_low_threshold_nmos_at_its_length_bounds(tmp_path, l):
+    stem = str(tmp_path / "bound")
+    assert main(["device", "mos", "--dev", "nfet_01v8_lvt", "--w", "0.42", "--l", str(l), "-o", stem]) == 0
+    with open(stem + ".spice") as stream:
+        assert f"sky130_fd_pr__nfet_01v8_lvt w=0.42 l={l:g} " in stream.read()

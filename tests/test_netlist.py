@@ -28,7 +28,8 @@ def fingers_written(lines):
     return sum(int(parameters(line).get("m", 1)) for line in lines)
 
 
-@pytest.mark.parametrize("device, fingers", [("nfet_03v3_nvt", 1), ("nfet_03v3_nvt", 8), ("pfet_01v8_lvt", 3)])
+@pytest.mark.parametrize("device, fingers", [("nfet_03v3_nvt", 1), ("nfet_03v3_nvt", 8), ("pfet_01v8_lvt", 3),
+                                            ("nfet_01v8_lvt", 2)])
 def test_every_mos_line_has_junction_geometry(device, fingers):
     text = netlist.mos_fingers("m", MOS[device], 4.2 * fingers, 0.5, fingers).text()
     lines = device_lines(text)
@@ -45,6 +46,15 @@ def test_shared_lines_scale_mismatch_with_fingers(fingers):
     for line in device_lines(text):
         values = parameters(line)
         assert values.get("mult") == values.get("m")
+
+
+@pytest.mark.parametrize("device, model", [("nfet_01v8_lvt", "sky130_fd_pr__nfet_01v8_lvt"),
+                                           ("nfet_01v8", "sky130_fd_pr__nfet_01v8")])
+def test_line_names_the_kit_model(device, model):
+    line, = device_lines(netlist.mos_fingers("m", MOS[device], 4, 0.15, 2).text())
+    assert line.split()[5] == model
+    values = parameters(line)
+    assert (values["w"], values["l"], values["m"]) == ("2", "0.15", "2")
 
 
 def test_stage_netlist_has_junction_geometry(stage):

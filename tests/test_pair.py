@@ -7,7 +7,7 @@ from gaulay.draw import write
 from gaulay.errors import InputError
 from gaulay.prims.mirror import mirror, mirror_circuit
 from gaulay.prims.pair import pair, pair_circuit
-from gaulay.tech import LAYERS, source_drain_length
+from gaulay.tech import LAYERS, rule, source_drain_length
 
 from test_pins import check, read_pins
 
@@ -49,7 +49,8 @@ def gate_centres(stem, pin):
     return gates.count(), moment / area * unit
 
 
-@pytest.mark.parametrize("device, body", [("nfet_03v3_nvt", "vss"), ("pfet_01v8_lvt", "well")])
+@pytest.mark.parametrize("device, body", [("nfet_03v3_nvt", "vss"), ("pfet_01v8_lvt", "well"),
+                                          ("nfet_01v8_lvt", "vss")])
 def test_pair_ports(tmp_path, device, body):
     drawn = pair(device, 20, 0.5, 8, "cc")
     assert [pin.name for pin in drawn.pins] == PAIR_PORTS + [body]
@@ -117,7 +118,8 @@ def test_interdigitated_gates_one_unit_apart(tmp_path, device, w, l, fingers, du
     assert centre_b - centre_a == pytest.approx(2 * (source_drain_length() + l), abs=0.001)
 
 
-@pytest.mark.parametrize("device, body", [("pfet_01v8_lvt", "well"), ("nfet_01v8", "vss")])
+@pytest.mark.parametrize("device, body", [("pfet_01v8_lvt", "well"), ("nfet_01v8", "vss"),
+                                          ("nfet_01v8_lvt", "vss")])
 def test_mirror_ports(tmp_path, device, body):
     drawn = mirror(device, l=0.5, ratio="1:4")
     assert [pin.name for pin in drawn.pins] == MIRROR_PORTS + [body]
@@ -147,6 +149,31 @@ def test_mirror_output_junction_alike():
     assert [found["Xreference"][2][key] for key in geometry] == [found["Xoutput"][2][key] for key in geometry]
 
 
+@pytest.mark.parametrize("build, gates", [
+    (lambda: pair("nfet_01v8_lvt", 8, 0.15, 8), 18),
+    (lambda: mirror("nfet_01v8_lvt", l=0.15, ratio="1:4"), 12),
+])
+def test_low_threshold_nmos_row(tmp_path, build, gates):
+    drawn = build()
+    models = {model for _, model, _ in lines_of(drawn.spice).values()}
+    assert models == {"sky130_fd_pr__nfet_01v8_lvt"}
+    stem = str(tmp_path / "row")
+    write(drawn, stem)
+    layout = db.Layout()
+    layout.read(stem + ".gds")
+    unit = layout.dbu
+    # every gate, the dummies' too, under one lvtn shape, in a ptap ring outside it
+    found = region(layout, "poly") & region(layout, "diff")
+    lvtn = region(layout, "lvtn")
+    assert found.count() == gates
+    assert lvtn.count() == 1
+    assert (found.sized(round(rule("lvtn.4b") / unit)) - lvtn).is_empty()
+    assert (lvtn & region(layout, "tap")).is_empty()
+    assert region(layout, "nwell").is_empty()
+    ptap = region(layout, "tap") & region(layout, "psdm")
+    assert [ring.holes() for ring in ptap.each()] == [1]
+
+
 BAD = [
     (lambda: pair("nokit", 20, 0.5, 8), "device"),
     (lambda: pair("nfet_03v3_nvt", 20, 0.5, 7, "id"), "fingers"),
@@ -156,6 +183,10 @@ BAD = [
     (lambda: pair("nfet_03v3_nvt", 20, 0.5, 8, None), "style"),
     (lambda: pair("nfet_01v8", 1.66, 0.15, 4), "w"),
     (lambda: pair("nfet_01v8", 1.68, 0.145, 4), "l"),
+    (lambda: pair("nfet_01v8_lvt", 8, 0.145, 8), "l"),
+    (lambda: pair("nfet_01v8_lvt", 8, 20.205, 8), "l"),
+    (lambda: mirror("nfet_01v8_lvt", l=0.145), "l"),
+    (lambda: mirror("nfet_01v8_lvt", l=20.205), "l"),
     (lambda: pair("nfet_03v3_nvt", 20, 0.5, 8, dummies=-1), "dummies"),
     (lambda: pair("nfet_03v3_nvt", 20, 0.5, 8, dummies=1.5), "dummies"),
     (lambda: mirror("nokit", l=0.5), "device"),
@@ -185,6 +216,7 @@ def test_bad_input_names_argument(build, argument):
     lambda: pair("nfet_03v3_nvt", 24, 0.5, 12, "id"),
     lambda: pair("nfet_03v3_nvt", 20, 0.5, 8, dummies=0),
     lambda: mirror("pfet_01v8_lvt", w=0.84, l=0.35, ratio=1),
+    lambda: mirror("nfet_01v8_lvt", w=0.84, l=20.2, ratio=1),
 ])
 def test_limits_are_drawn(build):
     assert build().pins

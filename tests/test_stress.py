@@ -91,6 +91,11 @@ def test_stage_netlist_flattens():
     assert {device.rated_volts for device in devices} == {3.3, 1.8}
 
 
+def test_low_threshold_nmos_is_rated_as_thin_oxide():
+    device, = flatten(case("stress_low_threshold.spice"), "stress_low_threshold", "xdut")
+    assert (device.model, device.polarity, device.rated_volts) == ("sky130_fd_pr__nfet_01v8_lvt", "n", 1.8)
+
+
 @pytest.mark.parametrize("netlist", ["stress_bad_line.spice", "stress_unknown_model.spice", "stress_undefined.spice",
                                      "stress_net_count.spice", "stress_unclosed.spice"])
 def test_unreadable_netlist_fails(netlist):
