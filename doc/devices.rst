@@ -7,6 +7,64 @@ are built from them. A MOS device drawn from the command line is a complete
 cell that signs off alone. The pieces are drawn for placing inside a cell
 that supplies what they lack.
 
+MOS devices
+-----------
+
+The generators draw the MOS devices of the table below, which
+``gaulay.tech.MOS`` holds. Every device takes fingers from 0.42 µm wide, the
+least width that both the kit's rules (difftap.2) and its model bins allow,
+and lengths over the range given. The stress check holds each device to its
+rating.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Kind
+     - Length, µm
+     - Rating, V
+     - Drawn over the gates
+   * - nfet_01v8
+     - NMOS, thin oxide
+     - 0.15 to 20.2
+     - 1.8
+     - nsdm
+   * - nfet_01v8_lvt
+     - NMOS, thin oxide, low threshold
+     - 0.15 to 20.2
+     - 1.8
+     - nsdm, lvtn
+   * - pfet_01v8
+     - PMOS, thin oxide
+     - 0.15 to 20.2
+     - 1.8
+     - psdm, nwell
+   * - pfet_01v8_lvt
+     - PMOS, thin oxide, low threshold
+     - 0.35 to 20.2
+     - 1.8
+     - psdm, nwell, lvtn
+   * - nfet_03v3_nvt
+     - NMOS, thick oxide, native
+     - 0.5 to 0.905
+     - 3.3
+     - nsdm, hvi, hvntm, lvtn, lvid
+   * - pfet_g5v0d10v5
+     - PMOS, thick oxide
+     - 0.5 to 20.2
+     - 5.0
+     - psdm, nwell, hvi
+
+The model bins of the thin-oxide devices and of pfet_g5v0d10v5 run on to
+100 µm, and the table stops them at 20.2 µm. The kit gives the native
+nfet_03v3_nvt a maximum length of 0.908 µm, which lies off the grid, so
+0.905 µm is the longest that the generator draws.
+
+Magic's extraction tells a low-threshold device from the standard one by
+lvtn alone, which reaches at least 0.18 µm past every gate (lvtn.4b). A
+PMOS's n-well encloses its lvtn by lvtn.10. An NMOS's lvtn lies on no well
+and off the tap of its ring.
+
 MOS device alone
 ----------------
 
@@ -40,10 +98,8 @@ and the body port ``b`` lies on the ring's met1.
      - body, on the tap ring
 
 ``w`` is the total width and ``fingers`` the finger count, and each finger
-must be at least the kit's minimum width and lie on the 5 nm grid. ``l`` runs
-from the kit's minimum to its maximum length for the device. The kit gives
-the native nfet_03v3_nvt a maximum length of 0.908 µm, which lies off the
-grid, so 0.905 µm is the longest that the generator draws.
+must be at least the device's least width and lie on the 5 nm grid. ``l``
+lies in the device's range under MOS devices.
 
 Inside the stage and the primitives the devices are drawn bare, by
 ``mos(device, w, l, fingers)``, and share the tap rings that their block
@@ -98,8 +154,8 @@ Sign-off
 three sizes, drawn by ``make prims`` into ``build/prims/``: the narrowest
 finger at the shortest length, a middle size, and a wide device of 8 to 12
 fingers at a long length. The figures are those of ``signoff run
-signoff/prims.toml`` on 2026-12-20 on the sources they are committed with,
-in which each cell was clean in drc, lvs and pex.
+signoff/prims.toml --only drc,lvs,pex`` on 2026-12-21 on the sources they are
+committed with, in which each cell was clean in drc, lvs and pex.
 
 .. list-table::
    :header-rows: 1
@@ -110,6 +166,9 @@ in which each cell was clean in drc, lvs and pex.
    * - nfet_01v8
      - 0.42/0.15 in 1, 10/0.15 in 4, 120/20.2 in 12
      - 13.0, 27.7, 3,439.1
+   * - nfet_01v8_lvt
+     - 0.42/0.15 in 1, 12/0.5 in 3, 120/20.2 in 10
+     - 14.0, 40.7, 3,321.9
    * - pfet_01v8
      - 0.42/0.15 in 1, 6/0.15 in 3, 60/4 in 8
      - 19.8, 31.9, 454.5

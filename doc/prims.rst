@@ -235,7 +235,7 @@ Sign-off
 --------
 
 ``signoff/prims.toml`` signs off the cells of the typed commands and a fixed
-list of 21 more sizes of the primitives, which ``make prims`` draws into
+list of 24 more sizes of the primitives, which ``make prims`` draws into
 ``build/prims/``. The same list holds ten sizes of the pump stage and three of
 each MOS device drawn alone, described under Sign-off in the pages xcp_stage
 and Devices and layout pieces. The primitives' part of the list covers pairs
@@ -243,7 +243,8 @@ of both styles from the kit's minimum finger width
 to 16 fingers, mirrors of 1:1 to 1:8 in thin and thick oxide, MIM arrays from
 0.25 pF to 5 pF units with none, one and two dummy rings and narrow dummies,
 transmission gates in thin, low-threshold and thick devices with odd finger
-counts, and both kinds of guard ring.
+counts, a pair, a mirror and a transmission gate of nfet_01v8_lvt, and both
+kinds of guard ring.
 
 The specification of the primitives holds one row, the stretch row
 ``mirror_ratio``, measured by ``benches/mirror.sp``. The bench feeds the

@@ -198,8 +198,9 @@ class MimDevice:
     min_side: float
 
 
-# The least length and width are those of the kit's model bins. The bins of the thin-oxide
-# devices and of pfet_g5v0d10v5 run on to 100 um, and the table stops them at 20.2 um.
+# The least length is the kit's, and the least width 0.42 um, which its rules and model bins
+# both allow. The bins of the thin-oxide devices and of pfet_g5v0d10v5 run on to 100 um, and
+# the table stops them at 20.2 um.
 MOS = {
     "nfet_03v3_nvt": MosDevice(
         name="nfet_03v3_nvt",
