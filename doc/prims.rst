@@ -296,8 +296,8 @@ Sign-off
 --------
 
 ``signoff/prims.toml`` signs off the cells of the typed commands and a fixed
-list of 24 more sizes of the primitives, which ``make prims`` draws into
-``build/prims/``. The same list holds ten sizes of the pump stage and three of
+list of 27 more sizes of the primitives, which ``make prims`` draws into
+``build/prims/``. The same list holds twelve sizes of the pump stage and three of
 each MOS device drawn alone, described under Sign-off in the pages xcp_stage
 and Devices and layout pieces. The primitives' part of the list covers pairs
 of both styles from the kit's minimum finger width
@@ -305,7 +305,8 @@ to 16 fingers, mirrors of 1:1 to 1:8 in thin and thick oxide, of 2:5 and 3:4,
 and of 5:3 without dummies, whose centroids cannot meet, MIM arrays from
 0.25 pF to 5 pF units with none, one and two dummy rings and narrow dummies,
 transmission gates in thin, low-threshold and thick devices with odd finger
-counts, and both kinds of guard ring.
+counts, a pair, a mirror and a transmission gate of nfet_01v8_lvt, and both
+kinds of guard ring.
 
 The specification of the primitives holds two rows, both measured by
 ``benches/mirror.sp`` on the typed 1:4 pfet_01v8_lvt mirror. The bench feeds

@@ -54,7 +54,7 @@ def length(device, value, argument="l"):
     if value < device.min_length - 1e-9:
         raise InputError(argument, f"{value:g} um is under the kit's minimum length of {device.min_length:g} um for {device.name}")
     if value > device.max_length + 1e-9:
-        raise InputError(argument, f"{value:g} um is over the kit's maximum length of {device.max_length:g} um for {device.name}")
+        raise InputError(argument, f"{value:g} um is over the {device.max_length:g} um that gaulay draws at most for {device.name}")
     return on_grid(value, argument)
 
 

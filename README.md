@@ -36,7 +36,7 @@ The generators are called from Python or from the command line. Without `-o`, a 
     gaulay cell xcp_stage --wn 40 --fingers-n 8 --wp 60 --fingers-p 12 --cboost 2p --clamp vout -o build/xcp_stage
     gaulay cell xcp5_stage --stage 1
 
-The layout primitives take the forms that the users typed. The page Layout primitives gives their arguments and ports. `make prims` draws these and the fixed list of sizes that the sign-off judges, which also holds ten sizes of the stage and three of each MOS device alone.
+The layout primitives take the forms that the users typed. The page Layout primitives gives their arguments and ports. `make prims` draws these and the fixed list of sizes that the sign-off judges, which also holds twelve sizes of the stage and three of each MOS device alone.
 
     gaulay prim pair --dev nfet_03v3_nvt --w 20 --l 0.5 --fingers 8 --style cc -o build/pair.gds
     gaulay prim capmim --dev cap_mim_m3_1 --c 5p --dummies 1
@@ -55,7 +55,7 @@ A device the kit lacks, a size under the kit's minimum or over the bounds below,
 | width of one MOS device | 240 µm | `--w`, `--wn`, `--wp` |
 | width of one finger | 100 µm, the widest of the kit's model bins | `--w`, `--wn`, `--wp`, `--wclamp` over the fingers |
 | fingers of one MOS device | 24 | `--fingers`, `--fingers-n`, `--fingers-p` |
-| length | the kit's longest model, 20.2 µm, or 0.905 µm for nfet_03v3_nvt | `--l`, `--ln`, `--lp`, `--lclamp` |
+| length | 20.2 µm, or 0.905 µm for nfet_03v3_nvt, as the device table of the page Devices and layout pieces gives | `--l`, `--ln`, `--lp`, `--lclamp` |
 | reference and output fingers of a mirror together | 48 | `--ratio`, `--fingers` of mirror |
 | dummy fingers at each end of a row | 4 | `--dummies` of pair and mirror |
 | one MIM unit | 20 pF | `--c`, `--cfly`, `--cboost` |
