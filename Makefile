@@ -30,7 +30,10 @@ DEVICE_SIZES := nfet_01v8_w0p42_l0p15_f1 nfet_01v8_w10_l0p15_f4 nfet_01v8_w120_l
 	pfet_01v8_lvt_w0p42_l0p35_f1 pfet_01v8_lvt_w25_l0p35_f5 pfet_01v8_lvt_w120_l20p2_f10 \
 	nfet_03v3_nvt_w0p42_l0p5_f1 nfet_03v3_nvt_w2_l0p5_f2 nfet_03v3_nvt_w120_l0p905_f12 \
 	pfet_g5v0d10v5_w0p42_l0p5_f1 pfet_g5v0d10v5_w10_l0p5_f2 pfet_g5v0d10v5_w100_l20p2_f8
-PRIM_LAYOUTS := $(TYPED:%=build/%.gds) $(foreach cell,$(SIZES) $(STAGE_SIZES) $(DEVICE_SIZES),build/prims/$(cell).gds)
+BOUND_SIZES := bound_nfet_01v8_finger bound_pfet_01v8_two_fingers bound_nfet_03v3_nvt_24_fingers bound_pair \
+	bound_pair_long bound_mirror_row bound_tgate bound_capmim_units bound_capmim_large bound_stage_clamp
+PRIM_LAYOUTS := $(TYPED:%=build/%.gds) \
+	$(foreach cell,$(SIZES) $(STAGE_SIZES) $(DEVICE_SIZES) $(BOUND_SIZES),build/prims/$(cell).gds)
 CENTROID_PAIRS := build/pair build/pair_ptap_ring build/prims/pair_centroid_pfet_01v8 \
 	build/prims/pair_centroid_native_16 build/prims/pair_centroid_narrow build/prims/pair_centroid_nfet_01v8_lvt
 
@@ -131,6 +134,17 @@ build/prims.made: $(SOURCES) | $(BIN)/installed
 	$(GAULAY) device mos --dev pfet_g5v0d10v5 --w 0.42 --l 0.5 --fingers 1 -o build/prims/pfet_g5v0d10v5_w0p42_l0p5_f1
 	$(GAULAY) device mos --dev pfet_g5v0d10v5 --w 10 --l 0.5 --fingers 2 -o build/prims/pfet_g5v0d10v5_w10_l0p5_f2
 	$(GAULAY) device mos --dev pfet_g5v0d10v5 --w 100 --l 20.2 --fingers 8 -o build/prims/pfet_g5v0d10v5_w100_l20p2_f8
+	$(GAULAY) device mos --dev nfet_01v8 --w 20 --l 20.2 --fingers 1 -o build/prims/bound_nfet_01v8_finger
+	$(GAULAY) device mos --dev pfet_01v8 --w 40 --l 20.2 --fingers 2 -o build/prims/bound_pfet_01v8_two_fingers
+	$(GAULAY) device mos --dev nfet_03v3_nvt --w 240 --l 0.905 --fingers 24 -o build/prims/bound_nfet_03v3_nvt_24_fingers
+	$(GAULAY) prim pair --dev nfet_01v8 --w 240 --l 0.15 --fingers 24 --style cc --dummies 4 -o build/prims/bound_pair
+	$(GAULAY) prim pair --dev pfet_01v8_lvt --w 40 --l 20.2 --fingers 2 --style id --dummies 4 -o build/prims/bound_pair_long
+	$(GAULAY) prim mirror --dev nfet_01v8 --w 11 --l 0.15 --ratio 11:13 -o build/prims/bound_mirror_row
+	$(GAULAY) prim tgate --dev-n nfet_01v8 --dev-p pfet_01v8 --wn 20 --wp 20 --fingers-n 1 --fingers-p 1 --ln 20.2 --lp 20.2 \
+		-o build/prims/bound_tgate
+	$(GAULAY) prim capmim --c 0.25p --rows 10 --columns 10 --dummies 1 -o build/prims/bound_capmim_units
+	$(GAULAY) prim capmim --c 20p --dummies 3 -o build/prims/bound_capmim_large
+	$(GAULAY) cell xcp_stage --wclamp 20 --lclamp 20.2 --clamp vout --clamp-body well -o build/prims/bound_stage_clamp
 	touch $@
 
 prims: build/prims.made

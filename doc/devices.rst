@@ -143,7 +143,12 @@ Pieces
 The last column comes from a scratch run of ``signoff run --only
 drc,lvs,pex`` on 2026-12-20, outside the repository, on each piece at three
 to eighteen sizes. A contact on ndiff drawn alone is an n-diffusion with no p-tap within 15 µm
-and breaks LU.2, which the cell that holds it must meet. The sign-off's LVS
+and breaks LU.2, which the cell that holds it must meet. Magic reads pdiff
+drawn alone on the substrate as a tap, whose contacts want licon.7, so the
+pdiff contact encloses its licons by 0.12 µm and needs 0.41 µm a side. At
+the enclosure of ndiff, 0.06 µm, it failed licon.7 in Magic at 0.29, 1 and
+100 µm a side in a scratch drc run on 2026-12-21. With 0.12 µm the same run
+at seven sizes from 0.41 to 100 µm a side was clean. The sign-off's LVS
 judges only cells that hold a device, so the tap, contact and via pieces are
 judged inside the cells that use them.
 

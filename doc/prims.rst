@@ -358,7 +358,9 @@ the locked specification names it.
      - Patch
      - Caught by
    * - MIM spacing
-     - ``tests/faults/mim_spacing.patch`` cuts ``UNIT_SPACE`` to 0.8 µm
+     - ``tests/faults/mim_spacing.patch`` draws the units of an array with
+       two units along a side 0.8 µm apart, which in the fixed list is the
+       two-by-two array without dummies
      - drc
    * - ring gap
      - ``tests/faults/ring_gap.patch`` leaves out the tap of one side of every
@@ -368,3 +370,17 @@ the locked specification names it.
      - ``tests/faults/untapped_device.patch`` draws a MOS device alone without
        the tap ring of its body
      - drc
+
+The MIM spacing fault cut ``UNIT_SPACE`` for every array until the fixed list
+grew to 62 cells. Magic's DRC then crashed (exit −11, after "Loading DRC CIF
+style") on the faulted copy in 3 of 4 runs of ``signoff run
+signoff/prims.toml``, and a crash is no catch. Run by hand on the same
+faulted layout, Magic crashed in 1 of 5 runs alone, 1 of 2 beside a second
+Magic run, and 2 of 4 with three processes sharing one core, and never in 4
+runs of the clean layout with the same load. The crash follows the 3,426
+capm.2a and capm.11 errors of the faulted arrays and the load on the machine,
+not the design. The fault now cuts the spacing in one array, which keeps the
+planted error that drc must catch in 16 error shapes. Its faulted layout ran
+6 times by hand with three processes sharing one core without a crash, and
+``signoff run signoff/prims.toml --only faults`` passed 3 of 3 runs with a
+busy loop on its two cores.

@@ -7,7 +7,9 @@ from gaulay.tech import GRID, MIM, MOS
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
 
 # upper bounds of the size arguments; the README states each of them
-MOST_FINGER_WIDTH = 100.0
+# A finger wider than this leaves the middle of a long row's diffusion more than the 15 um
+# of LU.2 and LU.3 from its ring's taps, which only Magic checks.
+MOST_FINGER_WIDTH = 20.0
 MOST_WIDTH = 240.0
 MOST_FINGERS = 24
 MOST_CAPACITANCE = 20e-12
@@ -91,7 +93,8 @@ def width(device, value, count, argument="w"):
     finger = value / count
     if finger > MOST_FINGER_WIDTH + 1e-9:
         raise InputError(argument, f"{value:g} um over {count} fingers gives {finger:g} um a finger, "
-                                   f"over the kit's widest model of {MOST_FINGER_WIDTH:g} um")
+                                   f"over the {MOST_FINGER_WIDTH:g} um that keeps a row's diffusion in reach "
+                                   f"of its tap ring (LU.2, LU.3)")
     if finger < device.min_width - 1e-9:
         raise InputError(argument, f"{value:g} um over {count} fingers gives {finger:g} um a finger, "
                                    f"under the kit's minimum width of {device.min_width:g} um for {device.name}")

@@ -131,7 +131,7 @@ def test_written_files_take_the_mode_of_other_output(tmp_path, monkeypatch, mask
 
 
 @pytest.mark.parametrize("arguments", [
-    ["device", "mos", "--dev", "nfet_01v8", "--w", "100", "--l", "0.15"],
+    ["device", "mos", "--dev", "nfet_01v8", "--w", "20", "--l", "20.2"],
     ["device", "mos", "--dev", "nfet_01v8", "--w", "240", "--l", "0.15", "--fingers", "24"],
     ["device", "mim", "--c", "20p"],
     ["device", "tap", "--kind", "ptap", "--width", "100", "--height", "1", "--strip"],

@@ -5,11 +5,12 @@ from gaulay.draw import Box, Pin, bounds, cuts, finish, rect
 from gaulay.errors import InputError
 from gaulay.tech import rule
 
-# base layer, implant, and the enclosure of licon by the base
+# base layer, implant, and the enclosure of licon by the base; pdiff drawn alone on the
+# substrate is a tap to Magic, so its contacts keep the tap's licon.7
 BASES = {
     "poly": ("poly", None, rule("licon.8a")),
     "ndiff": ("diff", "nsdm", rule("licon.5c")),
-    "pdiff": ("diff", "psdm", rule("licon.5c")),
+    "pdiff": ("diff", "psdm", rule("licon.7")),
     "ptap": ("tap", "psdm", rule("licon.7")),
     "ntap": ("tap", "nsdm", rule("licon.7")),
 }

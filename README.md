@@ -53,7 +53,7 @@ A device the kit lacks, a size under the kit's minimum or over the bounds below,
 | size | upper bound | arguments |
 |---|---|---|
 | width of one MOS device | 240 µm | `--w`, `--wn`, `--wp` |
-| width of one finger | 100 µm, the widest of the kit's model bins | `--w`, `--wn`, `--wp`, `--wclamp` over the fingers |
+| width of one finger | 20 µm, which keeps the middle of a long row's diffusion within the 15 µm of LU.2 and LU.3 from its ring's taps | `--w`, `--wn`, `--wp`, `--wclamp` over the fingers |
 | fingers of one MOS device | 24 | `--fingers`, `--fingers-n`, `--fingers-p` |
 | length | 20.2 µm, or 0.905 µm for nfet_03v3_nvt, as the device table of the page Devices and layout pieces gives | `--l`, `--ln`, `--lp`, `--lclamp` |
 | reference and output fingers of a mirror together | 48 | `--ratio`, `--fingers` of mirror |
