@@ -6,12 +6,12 @@ gaulay is a Python package that draws SKY130 layout with gdstk, and the home of 
 
 Two commands, run from a clone of the repository, do everything. Each creates the Python environment in `.venv` on its first run.
 
-| command | what it does |
-|---|---|
-| `make signoff` | builds the primitives, the stage cells and the pump's schematics into `build/` and signs them off with `signoff/xcp5.toml` and `signoff/prims.toml` |
-| `make test` | builds the same, runs the tests, the ring and common-centroid checks and the sign-off, and prints the open items of `signoff/pending` |
+| command | what it does | minutes on 2 cores |
+|---|---|---|
+| `make signoff` | builds the primitives, the stage cells and the pump's schematics into `build/` and signs them off with `signoff/xcp5.toml` and `signoff/prims.toml` | 12.6 |
+| `make test` | builds the same, runs the tests, the ring and common-centroid checks and the sign-off, and prints the open items of `signoff/pending` | 18.1, run by `.ci/run` |
 
-CI runs `.ci/run`, which installs what is missing and calls `make test` with an empty home folder.
+CI runs `.ci/run`, which installs what is missing and calls `make test` with an empty home folder. The minutes are wall time of both commands on fresh clones of commit fe94a9b on 2026-12-21, each pinned with `taskset` to two cores of an 8-core machine while the other ran on two more, with an empty environment and the Python environment built from nothing. Of the 18.1 minutes, pytest took 4.8, the pump's spec check 7.7 and the primitives' faults check 2.8.
 
 ## What the machine needs
 
