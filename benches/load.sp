@@ -60,41 +60,7 @@ while converged = 0
   meas tran offset avg shifted from=$&tfrom to=$&tnext
   let samples[n] = reference + offset
   let reference = samples[n]
-  if n >= 3
-    let d2 = samples[n] - samples[n - 1]
-    let d1 = samples[n - 1] - samples[n - 2]
-    let d0 = samples[n - 2] - samples[n - 3]
-    let larger = abs(d2)
-    if abs(d1) > larger
-      let larger = abs(d1)
-    end
-    * under the noise floor no ratio is fitted; 19 times the change bounds a tail with r up to 0.95
-    let estimate = 19 * larger
-    if larger < floor
-      let converged = 1
-    end
-    if converged = 0
-      if abs(d1) > 0
-        if abs(d0) > 0
-          let r2 = d2 / d1
-          let r1 = d1 / d0
-          if r2 > 0
-            if r2 < 0.95
-              let estimate = abs(d2) * r2 / (1 - r2)
-              if estimate < abs(d2)
-                let estimate = abs(d2)
-              end
-              if estimate < limit
-                if abs(r2 - r1) <= 0.05
-                  let converged = 1
-                end
-              end
-            end
-          end
-        end
-      end
-    end
-  end
+  .include tail.inc
   if converged = 0
     if n >= chunks - 1
       let converged = -1
@@ -109,12 +75,9 @@ while converged = 0
   end
 end
 
-* An unconverged run prints what a tail with r = 0.99 would leave, which is over the
-* limit for any change above the noise floor, so its drift fails.
+* an unconverged run prints a failing drift
 if converged = -1
-  if estimate < 99 * larger
-    let estimate = 99 * larger
-  end
+  let estimate = unsettled
 end
 
 let tfrom = tnext - window

@@ -7,8 +7,12 @@ import tempfile
 import tomllib
 from dataclasses import dataclass
 
-LIMITS = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "signoff", "xcp5.limits.toml")
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+|[-+]?nan|[-+]?inf)\s*$", re.MULTILINE)
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+LIMITS = os.path.join(ROOT, "signoff", "xcp5.limits.toml")
+BENCHES = os.path.join(ROOT, "benches")
+INCLUDE = re.compile(r"^(\s*\.include\s+)(\S+)\s*$", re.IGNORECASE)
+# ngspice prints a value that is not a number as nan, NAN or -NAN, depending on where it came from
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+|(?i:[-+]?nan|[-+]?inf))\s*$", re.MULTILINE)
 
 
 class SimulationError(RuntimeError):
@@ -46,9 +50,20 @@ def library():
     return path
 
 
+def included(line):
+    """An include of the benches' folder, by a path that holds in any run folder."""
+    match = INCLUDE.match(line)
+    if not match or os.path.isabs(match[2]):
+        return line
+    path = os.path.join(BENCHES, match[2])
+    if not os.path.isfile(path):
+        raise SimulationError(f"the bench includes {match[2]}, which the benches folder does not hold")
+    return match[1] + path
+
+
 def deck(body, corner, parameters, models=True):
     """A runnable deck: the bench body under the kit's models, the corner and the parameters."""
-    lines = body.splitlines()
+    lines = [included(line) for line in body.splitlines()]
     values = [f".param vdd={corner.vdd:g}"] + [f".param {name}={value:g}" for name, value in parameters.items()]
     header = [f"* {lines[0].strip()} at {corner.name}", f".temp {corner.temp:g}"]
     if models:

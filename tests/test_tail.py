@@ -2,27 +2,16 @@ import pytest
 
 from gaulay import spice
 
+from standins import following
 from test_bench import load_bench
 
 CORNER = spice.Corner("synthetic", "tt", 0.2, 27)
-INNER = [f"v{index}" for index in range(1, 5)] + [f"g{branch}{index}" for index in range(1, 6) for branch in "ab"]
-
-
-def pump(output):
-    """A stand-in for xcp5 whose output follows a given function of time, with the nets the bench starts."""
-    lines = [".subckt xcp5 vin clk1 clk2 s3 s4 s5 s3_b s4_b s5_b vout v5 vss",
-             f"bout vout vss v={output}", "rv5 v5 vss 1k", "rin vin vss 1k"]
-    lines += [f"r{net} {net} vss 1k" for net in INNER]
-    lines.append(".ends xcp5")
-    return "\n".join(lines) + "\n"
-
-
 # vout is printed to six digits
 PRINTED = 1e-5
 
 
 def run(output, chunks=50):
-    return spice.run(load_bench(), pump(output), CORNER, {"stages": 5, "chunks": chunks}, models=False, timeout=300)
+    return spice.run(load_bench(), following(output), CORNER, {"stages": 5, "chunks": chunks}, models=False, timeout=300)
 
 
 def test_slow_tail_runs_on_past_one_millivolt_a_step():
