@@ -55,3 +55,8 @@ def test_just_inside_the_limit_passes_either_way(coarse, fine):
 def test_missing_or_garbled_figure_fails(coarse, fine):
     with pytest.raises(CheckError):
         difference(coarse, fine)
+
+
+def test_rerun_command_without_its_bench_fails(tmp_path):
+    from gaulay.checks.timestep import main
+    assert main([str(tmp_path / "absent.sp"), "--step", "0.4e-9"]) == 2

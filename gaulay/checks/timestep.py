@@ -1,6 +1,8 @@
 import argparse
 import math
 import sys
+from dataclasses import replace
+from concurrent.futures import ThreadPoolExecutor
 
 from gaulay import spice
 from gaulay.checks import CheckError
@@ -26,9 +28,10 @@ def confirmed(coarse, fine, figure="vout", limit=LIMIT_VOLTS):
 
 
 def rerun(body, cells, corner, parameters, step):
-    """The bench at its maximum step and at half of it."""
-    coarse = spice.run(body, cells, corner, dict(parameters, step=step))
-    fine = spice.run(body, cells, corner, dict(parameters, step=step / 2))
+    """The bench at its maximum step and at half of it, side by side on two cores."""
+    with ThreadPoolExecutor(2) as pool:
+        runs = [pool.submit(spice.run, body, cells, corner, dict(parameters, step=size)) for size in (step, step / 2)]
+        coarse, fine = (run.result() for run in runs)
     return coarse, fine
 
 
@@ -41,21 +44,27 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--step", type=float, required=True, help="the bench's maximum step, s")
     parser.add_argument("--stages", type=int, default=5)
+    parser.add_argument("--vteg", type=float, help="the TEG voltage in place of the corner's, V")
+    parser.add_argument("--figure", action="append", help="a voltage that the bench prints; vout unless given")
     options = parser.parse_args(argv)
+    names = options.figure or ["vout"]
     try:
         with open(options.bench) as stream:
             body = stream.read()
         cells = schematic(DESIGNS[options.design]()).text()
-        coarse, fine = rerun(body, cells, spice.corner(options.corner), {"stages": options.stages}, options.step)
-        gap = difference(coarse, fine)
+        corner = spice.corner(options.corner)
+        if options.vteg is not None:
+            corner = replace(corner, vdd=options.vteg)
+        coarse, fine = rerun(body, cells, corner, {"stages": options.stages}, options.step)
+        gaps = {name: difference(coarse, fine, name) for name in names}
     except (OSError, KeyError, CheckError, spice.SimulationError) as error:
         print(f"timestep: {error}", file=sys.stderr)
         return 2
-    print(f"vout_step = {coarse['vout']:.6f}")
-    print(f"vout_half_step = {fine['vout']:.6f}")
-    print(f"step_error_mv = {gap * 1e3:.3f}")
-    return 0 if gap <= LIMIT_VOLTS else 1
-
+    for name in names:
+        print(f"{name}_step = {coarse[name]:.6f}")
+        print(f"{name}_half_step = {fine[name]:.6f}")
+        print(f"{name}_step_error_mv = {gaps[name] * 1e3:.3f}")
+    return 0 if max(gaps.values()) <= LIMIT_VOLTS else 1
 
 if __name__ == "__main__":
     sys.exit(main())

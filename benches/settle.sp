@@ -1,0 +1,157 @@
+xcp5 settle bench: TEG of {vdd} through 50 ohm, fixed sine clocks, 1 uA and 20 pF, trimmed from 5 to 3 stages and back
+.param load=1u cout=20p teg=50 step=0.4n chunks=40 window75=75u slew=10n start=0.8 gate=1.4
+xdut vin clk1 clk2 s3 s4 s5 s3_b s4_b s5_b vout v5 0 xcp5
+vteg teg 0 {vdd}
+rteg teg vin {teg}
+vclk1 clk1 0 sin({vdd} {vdd} 100meg 0 0 0)
+vclk2 clk2 0 sin({vdd} {vdd} 100meg 0 0 180)
+
+* one-hot selects referred to v5; the control script moves the tap by rewriting these
+vtap3 tap3 0 pwl(0 0 1 0)
+vtap4 tap4 0 pwl(0 0 1 0)
+vtap5 tap5 0 pwl(0 1 1 1)
+bs3 s3 0 v=v(v5) * v(tap3)
+bs4 s4 0 v=v(v5) * v(tap4)
+bs5 s5 0 v=v(v5) * v(tap5)
+bs3b s3_b 0 v=v(v5) * (1 - v(tap3))
+bs4b s4_b 0 v=v(v5) * (1 - v(tap4))
+bs5b s5_b 0 v=v(v5) * (1 - v(tap5))
+
+iload vout 0 {load}
+cload vout 0 {cout}
+
+* start values as in the load bench, below the converged state at 5 stages
+.ic v(xdut.v1)={vdd*(1+1*start)} v(xdut.v2)={vdd*(1+2*start)} v(xdut.v3)={vdd*(1+3*start)}
++ v(xdut.v4)={vdd*(1+4*start)} v(v5)={vdd*(1+5*start)} v(vout)={vdd*(1+5*start)}
++ v(xdut.ga1)={vdd*(1-0.8)} v(xdut.gb1)={vdd*(1-0.8)}
++ v(xdut.ga2)={vdd*(1+1*gate-0.8)} v(xdut.gb2)={vdd*(1+1*gate-0.8)}
++ v(xdut.ga3)={vdd*(1+2*gate-0.8)} v(xdut.gb3)={vdd*(1+2*gate-0.8)}
++ v(xdut.ga4)={vdd*(1+3*gate-0.8)} v(xdut.gb4)={vdd*(1+3*gate-0.8)}
++ v(xdut.ga5)={vdd*(1+4*gate-0.8)} v(xdut.gb5)={vdd*(1+4*gate-0.8)}
+
+.csparam chunks={chunks}
+.csparam step={step}
+.csparam slew={slew}
+.csparam segment={window75}
+
+.control
+set num_threads=1
+save v(vout) v(v5)
+let spacing = 2u
+let window = 100n
+let floor = 50u
+let band = 0.02
+let samples = vector(chunks + 1) * 0
+let levels = vector(3) * 0
+let estimates = vector(3) * 0
+let switches = vector(3) * 0
+let ends = vector(3) * 0
+let failed = vector(3) * 0
+let tnext = spacing
+let tstop = (chunks + 1) * spacing + 2 * segment + 4 * spacing
+stop when time > $&tnext
+tran $&step $&tstop 0 $&step
+
+* Part 0 converges at 5 stages to the drift limit. Parts 1 and 2 follow the trims to 3
+* stages and back, each until its estimate is under a tenth of the band's half-width or
+* under the noise floor, or until the 75 us after its switch run out.
+let part = 0
+while part < 3
+  let n = 0
+  let converged = 0
+  let reference = 0
+  let limit = 1m
+  while converged = 0
+    let tfrom = tnext - window
+    let shifted = v(vout) - reference
+    meas tran offset avg shifted from=$&tfrom to=$&tnext
+    let samples[n] = reference + offset
+    let reference = samples[n]
+    if part > 0
+      let limit = band / 10 * abs(samples[n] - levels[part - 1])
+    end
+    .include tail.inc
+    if converged = 0
+      if part = 0
+        if n >= chunks - 1
+          let converged = -1
+        end
+      else
+        if tnext + spacing - switches[part] > segment
+          let converged = -1
+        end
+      end
+    end
+    if converged = 0
+      let n = n + 1
+      let tnext = tnext + spacing
+      delete all
+      stop when time > $&tnext
+      resume
+    end
+  end
+  let failed[part] = 0
+  if converged = -1
+    let estimate = unsettled
+    let remaining = 0
+    let failed[part] = 1
+  end
+  let levels[part] = samples[n] + remaining
+  let estimates[part] = estimate
+  let ends[part] = tnext
+  let part = part + 1
+  if part < 3
+    let switches[part] = tnext
+    let tedge = tnext + slew
+    if part = 1
+      alter @vtap5[pwl] = [ 0 1 $&tnext 1 $&tedge 0 1 0 ]
+      alter @vtap3[pwl] = [ 0 0 $&tnext 0 $&tedge 1 1 1 ]
+    else
+      alter @vtap3[pwl] = [ 0 1 $&tnext 1 $&tedge 0 1 0 ]
+      alter @vtap5[pwl] = [ 0 0 $&tnext 0 $&tedge 1 1 1 ]
+    end
+    let tnext = tnext + spacing
+    delete all
+    stop when time > $&tnext
+    resume
+  end
+end
+
+* t_settle of a part is the last time after its switch at which vout lies outside the band
+let times = vector(3) * 0
+let part = 1
+while part < 3
+  let final = levels[part]
+  let half = band * abs(final - levels[part - 1]) - estimates[part]
+  let outside = abs(v(vout) - final) gt half
+  let inside = (time gt switches[part]) * (time le ends[part])
+  let times[part] = vecmax(time * outside * inside) - switches[part]
+  if times[part] < 0
+    let times[part] = 0
+  end
+  * a part that ran out unconverged, or left the band in its last chunk, never settled
+  if switches[part] + times[part] > ends[part] - spacing
+    let failed[part] = 1
+  end
+  if failed[part] = 1
+    let times[part] = segment
+  end
+  let part = part + 1
+end
+
+let t_down = times[1] * 1e6
+let t_up = times[2] * 1e6
+let t_settle = vecmax(times) * 1e6
+let drift = vecmax(estimates) * 1000
+let vout5 = levels[0]
+let vout3 = levels[1]
+let vout5_again = levels[2]
+echo "t_settle = $&t_settle"
+echo "t_down = $&t_down"
+echo "t_up = $&t_up"
+echo "drift = $&drift"
+echo "vout5 = $&vout5"
+echo "vout3 = $&vout3"
+echo "vout5_again = $&vout5_again"
+.endc
+.end

@@ -1,0 +1,118 @@
+xcp5 steps bench: TEG of {vdd} through 50 ohm, fixed sine clocks, 1 uA and 20 pF at 5, then 4, then 3 stages
+.param load=1u cout=20p teg=50 step=0.4n chunks=40 slew=10n start=0.8 gate=1.4
+xdut vin clk1 clk2 s3 s4 s5 s3_b s4_b s5_b vout v5 0 xcp5
+vteg teg 0 {vdd}
+rteg teg vin {teg}
+vclk1 clk1 0 sin({vdd} {vdd} 100meg 0 0 0)
+vclk2 clk2 0 sin({vdd} {vdd} 100meg 0 0 180)
+
+* one-hot selects referred to v5; the control script moves the tap by rewriting these
+vtap3 tap3 0 pwl(0 0 1 0)
+vtap4 tap4 0 pwl(0 0 1 0)
+vtap5 tap5 0 pwl(0 1 1 1)
+bs3 s3 0 v=v(v5) * v(tap3)
+bs4 s4 0 v=v(v5) * v(tap4)
+bs5 s5 0 v=v(v5) * v(tap5)
+bs3b s3_b 0 v=v(v5) * (1 - v(tap3))
+bs4b s4_b 0 v=v(v5) * (1 - v(tap4))
+bs5b s5_b 0 v=v(v5) * (1 - v(tap5))
+
+iload vout 0 {load}
+cload vout 0 {cout}
+
+* start values as in the load bench, below the converged state at 5 stages
+.ic v(xdut.v1)={vdd*(1+1*start)} v(xdut.v2)={vdd*(1+2*start)} v(xdut.v3)={vdd*(1+3*start)}
++ v(xdut.v4)={vdd*(1+4*start)} v(v5)={vdd*(1+5*start)} v(vout)={vdd*(1+5*start)}
++ v(xdut.ga1)={vdd*(1-0.8)} v(xdut.gb1)={vdd*(1-0.8)}
++ v(xdut.ga2)={vdd*(1+1*gate-0.8)} v(xdut.gb2)={vdd*(1+1*gate-0.8)}
++ v(xdut.ga3)={vdd*(1+2*gate-0.8)} v(xdut.gb3)={vdd*(1+2*gate-0.8)}
++ v(xdut.ga4)={vdd*(1+3*gate-0.8)} v(xdut.gb4)={vdd*(1+3*gate-0.8)}
++ v(xdut.ga5)={vdd*(1+4*gate-0.8)} v(xdut.gb5)={vdd*(1+4*gate-0.8)}
+
+.csparam chunks={chunks}
+.csparam step={step}
+.csparam slew={slew}
+
+.control
+set num_threads=1
+save v(vout) v(v5)
+let spacing = 2u
+let window = 100n
+let limit = 1m
+let floor = 50u
+let levels = vector(3) * 0
+let estimates = vector(3) * 0
+let ends = vector(3) * 0
+let samples = vector(chunks + 1) * 0
+let tnext = spacing
+let tstop = 3 * (chunks + 1) * spacing
+stop when time > $&tnext
+tran $&step $&tstop 0 $&step
+
+* each plateau runs in 2 us chunks until the tail estimate holds, then the tap moves down
+let plateau = 0
+while plateau < 3
+  let n = 0
+  let converged = 0
+  let reference = 0
+  while converged = 0
+    let tfrom = tnext - window
+    let shifted = v(vout) - reference
+    meas tran offset avg shifted from=$&tfrom to=$&tnext
+    let samples[n] = reference + offset
+    let reference = samples[n]
+    .include tail.inc
+    if converged = 0
+      if n >= chunks - 1
+        let converged = -1
+        let estimate = unsettled
+      end
+    end
+    if converged = 0
+      let n = n + 1
+      let tnext = tnext + spacing
+      delete all
+      stop when time > $&tnext
+      resume
+    end
+  end
+  let levels[plateau] = samples[n]
+  let estimates[plateau] = estimate
+  let ends[plateau] = tnext
+  let plateau = plateau + 1
+  if plateau < 3
+    let tedge = tnext + slew
+    if plateau = 1
+      alter @vtap5[pwl] = [ 0 1 $&tnext 1 $&tedge 0 1 0 ]
+      alter @vtap4[pwl] = [ 0 0 $&tnext 0 $&tedge 1 1 1 ]
+    else
+      alter @vtap4[pwl] = [ 0 1 $&tnext 1 $&tedge 0 1 0 ]
+      alter @vtap3[pwl] = [ 0 0 $&tnext 0 $&tedge 1 1 1 ]
+    end
+    let tnext = tnext + spacing
+    delete all
+    stop when time > $&tnext
+    resume
+  end
+end
+
+let vout5 = levels[0]
+let vout4 = levels[1]
+let vout3 = levels[2]
+let d54 = vout5 - vout4
+let d43 = vout4 - vout3
+let drift = vecmax(estimates) * 1000
+let end5 = ends[0] * 1e6
+let end4 = ends[1] * 1e6
+let end3 = ends[2] * 1e6
+echo "vout5 = $&vout5"
+echo "vout4 = $&vout4"
+echo "vout3 = $&vout3"
+echo "d54 = $&d54"
+echo "d43 = $&d43"
+echo "drift = $&drift"
+echo "end5_us = $&end5"
+echo "end4_us = $&end4"
+echo "end3_us = $&end3"
+.endc
+.end

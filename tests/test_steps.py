@@ -1,0 +1,71 @@
+import os
+
+import pytest
+
+from gaulay import spice
+from gaulay.blocks.xcp import schematic
+from gaulay.checks.timestep import confirmed, rerun
+from gaulay.model import hand, study
+from gaulay.model.design import DESIGNS
+
+from standins import tapped
+from test_bench import ROOT
+
+CORNER = spice.Corner("synthetic", "tt", 0.2, 27)
+LEVELS = {3: 1.0, 4: 1.2, 5: 1.5}
+STEP = 0.4e-9
+LOAD = 1e-6
+# vout is printed to six digits
+PRINTED = 1e-5
+
+
+def steps_bench():
+    with open(os.path.join(ROOT, "benches", "steps.sp")) as stream:
+        return stream.read()
+
+
+def stepped(pump, chunks=40):
+    return spice.run(steps_bench(), pump, CORNER, {"chunks": chunks}, models=False, timeout=600)
+
+
+def test_steps_are_read_downwards_in_their_order():
+    figures = stepped(tapped(LEVELS))
+    assert figures["d54"] == pytest.approx(0.3, abs=2 * PRINTED)
+    assert figures["d43"] == pytest.approx(0.2, abs=2 * PRINTED)
+    assert figures["drift"] <= 1.0
+
+
+@pytest.mark.parametrize("slow", [4, 3])
+def test_drift_is_the_worst_plateau_in_either_order(slow):
+    # six chunks leave a 14 us rise about 8 mV short
+    figures = stepped(tapped(LEVELS, rises={slow: 14e-6}), chunks=6)
+    assert figures["drift"] > 1.0
+
+
+def test_quick_plateaus_within_six_chunks_pass():
+    assert stepped(tapped(LEVELS), chunks=6)["drift"] <= 1.0
+
+
+@pytest.fixture(scope="module")
+def pump_runs():
+    cells = schematic(DESIGNS["boost_input"]()).text()
+    return rerun(steps_bench(), cells, spice.corner("tt"), {}, STEP)
+
+
+def test_half_step_rerun_agrees(pump_runs):
+    coarse, fine = pump_runs
+    for figure in ("vout5", "vout4", "vout3"):
+        assert confirmed(coarse, fine, figure)
+
+
+def hand_step(stages):
+    """The hand model's gain of one more stage at the steps bench's load, with the switch loss fitted at tt."""
+    loss, _ = study.read_fit()
+    levels = [hand.output(hand.Pump(stages=count, cfly=5e-12), LOAD, loss) for count in (stages - 1, stages)]
+    return levels[1] - levels[0]
+
+
+@pytest.mark.parametrize("figure, stages", [("d54", 5), ("d43", 4)])
+def test_step_against_the_hand_model(pump_runs, figure, stages):
+    coarse, _ = pump_runs
+    assert coarse[figure] == pytest.approx(hand_step(stages), rel=0.1)
