@@ -39,10 +39,13 @@ Findings of the plan
      - high
      - Steady-state benches started from hand-model voltages read a
        transient.
-     - Open in part. The load bench starts below the converged state, runs
-       in 2 µs chunks and prints the tail estimator's remaining error as
-       drift, and ``tests/test_bench.py`` starts a slow pump 0.5 V high and
-       requires a failing drift. The steps and calib benches are not built.
+     - Open in part. The load, steps, settle and start-up benches start
+       below the converged state or from 0 V, run in 2 µs chunks and print
+       the remaining error of the shared tail estimator as drift, and
+       ``tests/test_bench.py`` starts a slow pump 0.5 V high and requires a
+       failing drift. load_drift, steps_drift and settle_drift are met on the
+       schematic at nine corners in ``signoff run signoff/xcp5.toml`` at
+       b66c7ef. The calib bench is not built.
    * - R4
      - medium
      - The fault phase reruns spec rows at nine corners and breaks the CI
@@ -60,12 +63,20 @@ Findings of the plan
    * - R6
      - high
      - A settle run centred on its own last value passes a 60 µs settling.
-     - Open. No settle bench yet.
+     - Closed on the schematic. ``benches/settle.sp`` trims 5 → 3 → 5 in one
+       run, follows each direction until it has converged or 75 µs have
+       passed, and prints a failing 75 µs for a direction that has not.
+       ``tests/test_settle.py`` passes ramps that settle at 45 and 49 µs and
+       fails one at 51 µs. The sign-off run at b66c7ef reads at most 5.05 µs
+       at ss_cold. The finding's 14 µs fall does not occur in this pump: it
+       takes the output's charge at the trim to tap 3, and t_down is 4.56 µs
+       at ss_cold. The extracted netlist is not run yet.
    * - R7
      - high
      - A bench started 0.6 V high reads 0.22 V high after 2 µs.
      - Open in part, as R3. The load bench measures ripple only at the end of
-       a run whose drift the estimator has judged.
+       a run whose drift the estimator has judged. The calib bench is not
+       built.
    * - R8
      - high
      - A pfet_01v8_lvt tap gate sees 2.0 V from gate to source at tap 3.
@@ -103,9 +114,11 @@ Findings of the plan
    * - R12
      - high
      - Coarse time steps read high.
-     - Closed for the load bench. ``gaulay.checks.timestep`` reruns the tt
-       point at half the bench's 0.4 ns step, and ``tests/test_bench.py``
-       requires agreement within 2 mV. The other benches are not built.
+     - Open in part. ``gaulay.checks.timestep`` reruns the tt point of the
+       load, steps, settle and start-up benches at half their 0.4 ns step,
+       and the tests of each bench require agreement within 2 mV. The
+       steps, settle and start-up levels agreed within 0.22 mV at b66c7ef.
+       The calib bench is not built.
    * - R13
      - high
      - An unboosted pfet_01v8_lvt transfer switch passes 0.81 µA at
@@ -136,36 +149,53 @@ Findings of the plan
      - high
      - A final value read where raw drift first falls to 1 mV per 2 µs
        passes a settling of 55 µs.
-     - Open in part. ``tests/test_tail.py`` feeds the load bench a stand-in
-       pump whose output follows the 14 µs tail of this finding: the bench
-       runs past the point where the output changes 1 mV per 2 µs and stops
-       within 1 mV of the end, and cut off at that point it prints a failing
-       drift. No settle bench yet.
+     - Closed. Every steady-state bench includes the one tail estimator,
+       ``benches/tail.inc``. ``tests/test_tail.py`` feeds the load bench a
+       stand-in pump whose output follows the 14 µs tail of this finding: the
+       bench runs past the point where the output changes 1 mV per 2 µs and
+       stops within 1 mV of the end, and cut off at that point it prints a
+       failing drift. The settle bench centres its band on each direction's
+       extrapolated end, converged to a tenth of the band's half-width, and
+       ``tests/test_settle.py`` fails this finding's waveform and passes one
+       that settles at 45 µs.
    * - R17
      - high
      - Three samples see only the fastest mode of a two-mode tail.
      - Open in part. ``tests/test_tail.py`` runs both tails of this finding
-       through the load bench, which stops within 1 mV of their ends. The
+       through the load bench, which stops within 1 mV of their ends, and
+       ``tests/test_tail_estimator.py`` refuses ratios of 0.56 and 0.5. The
        rule does not catch a slow mode hidden under a fast one: in a run
        outside the committed flow, the reference sizes of the third attempt's
        topology stopped at 12 µs at ss −20 °C, and the same start run on to
-       60 µs was 5.6 mV lower and still falling. The chosen design has no
-       such slow mode.
+       60 µs was 5.6 mV lower and still falling. For the chosen design, a
+       second steps run at ss_cold with 30 µs plateaus moved the levels by at
+       most 0.6 mV, and the start-up run at ss_cold, which creeps up slowly
+       from a cold start, was not taken as converged within 80 µs.
    * - R18
      - medium
      - Solver scatter of 10 µV fails a converged run.
-     - Closed for the load bench. ``tests/test_tail.py`` passes the
-       alternating 10 µV wobble of this finding, and passes a steady ramp of
-       49 µV per 2 µs and fails one of 51 µV.
+     - Closed. ``tests/test_tail.py`` passes the alternating 10 µV wobble of
+       this finding through the load bench, and passes a steady ramp of 49 µV
+       per 2 µs and fails one of 51 µV. ``tests/test_tail_estimator.py``
+       requires both changes under the floor and takes the larger in either
+       order. Every steady-state bench shares the estimator.
    * - R19
      - high
      - A final value converged only to 1 mV misplaces the settle band.
-     - Open. No settle bench yet.
+     - Closed. The settle bench takes each direction's final value from its
+       extrapolated end, converged to a tenth of the band's half-width or to
+       the noise floor, and narrows the band by the remaining estimate.
+       ``tests/test_settle.py`` runs a rise that ramps for 41 µs and then
+       lags by 6 µs, which reads 53 µs and fails.
    * - R20
      - high
      - Settle and calib runs break the CI budget.
-     - Open in part. The load bench's cost is measured. No settle or calib
-       bench yet.
+     - Open in part. The settle bench runs 5 → 3 → 5 in one process per
+       corner and ends each direction once converged. The page Benches of
+       xcp5 gives the core-seconds of the load, steps, settle and start-up
+       benches at nine corners, and the README the minutes of CI on 2 cores.
+       The calib bench is not built, and the extracted netlist's slowdown
+       waits for the whole pump's layout.
    * - R21
      - high
      - One nfet_01v8 charge switch leaves vout5 at 1.273 V or more, so a

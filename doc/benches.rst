@@ -1,0 +1,327 @@
+Benches of xcp5
+===============
+
+The benches are plain ngspice decks that instantiate xcp5 by name, as
+``signoff`` and the tests give it. Each feeds the pump from a TEG of the
+corner's voltage through 50 Ω with antiphase sine clocks from 0 V to twice
+that voltage at 100 MHz, and loads vout with a current sink and 20 pF. The
+tap selects come from ideal sources referred to v5, because the select logic
+belongs to the next release. Every bench runs at a maximum step of 0.4 ns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 42 42
+
+   * - Bench
+     - Conditions
+     - Figures
+   * - ``benches/load.sp``
+     - 10 µA at the tap that ``stages`` selects
+     - vout, ripple, efficiency, drift
+   * - ``benches/steps.sp``
+     - 1 µA, plateaus at 5, 4 and 3 stages in one run
+     - d54, d43, drift, and vout5, vout4, vout3
+   * - ``benches/settle.sp``
+     - 1 µA, trims from 5 to 3 stages and back in one run
+     - t_settle, t_down, t_up, drift, and vout5, vout3, vout5_again
+   * - ``benches/startup.sp``
+     - 1 µA at 5 stages, every node at 0 V, TEG and clocks switched on
+       together
+     - vout, drift, settled_us
+   * - ``benches/stress.sp``
+     - 10 µA, VTEG 0.3 V, tap 3, tap 5 and tap 3 again
+     - the raw file of the stress check
+
+Tail estimator
+--------------
+
+A short run reads a transient, so every steady-state bench runs in chunks of
+2 µs and stops only when the tail estimator judges its output converged. The
+estimator is ``benches/tail.inc``, a file of ngspice control lines that each
+bench includes after every new sample. A sample is the output averaged over
+its last 100 ns, ten clock periods.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 18 64
+
+   * - Vector
+     - Set by
+     - Meaning
+   * - ``samples``, ``n``
+     - the bench
+     - the samples so far, and the index of the newest
+   * - ``limit``, ``floor``
+     - the bench
+     - the remaining error to reach, and the 50 µV below which a change is
+       solver scatter
+   * - ``converged``
+     - the estimator
+     - 1 when the rule below holds
+   * - ``estimate``
+     - the estimator
+     - the remaining error, never less than the last change
+   * - ``remaining``
+     - the estimator
+     - the signed distance from the newest sample to the extrapolated end
+   * - ``unsettled``
+     - the estimator
+     - what a run that ends here unconverged prints, 99 times the larger of
+       the last two changes
+
+With Δ the last change and r the ratio of the last two changes, the remaining
+error is Δ·r/(1 − r). The run stops when that is under the limit and the last
+two ratios agree within 0.05, or when the last two changes are both under the
+floor, in which case the estimate is 19 times the larger one. Fewer than four
+samples, a ratio of 0.95 or more, a ratio at or below zero above the floor, and
+a sample that is not a number never converge. A bench that runs out of chunks
+prints ``unsettled`` as its drift, which fails the drift rows.
+
+Steps
+-----
+
+The steps bench converges at 5 stages, moves the tap to 4 with a 10 ns select
+edge, converges again, and does the same to 3 stages. Each plateau may take 40
+chunks. d54 is the 5-stage level less the 4-stage level, d43 the 4-stage level
+less the 3-stage level, and drift the largest remaining error of the three
+plateaus.
+
+Settle
+------
+
+The settle bench converges at 5 stages to the drift limit, trims to 3 stages,
+follows the output until it has settled, and trims back to 5. After each trim
+the run continues until its own estimate is under a tenth of the band's
+half-width or under the noise floor, or until 75 µs after the trim. The final
+value is the last sample plus ``remaining``. The band is ±2 % of the step
+around it, narrowed on each side by the estimate, and the time of a direction
+is the last time after its trim at which the output lies outside the band.
+t_settle is the worse of t_down and t_up. A direction that runs out of time
+unconverged, or that lies outside its band in its last chunk, prints 75 µs.
+drift is the largest remaining error before the first trim and at the end of
+each direction.
+
+Start-up
+--------
+
+The start-up bench begins with every node at 0 V. The TEG rises to its
+voltage in 10 ns, and both clocks grow from 0 V to their full swing over the
+same 10 ns. The bench reads vout once converged, or at the end of 40 chunks,
+and prints the drift it has left. The specification runs it at 0.17 V.
+
+Results
+-------
+
+The figures below come from ``signoff run signoff/xcp5.toml`` on the sources
+of commit b66c7ef, which simulates the schematic while the whole pump has no
+layout. Each row is met at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 11 11 11 11 11 11 11 12
+
+   * - Corner
+     - d54 (V)
+     - d43 (V)
+     - steps drift (mV)
+     - t_down (µs)
+     - t_up (µs)
+     - settle drift (mV)
+     - start-up vout (V)
+     - start-up drift (mV)
+   * - tt
+     - 0.313
+     - 0.313
+     - 0.48
+     - 1.18
+     - 1.74
+     - 0.18
+     - 1.462
+     - 0.35
+   * - tt_cold
+     - 0.328
+     - 0.332
+     - 0.28
+     - 1.89
+     - 2.48
+     - 0.28
+     - 1.561
+     - 0.63
+   * - tt_hot
+     - 0.281
+     - 0.279
+     - 0.52
+     - 0.86
+     - 1.37
+     - 0.52
+     - 1.303
+     - 0.009
+   * - ss_cold
+     - 0.325
+     - 0.334
+     - 0.83
+     - 4.56
+     - 5.05
+     - 0.81
+     - 1.570
+     - 15.9
+   * - ss_room
+     - 0.324
+     - 0.328
+     - 0.75
+     - 2.07
+     - 2.89
+     - 0.75
+     - 1.533
+     - 0.58
+   * - ss_hot
+     - 0.304
+     - 0.303
+     - 0.21
+     - 1.28
+     - 1.93
+     - 0.43
+     - 1.415
+     - 0.73
+   * - ff_cold
+     - 0.318
+     - 0.317
+     - 0.11
+     - 1.02
+     - 1.52
+     - 0.80
+     - 1.486
+     - 0.07
+   * - ff_room
+     - 0.291
+     - 0.288
+     - 0.16
+     - 0.78
+     - 1.22
+     - 0.16
+     - 1.349
+     - 0.002
+   * - ff_hot
+     - 0.253
+     - 0.250
+     - 0.02
+     - 0.69
+     - 1.06
+     - 0.02
+     - 1.156
+     - 0.62
+
+At ss_cold the start-up run had not converged after 80 µs. It passed 0.75 V
+after about 8 µs and 1.5 V after about 22 µs, and was still creeping up by
+0.1 to 0.2 mV every 2 µs, so its reading is low by an amount that the run
+does not tell.
+
+The pump pulls its output down. At the trim to tap 3 the output shares its
+charge with the pump's capacitance at v3 and then settles through the pump's
+output resistance, so at tt vout falls about 70 % of the 0.625 V step within
+0.1 µs and settles in 1.18 µs, where 1 µA alone would take 12.5 µs to slew 20 pF.
+
+Checks of the benches
+---------------------
+
+Stand-in pumps of a few behavioural sources test what the benches measure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Test file
+     - Cases
+   * - ``tests/test_tail_estimator.py``
+     - a tail whose remaining error is 0.99 mV converges and one of 1.01 mV
+       does not, a falling tail extrapolates downwards, ratios 0.56 and 0.5 do
+       not converge, the noise floor takes the larger of two changes in either
+       order and needs both under 50 µV, three samples never converge, and a
+       garbled sample, a sample that is not a number and a missing estimator
+       file fail the run
+   * - ``tests/test_tail.py``
+     - the load bench on the 14 µs tail of R16, the two tails of R17, the
+       wobble of R18 and a steady ramp either side of the noise floor
+   * - ``tests/test_steps.py``
+     - levels of 1.5, 1.2 and 1.0 V read as d54 0.3 V and d43 0.2 V, and a
+       slow plateau at 4 stages or at 3 stages fails drift
+   * - ``tests/test_settle.py``
+     - ramps that enter the band 45 and 49 µs after the trim pass and one at
+       51 µs fails, t_down and t_up of 30 and 40 µs in either order report
+       40 µs, the 14 µs tail of R16 fails, the slow mode of R19 reads 53 µs
+       and fails, and a step that never settles fails
+   * - ``tests/test_startup.py``
+     - a quick start converges, and a start still rising at the end of its
+       window prints a failing drift
+
+The same files run each bench on the pump at tt, once at the bench's step and
+once at half of it. Every level agreed within 0.22 mV, against the 2 mV that
+the half-step rerun allows, in ``python -m gaulay.checks.timestep`` runs of
+the three benches at b66c7ef.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 16 46
+
+   * - Figure at tt
+     - Bench
+     - Hand or second run
+     - Comparison
+   * - d54
+     - 0.3126 V
+     - 0.3184 V
+     - The hand model's gain of the fifth stage at 1 µA, with the switch loss
+       fitted at tt. The test allows 10 %.
+   * - d43
+     - 0.3127 V
+     - 0.3128 V
+     - As d54, for the fourth stage.
+   * - start-up vout at 0.17 V
+     - 1.4619 V
+     - 1.4619 V
+     - The load bench at 1 µA, started below its converged state with every
+       boost node set. The test allows 2 mV.
+   * - t_down
+     - 1.18 µs
+     - 12.5 µs
+     - The step slewed by 1 µA through 20 pF. This misses by a factor of ten,
+       because the pump takes the output's charge, and stays as a listed miss.
+   * - t_up
+     - 1.74 µs
+     - 1.04 µs
+     - The hand model's output resistance at 5 stages, 13.3 kΩ, times 20 pF,
+       settled to 2 %. The test allows a factor of 1.5 and fails at 1.68,
+       because the pump's own capacitance takes part in the transient and
+       the hand model has none. It stays as a listed miss.
+
+Both misses are ``xfail`` tests in ``tests/test_settle.py``. The steps
+readings were compared with a second run at ss_cold, the corner of the largest
+steps drift, in which each plateau ran 30 µs. Its levels differed by at most
+0.6 mV from the bench's, inside the bench's 0.83 mV estimate.
+
+Cost
+----
+
+The seconds below are the sums over each bench's runs in the sign-off run
+named above, taken from the file times of each run's folder. The 8-core
+machine ran other simulations beside it, so they are upper bounds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Bench
+     - Runs
+     - Seconds of one core
+   * - load
+     - 27 corner points and 40 samples
+     - 1022
+   * - steps
+     - 9
+     - 556
+   * - settle
+     - 9
+     - 587
+   * - startup
+     - 9, ss_cold taking its full 80 µs
+     - 277

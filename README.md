@@ -1,6 +1,6 @@
 # gaulay
 
-gaulay is a Python package that draws SKY130 layout with gdstk, and the home of xcp5, the stage-trimmable charge pump of a thermoelectric harvester front end. Each generator returns its cell, its pins on labelled metal and a SPICE subcircuit written apart from the drawing code, so that LVS compares two independent descriptions. The sign-off judges the layout primitives, the stages of the pump and the MOS devices drawn alone in DRC, LVS and extraction. The whole pump exists as a schematic, which the sign-off simulates at nine corners until its layout lands. The reference page Layout primitives describes the primitives, Devices and layout pieces the devices, and Topology study explains the stage's gate drive and sizes.
+gaulay is a Python package that draws SKY130 layout with gdstk, and the home of xcp5, the stage-trimmable charge pump of a thermoelectric harvester front end. Each generator returns its cell, its pins on labelled metal and a SPICE subcircuit written apart from the drawing code, so that LVS compares two independent descriptions. The sign-off judges the layout primitives, the stages of the pump and the MOS devices drawn alone in DRC, LVS and extraction. The whole pump exists as a schematic, which the sign-off simulates at nine corners until its layout lands. The reference page Layout primitives describes the primitives, Devices and layout pieces the devices, and Benches of xcp5 the pump's benches, and Topology study explains the stage's gate drive and sizes.
 
 ## Setting up a fresh machine
 
@@ -23,7 +23,7 @@ CI runs `.ci/run`, which installs what is missing and calls `make test` with an 
 | sky130A under `$PDK_ROOT` | layer map, rule deck and device models |
 | Python 3.11 or newer | the package, with gdstk, numpy, klayout and pytest from PyPI |
 
-`signoff` is a tool this project needs and does not contain. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is on the list in `signoff/pending`, which CI prints. The primitives, the stage sizes and the devices drawn alone end `SIGNOFF PASS` in `signoff run signoff/prims.toml`. The pump ends `SIGNOFF OPEN` in `signoff run signoff/xcp5.toml` until its layout and benches are built.
+`signoff` is a tool this project needs and does not contain. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is on the list in `signoff/pending`, which CI prints. The primitives, the stage sizes and the devices drawn alone end `SIGNOFF PASS` in `signoff run signoff/prims.toml`. The pump ends `SIGNOFF OPEN` in `signoff run signoff/xcp5.toml` until its layout and its calib bench are built.
 
 ## Generators
 
@@ -71,10 +71,15 @@ A device the kit lacks, a size under the kit's minimum or over the bounds below,
 
 | bench | what it measures |
 |---|---|
-| `benches/load.sp` | rows vout5, ripple, load_drift and efficiency: the TEG through 50 Ω, fixed sine clocks, a 10 µA sink and 20 pF, run in 2 µs chunks until the tail estimator holds the remaining error under 1 mV |
+| `benches/load.sp` | rows vout5, ripple, load_drift and efficiency: the TEG through 50 Ω, fixed sine clocks, a 10 µA sink and 20 pF |
+| `benches/steps.sp` | rows step54, step43 and steps_drift: 1 µA and 20 pF at 5, 4 and 3 stages in one run |
+| `benches/settle.sp` | rows settle and settle_drift: 1 µA and 20 pF, trimmed from 5 to 3 stages and back in one run |
+| `benches/startup.sp` | the stretch row startup: 1 µA and 20 pF at 5 stages from every node at 0 V |
 | `benches/stress.sp` | the stress check's run: VTEG 0.3 V at tap 3, tap 5 and tap 3 again |
 
-`python -m gaulay.checks.timestep benches/load.sp --step 0.4e-9` reruns the typical point at half the bench's maximum step and fails when the two readings differ by more than 2 mV.
+The steady-state benches run in 2 µs chunks until the tail estimator, `benches/tail.inc`, which each of them includes, holds the remaining error under its limit. The page Benches of xcp5 gives the estimator's rule, each bench's procedure and their figures at nine corners.
+
+`python -m gaulay.checks.timestep BENCH --step 0.4e-9` reruns the typical point at half the bench's maximum step and fails when a reading differs by more than 2 mV. `--figure NAME` names a voltage that the bench prints, vout unless given, and may be repeated, and `--vteg V` replaces the corner's TEG voltage.
 
 ## The topology study
 
@@ -120,7 +125,7 @@ A polarity without devices has no junction line. The last line is `stress_check 
 | folder | contents |
 |---|---|
 | `gaulay/` | technology, devices, primitives, blocks, the hand model and study, checks, netlist writer and command line |
-| `benches/` | ngspice benches of the pump and of the mirror |
+| `benches/` | ngspice benches of the pump and of the mirror, and the tail estimator that the pump's benches share |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `tests/` | pytest, with the project's own inputs in `tests/cases` and the planted faults in `tests/faults` |
-| `doc/` | the reference pages of the primitives, the devices and the stage cell, the topology study and the design review table |
+| `doc/` | the reference pages of the primitives, the devices, the stage cell and the pump's benches, the topology study and the design review table |
