@@ -6,6 +6,7 @@ from gaulay.blocks.xcp_stage import xcp_stage
 from gaulay.draw import write
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
+BENCHES = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches")
 
 
 @pytest.fixture(scope="session")
@@ -18,4 +19,9 @@ def stage(tmp_path_factory):
 
 def case(name):
     with open(os.path.join(CASES, name)) as stream:
+        return stream.read()
+
+
+def bench(name):
+    with open(os.path.join(BENCHES, f"{name}.sp")) as stream:
         return stream.read()

@@ -1,5 +1,3 @@
-import os
-
 import pytest
 
 from gaulay import spice
@@ -8,13 +6,13 @@ from gaulay.checks import CheckError
 from gaulay.checks.timestep import LIMIT_VOLTS, confirmed, difference, rerun
 from gaulay.model.design import DESIGNS
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+from conftest import bench
+
 STEP = 0.4e-9
 
 
 def load_bench():
-    with open(os.path.join(ROOT, "benches", "load.sp")) as stream:
-        return stream.read()
+    return bench("load")
 
 
 @pytest.fixture(scope="module")

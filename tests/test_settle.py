@@ -1,5 +1,4 @@
 import math
-import os
 
 import pytest
 
@@ -9,8 +8,8 @@ from gaulay.checks.timestep import confirmed, rerun
 from gaulay.model import hand, study
 from gaulay.model.design import DESIGNS
 
+from conftest import bench
 from standins import trimmed
-from test_bench import ROOT
 
 CORNER = spice.Corner("synthetic", "tt", 0.2, 27)
 LOW, HIGH = 1.2, 1.5
@@ -21,13 +20,8 @@ OUTPUT_CAPACITANCE = 20e-12
 FAST = 20e-9
 
 
-def settle_bench():
-    with open(os.path.join(ROOT, "benches", "settle.sp")) as stream:
-        return stream.read()
-
-
 def settled(pump):
-    return spice.run(settle_bench(), pump, CORNER, models=False, timeout=600)
+    return spice.run(bench("settle"), pump, CORNER, models=False, timeout=600)
 
 
 def ramp_for(settling):
@@ -77,7 +71,7 @@ def test_step_that_never_settles_fails():
 @pytest.fixture(scope="module")
 def pump_runs():
     cells = schematic(DESIGNS["boost_input"]()).text()
-    return rerun(settle_bench(), cells, spice.corner("tt"), {}, STEP)
+    return rerun(bench("settle"), cells, spice.corner("tt"), {}, STEP)
 
 
 def test_half_step_rerun_agrees(pump_runs):

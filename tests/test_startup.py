@@ -1,4 +1,3 @@
-import os
 from dataclasses import replace
 
 import pytest
@@ -8,8 +7,9 @@ from gaulay.blocks.xcp import schematic
 from gaulay.checks.timestep import confirmed, rerun
 from gaulay.model.design import DESIGNS
 
+from conftest import bench
 from standins import following
-from test_bench import ROOT, load_bench
+from test_bench import load_bench
 
 CORNER = spice.Corner("synthetic", "tt", 0.17, 27)
 STEP = 0.4e-9
@@ -17,13 +17,8 @@ VTEG = 0.17
 LOAD = 1e-6
 
 
-def startup_bench():
-    with open(os.path.join(ROOT, "benches", "startup.sp")) as stream:
-        return stream.read()
-
-
 def started(output, chunks=40):
-    return spice.run(startup_bench(), following(output), CORNER, {"chunks": chunks}, models=False, timeout=300)
+    return spice.run(bench("startup"), following(output), CORNER, {"chunks": chunks}, models=False, timeout=300)
 
 
 def test_quick_start_converges():
@@ -45,7 +40,7 @@ def cells():
 
 @pytest.fixture(scope="module")
 def pump_runs(cells):
-    return rerun(startup_bench(), cells, replace(spice.corner("tt"), vdd=VTEG), {}, STEP)
+    return rerun(bench("startup"), cells, replace(spice.corner("tt"), vdd=VTEG), {}, STEP)
 
 
 def test_half_step_rerun_agrees(pump_runs):

@@ -1,4 +1,3 @@
-import os
 
 import pytest
 
@@ -8,8 +7,8 @@ from gaulay.checks.timestep import confirmed, rerun
 from gaulay.model import hand, study
 from gaulay.model.design import DESIGNS
 
+from conftest import bench
 from standins import tapped
-from test_bench import ROOT
 
 CORNER = spice.Corner("synthetic", "tt", 0.2, 27)
 LEVELS = {3: 1.0, 4: 1.2, 5: 1.5}
@@ -19,13 +18,8 @@ LOAD = 1e-6
 PRINTED = 1e-5
 
 
-def steps_bench():
-    with open(os.path.join(ROOT, "benches", "steps.sp")) as stream:
-        return stream.read()
-
-
 def stepped(pump, chunks=40):
-    return spice.run(steps_bench(), pump, CORNER, {"chunks": chunks}, models=False, timeout=600)
+    return spice.run(bench("steps"), pump, CORNER, {"chunks": chunks}, models=False, timeout=600)
 
 
 def test_steps_are_read_downwards_in_their_order():
@@ -49,7 +43,7 @@ def test_quick_plateaus_within_six_chunks_pass():
 @pytest.fixture(scope="module")
 def pump_runs():
     cells = schematic(DESIGNS["boost_input"]()).text()
-    return rerun(steps_bench(), cells, spice.corner("tt"), {}, STEP)
+    return rerun(bench("steps"), cells, spice.corner("tt"), {}, STEP)
 
 
 def test_half_step_rerun_agrees(pump_runs):
