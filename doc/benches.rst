@@ -6,7 +6,10 @@ The benches are plain ngspice decks that instantiate xcp5 by name, as
 corner's voltage through 50 Ω with antiphase sine clocks from 0 V to twice
 that voltage at 100 MHz, and loads vout with a current sink and 20 pF. The
 tap selects come from ideal sources referred to v5, because the select logic
-belongs to the next release. Every bench runs at a maximum step of 0.4 ns.
+belongs to the next release. The steps and settle benches draw this circuit
+from ``benches/trimmed.inc``, whose selects the control script moves by
+rewriting three piecewise-linear sources. Every bench runs at a maximum step
+of 0.4 ns.
 
 .. list-table::
    :header-rows: 1

@@ -125,7 +125,7 @@ A polarity without devices has no junction line. The last line is `stress_check 
 | folder | contents |
 |---|---|
 | `gaulay/` | technology, devices, primitives, blocks, the hand model and study, checks, netlist writer and command line |
-| `benches/` | ngspice benches of the pump and of the mirror, and the tail estimator that the pump's benches share |
+| `benches/` | ngspice benches of the pump and of the mirror, the tail estimator that the pump's benches share, and the trimmed pump of the steps and settle benches |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `tests/` | pytest, with the project's own inputs in `tests/cases` and the planted faults in `tests/faults` |
 | `doc/` | the reference pages of the primitives, the devices, the stage cell and the pump's benches, the topology study and the design review table |
