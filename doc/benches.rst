@@ -305,26 +305,5 @@ steps drift, in which each plateau ran 30 µs. Its levels differed by at most
 Cost
 ----
 
-The seconds below are the sums over each bench's runs in the sign-off run
-named above, taken from the file times of each run's folder. The 8-core
-machine ran other simulations beside it, so they are upper bounds.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 30 35 35
-
-   * - Bench
-     - Runs
-     - Seconds of one core
-   * - load
-     - 27 corner points and 40 samples
-     - 1022
-   * - steps
-     - 9
-     - 556
-   * - settle
-     - 9
-     - 587
-   * - startup
-     - 9, ss_cold taking its full 80 µs
-     - 277
+The README, section Setting up a fresh machine, gives the minutes that each
+bench takes in CI.

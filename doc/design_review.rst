@@ -191,9 +191,9 @@ Findings of the plan
      - high
      - Settle and calib runs break the CI budget.
      - Open in part. The settle bench runs 5 → 3 → 5 in one process per
-       corner and ends each direction once converged. The page Benches of
-       xcp5 gives the core-seconds of the load, steps, settle and start-up
-       benches at nine corners, and the README the minutes of CI on 2 cores.
+       corner and ends each direction once converged. The README, section
+       Setting up a fresh machine, gives the minutes of CI on 2 cores and of
+       each of the load, steps, settle and start-up benches within it.
        The calib bench is not built, and the extracted netlist's slowdown
        waits for the whole pump's layout.
    * - R21

@@ -8,10 +8,17 @@ Two commands, run from a clone of the repository, do everything. Each creates th
 
 | command | what it does | minutes on 2 cores |
 |---|---|---|
-| `make signoff` | builds the primitives, the stage cells and the pump's schematics into `build/` and signs them off with `signoff/xcp5.toml` and `signoff/prims.toml` | 12.6 |
-| `make test` | builds the same, runs the tests, the ring and common-centroid checks and the sign-off, and prints the open items of `signoff/pending` | 18.1, run by `.ci/run` |
+| `make signoff` | builds the primitives, the stage cells and the pump's schematics into `build/` and signs them off with `signoff/xcp5.toml` and `signoff/prims.toml` | 19.9 |
+| `make test` | builds the same, runs the tests, the ring and common-centroid checks and the sign-off, and prints the open items of `signoff/pending` | 28.3, run by `.ci/run` |
 
-CI runs `.ci/run`, which installs what is missing and calls `make test` with an empty home folder. The minutes are wall time of both commands on fresh clones of commit fe94a9b on 2026-12-21, each pinned with `taskset` to two cores of an 8-core machine while the other ran on two more, with an empty environment and the Python environment built from nothing. Of the 18.1 minutes, pytest took 4.8, the pump's spec check 7.7 and the primitives' faults check 2.8.
+CI runs `.ci/run`, which installs what is missing and calls `make test` with an empty home folder. The minutes are wall time of both commands on fresh clones of commit 5ee5dac on 2026-12-21, each pinned with `taskset` to two cores of an 8-core machine while the other ran on two more, with an empty environment and the Python environment built from nothing. Of the 28.3 minutes, pytest took 8.6, the pump's spec check 14.5 and the primitives' faults check 2.6. Within the spec check, the pump's benches took these minutes of one core, summed over their runs from the file times of each run's folder:
+
+| bench | runs | minutes of one core |
+|---|---|---|
+| load | 27 corner points and 40 samples | 13.7 |
+| steps | 9 corners | 5.3 |
+| settle | 9 corners | 5.4 |
+| startup | 9 corners, of which ss_cold runs its whole 80 µs in 2.0 | 3.9 |
 
 ## What the machine needs
 
