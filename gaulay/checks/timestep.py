@@ -1,8 +1,8 @@
 import argparse
 import math
 import sys
-from dataclasses import replace
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import replace
 
 from gaulay import spice
 from gaulay.checks import CheckError
@@ -65,6 +65,7 @@ def main(argv=None):
         print(f"{name}_half_step = {fine[name]:.6f}")
         print(f"{name}_step_error_mv = {gaps[name] * 1e3:.3f}")
     return 0 if max(gaps.values()) <= LIMIT_VOLTS else 1
+
 
 if __name__ == "__main__":
     sys.exit(main())
