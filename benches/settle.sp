@@ -98,8 +98,8 @@ while part < 3
   let final = levels[part]
   let half = band * abs(final - levels[part - 1]) - estimates[part]
   let outside = abs(v(vout) - final) gt half
-  let inside = (time gt switches[part]) * (time le ends[part])
-  let times[part] = vecmax(time * outside * inside) - switches[part]
+  let during = (time gt switches[part]) * (time le ends[part])
+  let times[part] = vecmax(time * outside * during) - switches[part]
   if times[part] < 0
     let times[part] = 0
   end
