@@ -2,8 +2,10 @@ import os
 
 import pytest
 
+from gaulay.blocks.xcp import schematic
 from gaulay.blocks.xcp_stage import xcp_stage
 from gaulay.draw import write
+from gaulay.model.design import DESIGNS
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 BENCHES = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches")
@@ -15,6 +17,12 @@ def stage(tmp_path_factory):
     stem = str(tmp_path_factory.mktemp("stage") / "xcp_stage")
     write(drawn, stem)
     return drawn, stem
+
+
+@pytest.fixture(scope="session")
+def cells():
+    """The schematic of xcp5 in the design that the sign-off simulates."""
+    return schematic(DESIGNS["boost_input"]()).text()
 
 
 def case(name):

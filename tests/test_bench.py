@@ -1,10 +1,8 @@
 import pytest
 
 from gaulay import spice
-from gaulay.blocks.xcp import schematic
 from gaulay.checks import CheckError
 from gaulay.checks.timestep import LIMIT_VOLTS, confirmed, difference, rerun
-from gaulay.model.design import DESIGNS
 
 from conftest import bench
 
@@ -13,11 +11,6 @@ STEP = 0.4e-9
 
 def load_bench():
     return bench("load")
-
-
-@pytest.fixture(scope="module")
-def cells():
-    return schematic(DESIGNS["boost_input"]()).text()
 
 
 def test_bench_step_is_the_one_confirmed():

@@ -3,7 +3,6 @@ import math
 import pytest
 
 from gaulay import spice
-from gaulay.blocks.xcp import schematic
 from gaulay.checks.timestep import confirmed, rerun
 from gaulay.model import hand, study
 from gaulay.model.design import DESIGNS
@@ -69,8 +68,7 @@ def test_step_that_never_settles_fails():
 
 
 @pytest.fixture(scope="module")
-def pump_runs():
-    cells = schematic(DESIGNS["boost_input"]()).text()
+def pump_runs(cells):
     return rerun(bench("settle"), cells, spice.corner("tt"), {}, STEP)
 
 
@@ -83,7 +81,7 @@ def test_half_step_rerun_agrees(pump_runs):
 
 def output_resistance(stages):
     loss, _ = study.read_fit()
-    pump = hand.Pump(stages=stages, cfly=5e-12)
+    pump = study.pump_of(DESIGNS["boost_input"](), spice.corner("tt"), stages)
     return (hand.output(pump, LOAD, loss) - hand.output(pump, 2 * LOAD, loss)) / LOAD
 
 

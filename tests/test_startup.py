@@ -3,9 +3,7 @@ from dataclasses import replace
 import pytest
 
 from gaulay import spice
-from gaulay.blocks.xcp import schematic
 from gaulay.checks.timestep import confirmed, rerun
-from gaulay.model.design import DESIGNS
 
 from conftest import bench
 from standins import following
@@ -31,11 +29,6 @@ def test_start_still_rising_at_the_end_prints_a_failing_drift():
     figures = started("1.5 * (1 - exp(-time / 30u))", chunks=10)
     assert figures["vout"] < 1.5 * (1 - 0.4)
     assert figures["drift"] > 1.0
-
-
-@pytest.fixture(scope="module")
-def cells():
-    return schematic(DESIGNS["boost_input"]()).text()
 
 
 @pytest.fixture(scope="module")

@@ -1,8 +1,6 @@
-
 import pytest
 
 from gaulay import spice
-from gaulay.blocks.xcp import schematic
 from gaulay.checks.timestep import confirmed, rerun
 from gaulay.model import hand, study
 from gaulay.model.design import DESIGNS
@@ -41,8 +39,7 @@ def test_quick_plateaus_within_six_chunks_pass():
 
 
 @pytest.fixture(scope="module")
-def pump_runs():
-    cells = schematic(DESIGNS["boost_input"]()).text()
+def pump_runs(cells):
     return rerun(bench("steps"), cells, spice.corner("tt"), {}, STEP)
 
 
@@ -55,7 +52,8 @@ def test_half_step_rerun_agrees(pump_runs):
 def hand_step(stages):
     """The hand model's gain of one more stage at the steps bench's load, with the switch loss fitted at tt."""
     loss, _ = study.read_fit()
-    levels = [hand.output(hand.Pump(stages=count, cfly=5e-12), LOAD, loss) for count in (stages - 1, stages)]
+    design, corner = DESIGNS["boost_input"](), spice.corner("tt")
+    levels = [hand.output(study.pump_of(design, corner, count), LOAD, loss) for count in (stages - 1, stages)]
     return levels[1] - levels[0]
 
 
