@@ -45,13 +45,13 @@ def _stage(options):
 
 
 def _xcp5_stage(options):
-    from gaulay.blocks.xcp import stage_layout
+    from gaulay.blocks.pump import stage_layout
     from gaulay.model.design import DESIGNS
     return stage_layout(DESIGNS["boost_input"](), options.stage)
 
 
 def _xcp5(options):
-    from gaulay.blocks.xcp import schematic
+    from gaulay.blocks.pump import schematic
     from gaulay.model.design import DESIGNS
     if options.design not in DESIGNS:
         raise InputError("design", f"{options.design!r} is not a design of the study; known are {', '.join(DESIGNS)}")

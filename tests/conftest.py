@@ -2,7 +2,7 @@ import os
 
 import pytest
 
-from gaulay.blocks.xcp import schematic
+from gaulay.blocks.pump import schematic
 from gaulay.blocks.xcp_stage import xcp_stage
 from gaulay.draw import write
 from gaulay.model.design import DESIGNS

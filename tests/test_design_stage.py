@@ -1,6 +1,6 @@
 import pytest
 
-from gaulay.blocks.xcp import schematic
+from gaulay.blocks.pump import schematic
 from gaulay.blocks.xcp_stage import PORTS
 from gaulay.cli import main
 from gaulay.model.design import DESIGNS

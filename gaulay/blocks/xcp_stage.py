@@ -139,20 +139,21 @@ def _choice(value, known, argument, what):
 
 
 def stage_circuit(name="xcp_stage", wn=20, wp=30, fingers_n=4, fingers_p=6, ln=0.5, lp=0.35, cfly=5e-12,
-                  cboost=1e-12, wclamp=1.0, lclamp=0.35, clamp="vin", clamp_body="well"):
+                  cboost=1e-12, wclamp=1.0, lclamp=0.35, clamp="vin", clamp_body="well", flying=True):
     """The stage's subcircuit, written from its sizes without drawing anything.
 
     The clamps hold the top of each boost node at the clamp source. Their gates are
     ports, so that the pump can drive them from the partner boost node or from the
     previous stage's. With clamp_body "source" the clamps sit in an n-well of their
     own at the clamp source, which spares them the body effect of the stage's well.
+    Without flying, the flying capacitors are left to the pump's array.
     """
     clamp = _choice(clamp, CLAMP_SOURCES, "clamp", "clamp source")
     body = clamp if _choice(clamp_body, CLAMP_BODIES, "clamp_body", "clamp body") == "source" else "well"
     nmos = mos_circuit("nfet_03v3_nvt", wn, ln, fingers_n, NAMES["nmos"])
     pmos = mos_circuit("pfet_01v8_lvt", wp, lp, fingers_p, NAMES["pmos"])
     keeper = mos_circuit("pfet_01v8_lvt", wclamp, lclamp, 1, NAMES["clamp"])
-    flying = unit_circuit("cap_mim_m3_1", cfly, "cfly")
+    flying_unit = unit_circuit("cap_mim_m3_1", cfly, "cfly")
     boost = unit_circuit("cap_mim_m3_1", cboost, "cboost")
     circuit = netlist.Subcircuit(name, PORTS)
     circuit.instance("mna", nmos, ["a", "ngate_a", "vin", "vss"])
@@ -161,23 +162,30 @@ def stage_circuit(name="xcp_stage", wn=20, wp=30, fingers_n=4, fingers_p=6, ln=0
     circuit.instance("mpb", pmos, ["vout", "pgate_b", "b", "well"])
     circuit.instance("mka", keeper, ["pgate_a", "clamp_gate_a", clamp, body])
     circuit.instance("mkb", keeper, ["pgate_b", "clamp_gate_b", clamp, body])
-    circuit.instance("ca", flying, ["a", "clk1"])
-    circuit.instance("cb", flying, ["b", "clk2"])
+    if flying:
+        circuit.instance("ca", flying_unit, ["a", "clk1"])
+        circuit.instance("cb", flying_unit, ["b", "clk2"])
     circuit.instance("cka", boost, ["pgate_a", "clk2"])
     circuit.instance("ckb", boost, ["pgate_b", "clk1"])
     return circuit
 
 
 def xcp_stage(wn=20, wp=25, fingers_n=4, fingers_p=5, ln=0.5, lp=0.35, cfly=5e-12, cboost=0.5e-12, wclamp=1.0,
-              lclamp=0.35, clamp="vin", clamp_body="source", name="xcp_stage"):
-    circuit = stage_circuit(name, wn, wp, fingers_n, fingers_p, ln, lp, cfly, cboost, wclamp, lclamp, clamp, clamp_body)
+              lclamp=0.35, clamp="vin", clamp_body="source", name="xcp_stage", flying=True):
+    """The stage drawn whole, or without flying its switches and boost capacitors alone.
+
+    Without flying, the pump nodes a and b end on met4 at the top edge, where the
+    flying plates would start, and each clock's pin lies on its boost plate.
+    """
+    circuit = stage_circuit(name, wn, wp, fingers_n, fingers_p, ln, lp, cfly, cboost, wclamp, lclamp, clamp, clamp_body,
+                            flying)
     nmos = _renamed({"w": "wn", "l": "ln", "fingers": "fingers_n"}, mos, "nfet_03v3_nvt", wn, ln, fingers_n)
     pmos = _renamed({"w": "wp", "l": "lp", "fingers": "fingers_p"}, mos, "pfet_01v8_lvt", wp, lp, fingers_p)
     keeper = _renamed({"w": "wclamp", "l": "lclamp"}, mos, "pfet_01v8_lvt", wclamp, lclamp, 1)
-    flying = _renamed({"c": "cfly"}, mim, "cap_mim_m3_1", cfly)
+    flying_cap = _renamed({"c": "cfly"}, mim, "cap_mim_m3_1", cfly)
     boost = _renamed({"c": "cboost"}, mim, "cap_mim_m3_1", cboost)
     cell = gdstk.Cell(name)
-    fly, kick = flying.extent, boost.extent
+    fly, kick = flying_cap.extent, boost.extent
 
     # Floor plan. The flying capacitors ca (clk1) and cb (clk2) lie side by side on top.
     # Under each hangs the boost capacitor on the same clock, ckb under ca and cka under
@@ -220,8 +228,10 @@ def xcp_stage(wn=20, wp=25, fingers_n=4, fingers_p=5, ln=0.5, lp=0.35, cfly=5e-1
     half_stack = STACK_SIDE / 2
     stack_a_x = snap(n_ring.x0 + half_stack)
     ca_x = snap(max(0.0, stack_a_x + half_stack + LANDING - fly.width))
-    width = max(snap(ring_right + BOOST_GAP + kick.width), snap(ca_x + 2 * fly.width + PLATE_GAP))
-    while True:
+    width = snap(ring_right + BOOST_GAP + kick.width)
+    if flying:
+        width = max(width, snap(ca_x + 2 * fly.width + PLATE_GAP))
+    while flying:
         cka_x = snap(width - kick.width)
         # cb reaches over the rings far enough for the b stack to land on it
         cb_x = min(snap(width - fly.width), snap(cka_x - BOOST_GAP - STACK_SIDE - LANDING))
@@ -233,14 +243,19 @@ def xcp_stage(wn=20, wp=25, fingers_n=4, fingers_p=5, ln=0.5, lp=0.35, cfly=5e-1
     def put(unit, x, y):
         return place(cell, unit, snap(x - unit.extent.x0), snap(y - unit.extent.y0))
 
-    cap_a, cap_a_box = put(flying, ca_x, y_fly)
-    cap_b, cap_b_box = put(flying, cb_x, y_fly)
+    cka_x = snap(width - kick.width)
     kick_b, kick_b_box = put(boost, 0.0, y_kick)
     kick_a, kick_a_box = put(boost, cka_x, y_kick)
+    if flying:
+        cap_a, cap_a_box = put(flying_cap, ca_x, y_fly)
+        cap_b, cap_b_box = put(flying_cap, cb_x, y_fly)
+        plates = ((cap_a_box, kick_b_box), (cap_b_box, kick_a_box))
+    else:
+        plates = ()
     # One bottom plate for each clock: the met3 across the gap joins the two. Small
     # plates may overlap too little or not at all, and the met3 then runs along the
     # gap from one to the other, JOIN onto each.
-    for upper, lower in ((cap_a_box, kick_b_box), (cap_b_box, kick_a_box)):
+    for upper, lower in plates:
         x0, x1 = max(upper.x0, lower.x0), min(upper.x1, lower.x1)
         if x1 - x0 < JOIN:
             first, second = sorted((upper, lower), key=lambda box: box.x0)
@@ -287,8 +302,11 @@ def xcp_stage(wn=20, wp=25, fingers_n=4, fingers_p=5, ln=0.5, lp=0.35, cfly=5e-1
 
     # pump node stacks: a over the ptap ring's left side, b past the right side of the
     # rings, each under its own plate
-    stack_a = _clamped(stack_a_x, *_landing(cap_a_box.x0, cap_a_box.x1, STACK_SIDE), "the a stack")
-    low, high = _landing(cap_b_box.x0, cap_b_box.x1, STACK_SIDE)
+    if flying:
+        stack_a = _clamped(stack_a_x, *_landing(cap_a_box.x0, cap_a_box.x1, STACK_SIDE), "the a stack")
+        low, high = _landing(cap_b_box.x0, cap_b_box.x1, STACK_SIDE)
+    else:
+        stack_a, low, high = stack_a_x, 0.0, width
     stack_b = _clamped(ring_right - half_stack, low, min(high, kick_a_box.x0 - BOOST_GAP - half_stack), "the b stack")
 
     # boost plates: a met4 route from each transfer gate's stack to the near side of its
@@ -348,10 +366,12 @@ def xcp_stage(wn=20, wp=25, fingers_n=4, fingers_p=5, ln=0.5, lp=0.35, cfly=5e-1
         draw_vias(cell, "met2", "met3", _pad(x, y_b))
     (vin_x if clamp == "vin" else vout_x).append(x_clamp)
 
-    # pump node stacks, joined to the top plates by a met4 tongue
-    for x, y, cap in ((stack_a, y_a, cap_a), (stack_b, y_b, cap_b)):
+    # pump node stacks, joined to the top plates by a met4 tongue, or without them
+    # ending at the top edge
+    tongues = []
+    for x, y, cap in ((stack_a, y_a, cap_a if flying else None), (stack_b, y_b, cap_b if flying else None)):
         stack = draw_vias(cell, "met2", "met4", _pad(x, y, STACK_SIDE))
-        rect(cell, "met4", Box(stack.x0, stack.y0, stack.x1, cap["top"].box.y1))
+        tongues.append(rect(cell, "met4", Box(stack.x0, stack.y0, stack.x1, cap["top"].box.y1 if cap else y_fly)))
 
     def track(y, xs):
         return rect(cell, "met2", Box(snap(min(xs) - TRACK_WIDTH / 2), snap(y - TRACK_WIDTH / 2),
@@ -369,14 +389,27 @@ def xcp_stage(wn=20, wp=25, fingers_n=4, fingers_p=5, ln=0.5, lp=0.35, cfly=5e-1
     def plate_pin(frame):
         return Box(snap(frame.x1 - 1.0 - PIN_SIDE), frame.y0, snap(frame.x1 - 1.0), frame.y1)
 
+    def tongue_pin(tongue):
+        return Box(tongue.x0, snap(tongue.y1 - PIN_SIDE), tongue.x1, tongue.y1)
+
     pins = [
         Pin("vin", "met2", Box(vin_track.x0, vin_track.y0, snap(vin_track.x0 + PIN_SIDE), vin_track.y1)),
         Pin("vout", "met2", Box(snap(vout_track.x1 - PIN_SIDE), vout_track.y0, vout_track.x1, vout_track.y1)),
-        Pin("clk1", "met3", corner(cap_a["bottom"].box)),
-        Pin("clk2", "met3", corner(cap_b["bottom"].box)),
-        Pin("a", "met4", plate_pin(cap_a["top"].box)),
-        Pin("b", "met4", plate_pin(cap_b["top"].box)),
     ]
+    if flying:
+        pins += [
+            Pin("clk1", "met3", corner(cap_a["bottom"].box)),
+            Pin("clk2", "met3", corner(cap_b["bottom"].box)),
+            Pin("a", "met4", plate_pin(cap_a["top"].box)),
+            Pin("b", "met4", plate_pin(cap_b["top"].box)),
+        ]
+    else:
+        pins += [
+            Pin("clk1", "met3", corner(kick_b["bottom"].box)),
+            Pin("clk2", "met3", corner(kick_a["bottom"].box)),
+            Pin("a", "met4", tongue_pin(tongues[0])),
+            Pin("b", "met4", tongue_pin(tongues[1])),
+        ]
     pins += [Pin(port, "met2", box) for port, box in gate_pins.items()]
     pins += [
         Pin("well", "met1", Box(well_pin.box.x0, well_pin.box.y0, snap(well_pin.box.x0 + 1.0), well_pin.box.y1)),

@@ -36,7 +36,7 @@ def rerun(body, cells, corner, parameters, step):
 
 
 def main(argv=None):
-    from gaulay.blocks.xcp import schematic
+    from gaulay.blocks.pump import schematic
     from gaulay.model.design import DESIGNS
     parser = argparse.ArgumentParser(prog="python -m gaulay.checks.timestep")
     parser.add_argument("bench")

@@ -7,7 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
 
 from gaulay import spice
-from gaulay.blocks.xcp import node, schematic
+from gaulay.blocks.pump import node, schematic
 from gaulay.checks import stress as check
 from gaulay.model import hand
 
