@@ -69,6 +69,10 @@ class Drawn:
     def spice(self):
         return self.circuit.text()
 
+    def write(self, stem):
+        """Write stem.gds, stem.spice and stem.pins."""
+        write(self, stem)
+
 
 def bounds(boxes):
     """The box around all of the given boxes."""

@@ -25,6 +25,8 @@ LAYERS = {
     "met3": (70, 20),
     "via3": (70, 44),
     "met4": (71, 20),
+    "via4": (71, 44),
+    "met5": (72, 20),
     "capm": (89, 44),
 }
 
@@ -35,6 +37,7 @@ LABELS = {
     "met2": (69, 5),
     "met3": (70, 5),
     "met4": (71, 5),
+    "met5": (72, 5),
 }
 PINS = {
     "li": (67, 16),
@@ -42,9 +45,10 @@ PINS = {
     "met2": (69, 16),
     "met3": (70, 16),
     "met4": (71, 16),
+    "met5": (72, 16),
 }
 
-ROUTING = ("li", "met1", "met2", "met3", "met4")
+ROUTING = ("li", "met1", "met2", "met3", "met4", "met5")
 
 # cut between each routing layer and the next one up
 CUTS = {
@@ -52,6 +56,7 @@ CUTS = {
     "met1": "via",
     "met2": "via2",
     "met3": "via3",
+    "met4": "via4",
 }
 
 # design rules in um and um2, named as in the kit's rule deck
@@ -145,6 +150,13 @@ RULES = {
     "m4.3": 0.065,
     "m4.4a": 0.240,
     "m4.5ab": 0.40,
+    "via4.1": 0.80,
+    "via4.2": 0.80,
+    "via4.4": 0.19,
+    "m5.1": 1.60,
+    "m5.2": 1.60,
+    "m5.3": 0.31,
+    "m5.4": 4.0,
     "capm.1": 1.0,
     "capm.2a": 0.84,
     "capm.2b": 1.2,

@@ -1,0 +1,1 @@
+from gaulay.blocks.pump import xcp

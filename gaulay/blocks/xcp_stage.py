@@ -146,20 +146,22 @@ def stage_circuit(name="xcp_stage", wn=20, wp=30, fingers_n=4, fingers_p=6, ln=0
     ports, so that the pump can drive them from the partner boost node or from the
     previous stage's. With clamp_body "source" the clamps sit in an n-well of their
     own at the clamp source, which spares them the body effect of the stage's well.
-    Without flying, the flying capacitors are left to the pump's array.
+    Without flying, the flying capacitors are left to the pump's array, and the
+    transfer switches' well is tied to the stage output inside.
     """
     clamp = _choice(clamp, CLAMP_SOURCES, "clamp", "clamp source")
-    body = clamp if _choice(clamp_body, CLAMP_BODIES, "clamp_body", "clamp body") == "source" else "well"
+    well = "well" if flying else "vout"
+    body = clamp if _choice(clamp_body, CLAMP_BODIES, "clamp_body", "clamp body") == "source" else well
     nmos = mos_circuit("nfet_03v3_nvt", wn, ln, fingers_n, NAMES["nmos"])
     pmos = mos_circuit("pfet_01v8_lvt", wp, lp, fingers_p, NAMES["pmos"])
     keeper = mos_circuit("pfet_01v8_lvt", wclamp, lclamp, 1, NAMES["clamp"])
     flying_unit = unit_circuit("cap_mim_m3_1", cfly, "cfly")
     boost = unit_circuit("cap_mim_m3_1", cboost, "cboost")
-    circuit = netlist.Subcircuit(name, PORTS)
+    circuit = netlist.Subcircuit(name, PORTS if flying else [port for port in PORTS if port != "well"])
     circuit.instance("mna", nmos, ["a", "ngate_a", "vin", "vss"])
     circuit.instance("mnb", nmos, ["b", "ngate_b", "vin", "vss"])
-    circuit.instance("mpa", pmos, ["vout", "pgate_a", "a", "well"])
-    circuit.instance("mpb", pmos, ["vout", "pgate_b", "b", "well"])
+    circuit.instance("mpa", pmos, ["vout", "pgate_a", "a", well])
+    circuit.instance("mpb", pmos, ["vout", "pgate_b", "b", well])
     circuit.instance("mka", keeper, ["pgate_a", "clamp_gate_a", clamp, body])
     circuit.instance("mkb", keeper, ["pgate_b", "clamp_gate_b", clamp, body])
     if flying:
@@ -358,6 +360,9 @@ def xcp_stage(wn=20, wp=25, fingers_n=4, fingers_p=5, ln=0.5, lp=0.35, cfly=5e-1
 
     vin_x = [from_source(na, "met2", y_vin), from_source(nb, "met2", y_vin)]
     vout_x = [from_drain(pb, "met2", y_vout), from_drain(pa, "met2", y_vout)]
+    if not flying:
+        draw_vias(cell, "met1", "met2", _pad(vout_x[0], snap(p_ring.y1 - strip_width() / 2),
+                                             minimum_side("met1", "met2")))
     a_x = [from_drain(na, "met3", y_a), from_source(pa, "met3", y_a)]
     b_x = [from_drain(nb, "met3", y_b), from_source(pb, "met3", y_b)]
     for x in a_x:
@@ -411,8 +416,10 @@ def xcp_stage(wn=20, wp=25, fingers_n=4, fingers_p=5, ln=0.5, lp=0.35, cfly=5e-1
             Pin("b", "met4", tongue_pin(tongues[1])),
         ]
     pins += [Pin(port, "met2", box) for port, box in gate_pins.items()]
+    if flying:
+        pins.append(Pin("well", "met1", Box(well_pin.box.x0, well_pin.box.y0, snap(well_pin.box.x0 + 1.0),
+                                            well_pin.box.y1)))
     pins += [
-        Pin("well", "met1", Box(well_pin.box.x0, well_pin.box.y0, snap(well_pin.box.x0 + 1.0), well_pin.box.y1)),
         Pin("vss", "met1", Box(vss_pin.box.x0, vss_pin.box.y0, snap(vss_pin.box.x0 + 1.0), vss_pin.box.y1)),
     ]
 

@@ -12,6 +12,7 @@ CUT_RULES = {
     "via": (rule("via.1a"), rule("via.2"), max(rule("via.5a"), rule("m2.5"))),
     "via2": (rule("via2.1a"), rule("via2.2"), max(rule("via2.5"), rule("m3.4"))),
     "via3": (rule("via3.1"), rule("via3.2"), max(rule("via3.5"), rule("m4.3"))),
+    "via4": (rule("via4.1"), rule("via4.2"), max(rule("via4.4"), rule("m5.3"))),
 }
 
 
