@@ -194,3 +194,14 @@ study-fit: schematics
 
 clean:
 	rm -rf build
+
+# the branch-balance check on the stage nodes of one load run at tt and 5 stages; the
+# pump is simulated from its schematic until it has a layout, and dropping the flag
+# below simulates the layout
+BALANCE_VIEW := --schematic
+
+.PHONY: balance
+balance: schematics
+	signoff sim signoff/xcp5.toml load --corner tt --samples 0 --at stages=5 --at balance=1 $(BALANCE_VIEW) \
+		--out build/balance
+	$(BIN)/python -m gaulay.checks.balance $$(find build/balance/spec/load -name balance.raw)
