@@ -112,6 +112,133 @@ voltage in 10 ns, and both clocks grow from 0 V to their full swing over the
 same 10 ns. The bench reads vout once converged, or at the end of 40 chunks,
 and prints the drift it has left. The specification runs it at 0.17 V.
 
+Branch balance
+--------------
+
+The two branches of a stage deliver in turn, so a balanced pump ripples each
+stage node twice a clock period. A branch that delivers less than its partner,
+such as one whose charge switch is an nfet_01v8, adds a ripple once a period.
+A single weak switch costs vout only tens of millivolts, so the vout5 row does
+not catch it (R10, R21), and the branch-balance check judges each stage node
+by its ripple at the clock frequency f over its ripple at 2f.
+
+``make balance`` runs the load bench at tt and 5 stages with ``balance=1``,
+which makes the bench write v1 to v4, v5 and vout over its last 120 ns to
+``balance.raw`` in its run folder under ``build/balance`` once it has
+converged. It then runs the check on that file and fails when the check fails.
+The bench prints the same figures either way, and the sign-off runs it without
+the file. The target simulates the schematic with ``--schematic`` until the
+pump has a layout.
+
+.. code-block:: text
+
+   python -m gaulay.checks.balance RAW [--frequency F] [--nets NETS] [--periods N] [--instance NAME]
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - Argument
+     - Default
+     - Meaning
+   * - ``RAW``
+     -
+     - the ngspice ASCII raw file of a tran run
+   * - ``--frequency``
+     - 100e6
+     - the clock frequency f in Hz
+   * - ``--nets``
+     - v1,v2,v3,v4,v5,vout
+     - the nets to judge, separated by commas
+   * - ``--periods``
+     - 10
+     - the whole clock periods at the end of the run that the check reads
+   * - ``--instance``
+     - xdut
+     - the bench's instance name of the pump
+
+Each net is found in the raw file under its own name, as v5 and vout are, or
+inside the instance, as xdut.v1 is. A net found under both names stops the
+check. Each amplitude is the Fourier component over the last whole periods of
+the run, with the waveform taken as straight between the raw file's points and
+each step integrated exactly. The uneven steps of a tran run therefore need no
+resampling, and a constant level adds nothing. At the bench's steps of 0.4 ns
+the straight lines flatten the ripple at 2f by about 2 % and the ripple at f
+by a quarter of that, which reads the ratio 1.6 % high. A node that is still
+settling adds a slope, which the check does not remove, so it reads a
+converged run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 50 25
+
+   * - Figure
+     - Meaning
+     - Limit
+   * - ``balance_NET``
+     - ripple at f over ripple at 2f on the net
+     - at most 0.1
+
+The check prints one line for each net in the order given, then the worst
+ratio as ``balance_worst`` and its net as ``balance_worst_node``, and last
+``balance_check = pass`` or ``balance_check = fail``. Each net over the limit
+is written to standard error with both amplitudes. A pump of one branch reads
+2, because the sawtooth of a charge packet delivered once a period holds half
+as much at 2f as at f.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 88
+
+   * - Exit
+     - Meaning
+   * - 0
+     - every net is within the limit
+   * - 1
+     - a net is over the limit
+   * - 2
+     - the check reached no figure: a raw file that is missing, truncated or
+       garbled, a value that is not finite, a time that does not rise, a net
+       that the file lacks or holds under both names, a run shorter than the
+       periods asked for, a net that ripples less than 1 µV at 2f, or a bad
+       option
+
+The limit sits between two runs of ``make balance`` on the sources of commit
+1509af8, one on the worktree and one on a copy with the planted fault
+``tests/faults/single_switch.patch``, which makes the charge switch mnb of
+stage 5 an nfet_01v8. vout read 1.608 V in the clean run and 1.529 V in the
+faulted run, both within the vout5 row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Net
+     - Clean
+     - One nfet_01v8 switch in stage 5
+   * - v1
+     - 0.00058
+     - 0.115
+   * - v2
+     - 0.0019
+     - 0.966
+   * - v3
+     - 0.00068
+     - 1.273
+   * - v4
+     - 0.00047
+     - 1.102
+   * - v5
+     - 0.00008
+     - 0.856
+   * - vout
+     - 0.00016
+     - 1.824
+
+The clean run took 13 s of wall time with its schematics built, and the
+faulted run 36 s in a fresh copy that built its Python environment and
+schematics first.
+
 Results
 -------
 
@@ -256,6 +383,13 @@ Stand-in pumps of a few behavioural sources test what the benches measure.
    * - ``tests/test_startup.py``
      - a quick start converges, and a start still rising at the end of its
        window prints a failing drift
+   * - ``tests/test_balance.py``
+     - ratios 1 % either side of the limit, a weak branch at v3 named worst
+       whether v3 comes first or second, a packet pump of one branch whose
+       ripple at f matches the hand value of (I/(f·C))/π within 2 %, the load
+       bench writing its raw file only with ``balance=1``, and a missing,
+       truncated or garbled raw file, a missing net, a run too short and a node
+       without ripple failing with exit status 2
 
 The same files run each bench on the pump at tt, once at the bench's step and
 once at half of it. Every level agreed within 0.22 mV, against the 2 mV that

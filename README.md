@@ -127,6 +127,14 @@ Without `--nets`, each port of `TOP` is taken to be on a bench net of the same n
 
 A polarity without devices has no junction line. The last line is `stress_check = pass` or `stress_check = fail`, and each violation is written to standard error. The exit status is 0 on a pass and 1 on a violation. A netlist line the check cannot read, an undefined subcircuit, a wrong net count, a model missing from `gaulay.tech.MOS`, a raw file that is missing, truncated or garbled, a node voltage that a device needs and the raw file lacks, and a value that is not finite each stop the check with exit status 2.
 
+## Branch-balance check
+
+A branch that delivers less than its partner makes the pump's stage nodes ripple once a clock period. The page Benches of xcp5, section Branch balance, gives the check's figure, limit and exit statuses.
+
+| command | what it does |
+|---|---|
+| `make balance` | runs the load bench at tt and 5 stages with its stage nodes written to `build/balance`, then `python -m gaulay.checks.balance` on them, and fails when the check fails |
+
 ## Repository
 
 | folder | contents |
