@@ -390,6 +390,10 @@ Stand-in pumps of a few behavioural sources test what the benches measure.
        bench writing its raw file only with ``balance=1``, and a missing,
        truncated or garbled raw file, a missing net, a run too short and a node
        without ripple failing with exit status 2
+   * - ``tests/test_single_switch.py``
+     - the planted single-switch fault, applied to a copy, changes the mnb
+       switch of stage 5 alone to nfet_01v8 in the schematic and in the
+       drawn stage
 
 The same files run each bench on the pump at tt, once at the bench's step and
 once at half of it. Every level agreed within 0.22 mV, against the 2 mV that
