@@ -132,6 +132,16 @@ def test_case_file_against_hand():
     assert report.passed
 
 
+def test_cases_are_those_of_their_generator():
+    sys.path.insert(0, CASES)
+    try:
+        from balance_cases import cases
+    finally:
+        sys.path.remove(CASES)
+    for name, text in cases().items():
+        assert case(name) == text, name
+
+
 @pytest.mark.parametrize("first, passed", [(0, True), (1, False)])
 def test_run_just_short_fails(first, passed):
     # the run's first step is at least 0.02 ns, a five-hundredth of a period
