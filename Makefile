@@ -37,9 +37,10 @@ PRIM_LAYOUTS := $(TYPED:%=build/%.gds) \
 CENTROID_PAIRS := build/pair build/pair_ptap_ring build/prims/pair_centroid_pfet_01v8 \
 	build/prims/pair_centroid_native_16 build/prims/pair_centroid_narrow build/prims/pair_centroid_nfet_01v8_lvt
 
-.PHONY: all stage schematics prims rings centroids signoff test study study-table study-fit clean
+.PHONY: all stage schematics prims pump xcp5.gds drc lvs pex spec faults rings centroids signoff test study study-table \
+	study-fit clean
 
-all: stage schematics prims
+all: stage schematics prims pump
 
 $(BIN)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -48,18 +49,28 @@ $(BIN)/installed: pyproject.toml
 	touch $@
 
 build/xcp_stage.gds: $(BIN)/installed $(SOURCES)
-	$(BIN)/gaulay cell xcp_stage -o build/xcp_stage
+	$(GAULAY) cell xcp_stage -o build/xcp_stage
 
 # the stages of the chosen design, at the sizes that the study gives them
 build/xcp5_stage%.gds build/xcp5_stage%.spice: $(BIN)/installed $(SOURCES) gaulay/model/branch_reference.csv
-	$(BIN)/gaulay cell xcp5_stage --stage $* -o build/xcp5_stage$*
+	$(GAULAY) cell xcp5_stage --stage $* -o build/xcp5_stage$*
 
 stage: build/xcp_stage.gds $(STAGES)
 
 build/xcp5_%.spice: $(BIN)/installed $(SOURCES) gaulay/model/branch_reference.csv
-	$(BIN)/gaulay schematic xcp5 --design $* -o $@
+	$(GAULAY) schematic xcp5 --design $* -o $@
 
 schematics: $(SCHEMATICS)
+
+# the whole pump, by the call as users type it
+build/xcp5.gds build/xcp5.spice build/xcp5.pins &: $(BIN)/installed $(SOURCES) gaulay/model/branch_reference.csv
+	$(BIN)/python -c "from gaulay.blocks import xcp; xcp(stages=(3, 4, 5), cfly=5e-12).write('build/xcp5')"
+
+pump xcp5.gds: build/xcp5.gds
+
+# one check of the pump's sign-off at a time
+drc lvs pex spec faults: stage schematics pump
+	signoff run signoff/xcp5.toml --only $@
 
 # the primitives: the commands as the users typed them, then the fixed list of sizes that
 # the sign-off judges, each under a name of its own, with the stage and each MOS device
@@ -150,21 +161,21 @@ build/prims.made: $(SOURCES) | $(BIN)/installed
 prims: build/prims.made
 
 # own checks on drawn layout
-rings: stage build/prims.made
-	$(BIN)/python -m gaulay.checks.rings $(STAGE_LAYOUTS) $(PRIM_LAYOUTS)
+rings: pump stage build/prims.made
+	$(BIN)/python -m gaulay.checks.rings build/xcp5.gds $(STAGE_LAYOUTS) $(PRIM_LAYOUTS)
 
 centroids: build/prims.made
 	for stem in $(CENTROID_PAIRS); do \
 		$(BIN)/python -m gaulay.checks.centroid $$stem.gds --nets gate_a,gate_b || exit 1; \
 	done
 
-signoff: stage schematics prims
+signoff: stage schematics prims pump
 	signoff run signoff/xcp5.toml
 	signoff run signoff/prims.toml
 	@echo "open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | grep -v '^ *$$'
 
-test: stage schematics prims
+test: stage schematics prims pump
 	$(BIN)/python -m pytest -q
 	$(MAKE) --no-print-directory rings centroids
 	signoff run signoff/xcp5.toml
@@ -195,13 +206,9 @@ study-fit: schematics
 clean:
 	rm -rf build
 
-# the branch-balance check on the stage nodes of one load run at tt and 5 stages; the
-# pump is simulated from its schematic until it has a layout, and dropping the flag
-# below simulates the layout
-BALANCE_VIEW := --schematic
-
+# the branch-balance check on the stage nodes of one load run of the extracted pump at tt
+# and 5 stages
 .PHONY: balance
-balance: schematics
-	signoff sim signoff/xcp5.toml load --corner tt --samples 0 --at stages=5 --at balance=1 $(BALANCE_VIEW) \
-		--out build/balance
+balance: schematics pump
+	signoff sim signoff/xcp5.toml load --corner tt --samples 0 --at stages=5 --at balance=1 --out build/balance
 	$(BIN)/python -m gaulay.checks.balance $$(find build/balance/spec/load -name balance.raw)

@@ -448,4 +448,7 @@ def xcp(stages=(3, 4, 5), cfly=5e-12, name=None):
         Pin(node(length), "met4", _box(x_top - WIRE / 2, y_v - WIRE / 2, x_top + WIRE / 2, y_v + WIRE / 2)),
         Pin("vss", "met1", _box(x_vss - VSS_BUS / 2, vss_low - WIRE / 2, x_vss + VSS_BUS / 2, vss_low + WIRE / 2)),
     ]
-    return finish(cell, ports, circuit)
+    labels = [Pin(node(index), "met2", parts[index][1]["vin"].box) for index in range(1, length)]
+    labels += [Pin(f"a{index}", "met4", parts[index - 1][1]["a"].box) for index in range(1, length + 1)]
+    labels += [Pin(f"b{index}", "met4", parts[index - 1][1]["b"].box) for index in range(1, length + 1)]
+    return finish(cell, ports + labels, circuit)
