@@ -254,7 +254,7 @@ def xcp(stages=(3, 4, 5), cfly=5e-12, name=None):
     parts = []
     taps_drawn = []
     for index, stage in enumerate(design.stages, start=1):
-        part = xcp_stage(name=f"{name}_switches{index}", flying=False, **stage_sizes(design, stage))
+        part = xcp_stage(name=f"{name}_stage{index}", flying=False, **stage_sizes(design, stage))
         base = plates_b[index - 1].y0
         dy = snap(base + STAGE_LIFT - part.extent.y0)
         pins, box = place(cell, part, x_stage, dy)
