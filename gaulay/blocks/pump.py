@@ -131,8 +131,6 @@ def checked(stages, cfly):
         raise InputError("stages", f"{taps} is not in rising order")
     if taps[0] < 2:
         raise InputError("stages", "a tap after stage 1 is not drawn; the first tap follows stage 2 or later")
-    if isinstance(cfly, str):
-        raise InputError("cfly", f"{cfly!r} is not a number of farads")
     return tuple(taps), capacitance(cfly, "cfly")
 
 
