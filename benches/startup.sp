@@ -1,5 +1,5 @@
 xcp5 start-up bench: a cold pump at 5 stages, TEG of {vdd} through 50 ohm and its sine clocks switched on together, 1 uA and 20 pF
-.param load=1u cout=20p teg=50 step=0.4n chunks=40 rise=10n
+.param load=1u cout=20p teg=50 step=0.8n chunks=40 rise=10n
 xdut vin clk1 clk2 s3 s4 s5 s3_b s4_b s5_b vout v5 0 xcp5
 vteg teg 0 pwl(0 0 {rise} {vdd})
 rteg teg vin {teg}

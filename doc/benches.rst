@@ -9,7 +9,7 @@ tap selects come from ideal sources referred to v5, because the select logic
 belongs to the next release. The steps and settle benches draw this circuit
 from ``benches/trimmed.inc``, whose selects the control script moves by
 rewriting three piecewise-linear sources. Every bench runs at a maximum step
-of 0.4 ns.
+of 0.8 ns.
 
 .. list-table::
    :header-rows: 1
@@ -162,9 +162,10 @@ inside the instance, as xdut.v1 is. A net found under both names stops the
 check. Each amplitude is the Fourier component over the last whole periods of
 the run, with the waveform taken as straight between the raw file's points and
 each step integrated exactly. The uneven steps of a tran run therefore need no
-resampling, and a constant level adds nothing. At the bench's steps of 0.4 ns
-the straight lines flatten the ripple at 2f by about 2 % and the ripple at f
-by a quarter of that, which reads the ratio 1.6 % high. A node that is still
+resampling, and a constant level adds nothing. Straight lines between points h
+apart scale a sine of frequency f by the square of sin(πfh)/(πfh). At the
+bench's steps of 0.8 ns that flattens the ripple at 2f by 8 % and the ripple at
+f by 2 %, which reads the ratio 6.6 % high. A node that is still
 settling adds a slope, which the check does not remove, so it reads a
 converged run.
 

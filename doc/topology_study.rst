@@ -228,10 +228,16 @@ reference design of attempt 4 (20/30 µm with 1 pF), which ``python -m
 gaulay.model.study table`` writes to ``gaulay/model/branch_reference.csv``.
 For each stage it scales both switches by the factor that brings the stage's
 worst-corner branch current to three times the 10 µA of row vout5, rounding up
-to whole fingers of 5 µm. The margin of three covers the wiring of the layout
+to a whole multiple of 5 µm. The margin of three covers the wiring of the layout
 and mismatch. It then sizes each boost capacitor to four times the
 gate load of its node, estimated from the oxide capacitance and overlap, in
 steps of 0.25 pF, which keeps αb near 0.8.
+
+Each width is drawn in the fewest fingers of at most 10 µm that split it on the
+manufacturing grid. The study's runs above drew every width in fingers of
+5 µm. The wider fingers keep the widths and cut the devices of the pump's
+extracted netlist from 158 to 104, which a tt load run on the extraction
+repays in time (page xcp5, section Simulation cost).
 
 .. list-table:: Stage sizes of xcp5
    :header-rows: 1
@@ -242,18 +248,19 @@ steps of 0.25 pF, which keeps αb near 0.8.
      - Boost capacitor
      - Clamps
    * - 1
-     - 25 µm, 5 fingers, L 0.5 µm
-     - 40 µm, 8 fingers, L 0.35 µm
+     - 25 µm, 4 fingers, L 0.5 µm
+     - 40 µm, 4 fingers, L 0.35 µm
      - 1 pF
      - 4/0.35 µm
    * - 2 to 5
-     - 20 µm, 4 fingers, L 0.5 µm
-     - 25 µm, 5 fingers, L 0.35 µm
+     - 20 µm, 2 fingers, L 0.5 µm
+     - 25 µm, 4 fingers, L 0.35 µm
      - 0.5 pF
      - 1/0.35 µm
 
 The flying capacitors stay at 5 pF. The tap gates are 10 µm of nfet_03v3_nvt
-and 10 µm of pfet_g5v0d10v5, both L 0.5 µm, with the PMOS well on v5.
+and 10 µm of pfet_g5v0d10v5 in one finger each, both L 0.5 µm, with the PMOS
+well on v5.
 
 Body bias
 ---------

@@ -1,7 +1,7 @@
 import math
 import os
 import tempfile
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 import gdstk
 
@@ -64,6 +64,8 @@ class Drawn:
     pins: list
     circuit: object
     extent: Box = None
+    # the boxes of a block's parts by name, for its floorplan
+    parts: dict = field(default_factory=dict)
 
     @property
     def spice(self):

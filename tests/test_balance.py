@@ -258,6 +258,13 @@ def test_load_bench_writes_the_stage_nodes_only_when_asked(balance, tmp_path):
         assert sorted(waveforms.nodes) == ["v5", "vout", "xdut.v1", "xdut.v2", "xdut.v3", "xdut.v4"]
         assert waveforms.time[-1] - waveforms.time[0] > 11 * PERIOD
         report = check(waveforms)
-        # the bench's steps of 0.4 ns flatten 2f more than f, which reads the ratio 1.6 % high
-        assert [node.ratio for node in report.nodes] == pytest.approx([0.2] * 6, rel=0.03)
+        # straight lines between the bench's steps of 0.8 ns scale a sine's amplitude by
+        # sinc squared of pi f h, more at 2f than at f, which reads the ratio 6.6 % high
+        step = 0.8e-9
+
+        def flattened(frequency):
+            return (math.sin(math.pi * frequency * step) / (math.pi * frequency * step)) ** 2
+
+        high = flattened(1 / PERIOD) / flattened(2 / PERIOD)
+        assert [node.ratio for node in report.nodes] == pytest.approx([0.2 * high] * 6, rel=0.01)
         assert not report.passed

@@ -10,7 +10,7 @@ from standins import following
 from test_bench import load_bench
 
 CORNER = spice.Corner("synthetic", "tt", 0.17, 27)
-STEP = 0.4e-9
+STEP = 0.8e-9
 VTEG = 0.17
 LOAD = 1e-6
 

@@ -10,7 +10,7 @@ from standins import tapped
 
 CORNER = spice.Corner("synthetic", "tt", 0.2, 27)
 LEVELS = {3: 1.0, 4: 1.2, 5: 1.5}
-STEP = 0.4e-9
+STEP = 0.8e-9
 LOAD = 1e-6
 # vout is printed to six digits
 PRINTED = 1e-5

@@ -251,6 +251,7 @@ def xcp(stages=(3, 4, 5), cfly=5e-12, name=None):
     # switch parts of the stages, each in line with its pair of plates
     parts = []
     taps_drawn = []
+    taps_box = []
     for index, stage in enumerate(design.stages, start=1):
         part = xcp_stage(name=f"{name}_stage{index}", flying=False, **stage_sizes(design, stage))
         base = plates_b[index - 1].y0
@@ -397,11 +398,13 @@ def xcp(stages=(3, 4, 5), cfly=5e-12, name=None):
 
         if index in taps:
             # the tap gate beside the stage, its a strap in line with the stage's output
-            gate = tgate(name=f"{name}_tap")
+            gate = tgate(wn=design.tap_wn, wp=design.tap_wp, ln=design.tap_l, lp=design.tap_l,
+                         fingers_n=design.tap_fingers_n, fingers_p=design.tap_fingers_p, name=f"{name}_tap")
             gate_pins = {pin.name: pin.box for pin in gate.pins}
             x_gate = snap(right + TAP_X - gate.extent.x0)
             y_gate = snap(y_out - gate_pins["a"].center[1])
-            placed, _ = place(cell, gate, x_gate, y_gate)
+            placed, gate_box = place(cell, gate, x_gate, y_gate)
+            taps_box.append((index, gate_box))
             strap_a, strap_b = placed["a"].box, placed["b"].box
             _horizontal(cell, "met2", y_out, x_riser, strap_a.x1, vout_pin.height)
             x_vout = snap(right + VOUT_BUS)
@@ -449,4 +452,7 @@ def xcp(stages=(3, 4, 5), cfly=5e-12, name=None):
     labels = [Pin(node(index), "met2", parts[index][1]["vin"].box) for index in range(1, length)]
     labels += [Pin(f"a{index}", "met4", parts[index - 1][1]["a"].box) for index in range(1, length + 1)]
     labels += [Pin(f"b{index}", "met4", parts[index - 1][1]["b"].box) for index in range(1, length + 1)]
-    return finish(cell, ports + labels, circuit)
+    drawn = finish(cell, ports + labels, circuit)
+    drawn.parts = {"array": array_box, **{f"stage{index}": box for index, (_, _, box) in enumerate(parts, start=1)},
+                   **{f"tap{index}": box for index, box in taps_box}}
+    return drawn

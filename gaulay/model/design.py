@@ -1,7 +1,12 @@
 import math
 from dataclasses import dataclass, replace
 
+from gaulay.tech import GRID
+
 FINGER = 5.0
+# the widest finger of the chosen design; fewer fingers mean fewer devices in the
+# pump's extraction, whose simulation time grows with them
+WIDEST_FINGER = 10.0
 
 
 @dataclass(frozen=True)
@@ -27,9 +32,9 @@ class Design:
     stages: tuple
     cfly: float = 5e-12
     tap_wn: float = 10.0
-    tap_fingers_n: int = 2
+    tap_fingers_n: int = 1
     tap_wp: float = 10.0
-    tap_fingers_p: int = 2
+    tap_fingers_p: int = 1
     tap_l: float = 0.5
 
 
@@ -55,15 +60,23 @@ def fingers_for(width):
     return max(1, math.ceil(round(width / FINGER, 6)))
 
 
+def widest_fingers(width, widest=WIDEST_FINGER):
+    """The fewest fingers of at most widest that split width on the 5 nm grid."""
+    count = max(1, math.ceil(round(width / widest, 6)))
+    while abs(round(width / count / GRID) * GRID - width / count) > 1e-9:
+        count += 1
+    return count
+
+
 def boost_for(load, ratio, step=0.25e-12):
     """The boost capacitor, a whole number of steps, at least ratio times the load it drives."""
     return max(step, math.ceil(round(ratio * load / step, 6)) * step)
 
 
 def scaled(reference, scale):
-    fingers_n = fingers_for(reference.wn * scale)
-    fingers_p = fingers_for(reference.wp * scale)
-    return replace(reference, wn=fingers_n * FINGER, fingers_n=fingers_n, wp=fingers_p * FINGER, fingers_p=fingers_p)
+    wn = fingers_for(reference.wn * scale) * FINGER
+    wp = fingers_for(reference.wp * scale) * FINGER
+    return replace(reference, wn=wn, fingers_n=widest_fingers(wn), wp=wp, fingers_p=widest_fingers(wp))
 
 
 def size(reference, table, need, margin, boost_ratio, name):

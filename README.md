@@ -86,7 +86,7 @@ A device the kit lacks, a size under the kit's minimum or over the bounds below,
 
 The steady-state benches run in 2 µs chunks until the tail estimator, `benches/tail.inc`, which each of them includes, holds the remaining error under its limit. The page Benches of xcp5 gives the estimator's rule, each bench's procedure and their figures at nine corners.
 
-`python -m gaulay.checks.timestep BENCH --step 0.4e-9` reruns the typical point at half the bench's maximum step and fails when a reading differs by more than 2 mV. `--figure NAME` names a voltage that the bench prints, vout unless given, and may be repeated, and `--vteg V` replaces the corner's TEG voltage.
+`python -m gaulay.checks.timestep BENCH --step 0.8e-9` reruns the typical point at half the bench's maximum step and fails when a reading differs by more than 2 mV. `--figure NAME` names a voltage that the bench prints, vout unless given, and may be repeated, and `--vteg V` replaces the corner's TEG voltage.
 
 ## The topology study
 
