@@ -236,7 +236,7 @@ steps of 0.25 pF, which keeps αb near 0.8.
 Each width is drawn in the fewest fingers of at most 10 µm that split it on the
 manufacturing grid. The study's runs above drew every width in fingers of
 5 µm. The wider fingers keep the widths and cut the devices of the pump's
-extracted netlist from 158 to 104, which a tt load run on the extraction
+extracted netlist from 158 to 118, which a tt load run on the extraction
 repays in time (page xcp5, section Simulation cost).
 
 .. list-table:: Stage sizes of xcp5

@@ -1,0 +1,148 @@
+xcp5
+====
+
+xcp5 is the stage-trimmable charge pump of the harvester front end: five
+cross-coupled dual-branch stages in series from the TEG input, and a tap gate
+after stages 3, 4 and 5 that puts one stage node on vout. The pages Topology
+study and xcp_stage describe the stage, and Benches of xcp5 the benches that
+judge it. This page gives the block as drawn.
+
+The call draws it whole and writes build/xcp5.gds, build/xcp5.spice and
+build/xcp5.pins::
+
+    from gaulay.blocks import xcp
+    xcp(stages=(3, 4, 5), cfly=5e-12).write('build/xcp5')
+
+``make xcp5.gds`` runs this call. The highest entry of ``stages`` is the pump's
+length, and every entry gets a tap gate. ``cfly`` is each flying capacitor.
+The switch and boost sizes come from the topology study's sizing function for
+the first stages of the chosen design. The schematic is the one that
+``gaulay schematic xcp5 --design boost_input`` writes, so LVS compares the
+drawing with the design that the study chose.
+
+Arguments
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 25 60
+
+   * - Argument
+     - Default
+     - Accepted
+   * - ``stages``
+     - (3, 4, 5)
+     - whole numbers in rising order without repeats, the first 2 or more
+       and the last at most 5, the stages that the study sizes
+   * - ``cfly``
+     - 5e-12
+     - a positive capacitance in farads, or a string such as ``5p``, up to
+       the 20 pF of one MIM unit and no smaller than the unit whose via3
+       frame fits
+   * - ``name``
+     - ``xcp`` and the length
+     - the cell's name
+
+Bad input stops the call with ``InputError``, whose message names the
+argument, before anything is written. ``tests/cases/xcp_bad_input.txt`` holds
+the cases that ``tests/test_pump_layout.py`` runs. A tap after stage 1 is not
+drawn, because stage 1 is wider than the others and its tap gate would not fit
+beside it.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 20 50
+
+   * - Port
+     - Layer
+     - Direction
+     - Function
+   * - vin
+     - met2
+     - input
+     - pump input, from the TEG through its series resistance
+   * - clk1, clk2
+     - met3
+     - input
+     - antiphase clocks from 0 V to twice VTEG, on the two clock buses
+   * - s3, s4, s5
+     - met1
+     - input
+     - tap select of each tap gate's NMOS, one-hot, high at v5
+   * - s3_b, s4_b, s5_b
+     - met1
+     - input
+     - complements for the tap gates' PMOS, low to select
+   * - vout
+     - met3
+     - output
+     - the selected tap, on the bus that joins the tap gates
+   * - v5
+     - met4
+     - output
+     - stage 5's node, the well of the tap gates and the supply of the
+       select logic
+   * - vss
+     - met1
+     - ground
+     - ground and substrate, with the array's dummy plate
+
+The stage nodes v1 to v4 and the top plates a1 to a5 and b1 to b5 carry
+labels too, so that a bench can probe them by name under a layout fault.
+
+Floorplan
+---------
+
+.. image:: xcp5_floorplan.png
+   :alt: The floorplan of xcp5, with the MIM array on the left and the five stages and three tap gates on the right
+
+``python doc/floorplan.py`` renders this picture from build/xcp5.gds, outlines
+the parts, and prints their areas. The ten flying capacitors form one MIM
+array of two columns and five rows, with one ring of dummy units around it.
+Column a, on the left, shares one met3 bottom plate on clk1, and column b
+another on clk2. Each row holds the two capacitors of one stage, stage 1 at
+the bottom. The array is a ``capmim`` of two rows and five columns turned a
+quarter, so each row of the pump is a column of the primitive.
+
+Beside each row sits the stage's switch part: the charge switches in a ptap
+ring, the transfer switches in their own n-well with an ntap ring, the clamps
+in an ntap ring at the stage input, and the two boost capacitors at the ends.
+It is the stage generator's drawing without the flying capacitors, and it ties
+its transfer switches' well to the stage output inside. Between the array and
+the stages a channel holds the clk2 and clk1 buses on met3 and the vss bus on
+met1. The tap gates stand beside stages 3, 4 and 5, with the vout bus on met3
+and the v5 bus on met4 to their right.
+
+Above each stage, the channel to the next one carries, lowest first, clk2 onto
+the stage's right boost plate, the top plate of the far capacitor a on met5
+across column b, the top plate of b on met4, the boost nodes of the stage on
+met5 to the next stage's clamp gates, and the stage output on met4 to the next
+stage's input. Both clocks leave the array through via2 in the gaps between
+its rows and run on met2 under column b and the dummies to their buses.
+
+The dummy units are 2.5 µm wide, the narrowest that capm.6 allows beside a
+5 pF unit's 49.835 µm side, and their plate is tied to vss below the array.
+
+.. list-table:: Area by part
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Part
+     - µm²
+   * - flying capacitor array with its dummy ring
+     - 28,806
+   * - switches and boost capacitors of the five stages
+     - 8,824
+   * - tap gates
+     - 270
+   * - channels and routing
+     - 19,150
+   * - bounding box, 214.61 by 265.835 µm
+     - 57,051
+
+The areas come from ``python doc/floorplan.py`` at commit 3732223. The
+bounding box is the figure of row area, whose limit is 60,000 µm². The ten
+active units hold 24,835 µm² of it.

@@ -1,6 +1,6 @@
 # gaulay
 
-gaulay is a Python package that draws SKY130 layout with gdstk, and the home of xcp5, the stage-trimmable charge pump of a thermoelectric harvester front end. Each generator returns its cell, its pins on labelled metal and a SPICE subcircuit written apart from the drawing code, so that LVS compares two independent descriptions. The sign-off judges the layout primitives, the stages of the pump and the MOS devices drawn alone in DRC, LVS and extraction. The whole pump exists as a schematic, which the sign-off simulates at nine corners until its layout lands. The reference page Layout primitives describes the primitives, Devices and layout pieces the devices, and Benches of xcp5 the pump's benches, and Topology study explains the stage's gate drive and sizes.
+gaulay is a Python package that draws SKY130 layout with gdstk, and the home of xcp5, the stage-trimmable charge pump of a thermoelectric harvester front end. Each generator returns its cell, its pins on labelled metal and a SPICE subcircuit written apart from the drawing code, so that LVS compares two independent descriptions. The sign-off judges the whole pump, its stages, the layout primitives and the MOS devices drawn alone in DRC, LVS and extraction, and simulates the pump's RC-extracted netlist at nine corners. The reference page xcp5 describes the pump as drawn, Layout primitives the primitives, Devices and layout pieces the devices, and Benches of xcp5 the pump's benches, and Topology study explains the stage's gate drive and sizes.
 
 ## Setting up a fresh machine
 
@@ -30,7 +30,7 @@ CI runs `.ci/run`, which installs what is missing and calls `make test` with an 
 | sky130A under `$PDK_ROOT` | layer map, rule deck and device models |
 | Python 3.11 or newer | the package, with gdstk, numpy, klayout and pytest from PyPI |
 
-`signoff` is a tool this project needs and does not contain. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is on the list in `signoff/pending`, which CI prints. The primitives, the stage sizes and the devices drawn alone end `SIGNOFF PASS` in `signoff run signoff/prims.toml`. The pump ends `SIGNOFF OPEN` in `signoff run signoff/xcp5.toml` until its layout and its calib bench are built.
+`signoff` is a tool this project needs and does not contain. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is on the list in `signoff/pending`, which CI prints. The primitives, the stage sizes and the devices drawn alone end `SIGNOFF PASS` in `signoff run signoff/prims.toml`. The pump ends `SIGNOFF OPEN` in `signoff run signoff/xcp5.toml` until its calib bench and its views are built.
 
 ## Generators
 
@@ -73,6 +73,18 @@ A device the kit lacks, a size under the kit's minimum or over the bounds below,
 | side of a tap ring | 3,000 µm | `--width`, `--height` with a ring |
 
 ## The pump
+
+The whole pump is drawn by one call, which `make xcp5.gds` runs. It writes `build/xcp5.gds`, `build/xcp5.spice` and `build/xcp5.pins`. The page xcp5 gives its arguments, ports, floorplan and area.
+
+    from gaulay.blocks import xcp
+    xcp(stages=(3, 4, 5), cfly=5e-12).write('build/xcp5')
+
+| command | what it does |
+|---|---|
+| `make xcp5.gds` | draws the pump |
+| `make drc`, `make lvs`, `make pex`, `make spec` | runs that check alone of `signoff run signoff/xcp5.toml`, on the pump, its stage cells and the stage that the generator draws by default |
+| `make faults` | runs the planted faults of `signoff/xcp5.toml` |
+| `python doc/floorplan.py` | renders the floorplan picture of the page xcp5 from `build/xcp5.gds` and prints the area of each part |
 
 `gaulay schematic xcp5 --design NAME -o FILE` writes the five-stage schematic of a design of the topology study, with its tap gates. `boost_input` is the design of xcp5, and `make schematics` writes it and the study's other attempts to `build/xcp5_NAME.spice`. The sign-off configuration picks the design with its variable `design`.
 
@@ -143,4 +155,4 @@ A branch that delivers less than its partner makes the pump's stage nodes ripple
 | `benches/` | ngspice benches of the pump and of the mirror, the tail estimator that the pump's benches share, and the trimmed pump of the steps and settle benches |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `tests/` | pytest, with the project's own inputs in `tests/cases` and the planted faults in `tests/faults` |
-| `doc/` | the reference pages of the primitives, the devices, the stage cell and the pump's benches, the topology study and the design review table |
+| `doc/` | the reference pages of the pump, the primitives, the devices, the stage cell and the pump's benches, the topology study, the design review table, and the script and picture of the pump's floorplan |
