@@ -146,3 +146,52 @@ The dummy units are 2.5 µm wide, the narrowest that capm.6 allows beside a
 The areas come from ``python doc/floorplan.py`` at commit 3732223. The
 bounding box is the figure of row area, whose limit is 60,000 µm². The ten
 active units hold 24,835 µm² of it.
+
+Sign-off
+--------
+
+``signoff/xcp5.toml`` lists xcp5 as a cell with its layout, the chosen
+design's schematic and ``parasitics = "rc"``, and simulates every netlist
+with ngspice's KLU solver through ``[spice] options``. The layout is clean in
+both DRC decks, and LVS matches its 56 devices and 12 ports. Magic's
+extraction with wire resistance gives 118 devices, one for each MOS finger and
+MIM unit, 1,951 resistors, 696 capacitors and 1,899 fF of wiring on 543
+nodes. Every bench then runs on that netlist at the nine corners, the load
+rows' mismatch samples too.
+
+.. list-table:: Planted faults
+   :header-rows: 1
+   :widths: 22 48 30
+
+   * - Fault
+     - Change, in a copy
+     - Caught by
+   * - nfet_01v8_stage
+     - both charge switches of stage 5 become nfet_01v8, in the schematic
+       and the layout
+     - spec:vout5
+   * - nfet_01v8_switch
+     - the charge switch of branch b of stage 5 becomes nfet_01v8, in the
+       schematic and the layout
+     - ``make balance``, the branch-balance check
+   * - open_tap_gate
+     - the second tap gate's output is left unconnected in the layout
+     - lvs
+   * - shorted_cap
+     - the top plate of a3 is tied to its bottom plate, clk1, in the layout
+     - lvs
+
+Each fault is a patch in ``tests/faults`` whose first lines say that it is a
+deliberate test bug, and ``tests/test_fault_patches.py`` applies each to a copy
+of the sources. LVS of a copy with the open tap gate reported the gate's output
+as a net of its own, and with the shorted capacitor one MIM unit short and a1
+to a5 and b1 to b5 unmatched, in runs of ``signoff run signoff/xcp5.toml
+--only lvs`` on patched copies of commit f8e43a1.
+
+``make rings`` runs the ring check on the pump too: at commit 3732223 it found
+21 closed rings around its 80 gates and one MIM array with its complete ring
+of dummies. ``make balance`` runs the branch-balance check on the extracted
+pump at tt and 5 stages. At commit 3732223 the clean pump's worst node, v2,
+read 0.070 against the limit of 0.1, where the schematic read 0.0019. The two
+branches of a stage are routed differently, a on met5 across column b and b
+on met4, and no run here has separated that from the other parasitics.
