@@ -169,19 +169,27 @@ centroids: build/prims.made
 		$(BIN)/python -m gaulay.checks.centroid $$stem.gds --nets gate_a,gate_b || exit 1; \
 	done
 
+# The pump's sign-off takes most of the time, so the tests and the primitives' sign-off
+# run beside it on the same cores, each printing when it ends.
 signoff: stage schematics prims pump
-	signoff run signoff/xcp5.toml
-	signoff run signoff/prims.toml
+	$(MAKE) --no-print-directory -j 2 --output-sync=target pump-signoff prims-signoff
 	@echo "open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | grep -v '^ *$$'
 
 test: stage schematics prims pump
-	$(BIN)/python -m pytest -q
-	$(MAKE) --no-print-directory rings centroids
-	signoff run signoff/xcp5.toml
-	signoff run signoff/prims.toml
+	$(MAKE) --no-print-directory -j 3 --output-sync=target pump-signoff tests prims-signoff rings centroids
 	@echo "open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | grep -v '^ *$$'
+
+.PHONY: pump-signoff prims-signoff tests
+pump-signoff:
+	signoff run signoff/xcp5.toml
+
+prims-signoff:
+	signoff run signoff/prims.toml
+
+tests:
+	$(BIN)/python -m pytest -q
 
 # the topology study: each design's load runs at nine corners, its branch currents and the stress check
 study: schematics
