@@ -1,9 +1,9 @@
 xcp5
 ====
 
-xcp5 is the stage-trimmable charge pump of the harvester front end: five
-cross-coupled dual-branch stages in series from the TEG input, and a tap gate
-after stages 3, 4 and 5 that puts one stage node on vout. The pages Topology
+xcp5 is the stage-trimmable charge pump of the harvester front end. Five
+cross-coupled dual-branch stages raise the TEG input in series, and a tap gate
+after each of stages 3, 4 and 5 puts one stage node on vout. The pages Topology
 study and xcp_stage describe the stage, and Benches of xcp5 the benches that
 judge it. This page gives the block as drawn.
 
@@ -195,3 +195,56 @@ pump at tt and 5 stages. At commit 3732223 the clean pump's worst node, v2,
 read 0.070 against the limit of 0.1, where the schematic read 0.0019. The two
 branches of a stage are routed differently, a on met5 across column b and b
 on met4, and no run here has separated that from the other parasitics.
+
+Simulation cost
+---------------
+
+Extraction with wire resistance makes every bench run slower, and the sign-off
+runs the load, steps, settle and start-up benches on the extracted netlist
+alone. One tt load run of 8 µs at five stages, in ``signoff sim
+signoff/xcp5.toml load --corner tt --samples 0 --at stages=5`` on the layout of
+commit 34be782, took these seconds of wall time, with at most three other runs
+sharing the machine:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Netlist, maximum step
+     - default solver
+     - KLU
+     - KLU per simulated µs
+   * - schematic, 0.4 ns
+     - 12.5
+     - 10.9
+     - 1.4
+   * - extracted, 0.4 ns
+     - 279.8
+     - 101.8
+     - 12.7
+   * - extracted, 0.8 ns
+     -
+     - 52
+     - 6.5
+
+KLU gave the same figures as the default solver to the last printed digit,
+and the extracted netlist costs 9.4 times the schematic at the same step. The
+sign-off therefore runs every bench at 0.8 ns, and the pump is drawn with
+fingers of up to 10 µm. Drawn so, one run took 46 s, of which ngspice's own
+count gave 10,018 time points, 39,801 Newton iterations, 13.8 s evaluating
+the devices and 21.0 s factoring the matrix. The resistors of a net join its
+pieces densely, 482 of them among the 68 nodes of vss and about 200 among the
+40 nodes of each of v1 to v4, which makes the matrix costly to factor.
+
+Each bench's 0.8 ns step was confirmed on the extracted netlist at tt against
+a run at 0.4 ns: the load level agreed within 1.0 mV, the start-up level
+within 0.4 mV, d54 and d43 within 0.2 mV, and the settle levels within 0.8 mV
+with t_settle 20 ns apart. The ripple reads about 6 % lower at 0.8 ns (1.897
+against 2.026 mV at tt), because the coarser points miss part of each peak.
+
+Without ``rshunt``, KLU stalled a steps run and a settle run of the extracted
+pump near 2 µs, repeating Newton iterations without converging. The same steps
+deck went on past 10 µs with the default solver, with E sources in place of
+its B sources, or with shunts, and ran to its end with shunts. The sign-off
+therefore shunts every node with 1e12 Ω, which left the tt load figures as
+they were to the last digit.
