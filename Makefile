@@ -169,14 +169,16 @@ centroids: build/prims.made
 		$(BIN)/python -m gaulay.checks.centroid $$stem.gds --nets gate_a,gate_b || exit 1; \
 	done
 
-# The pump's sign-off takes most of the time, so the tests and the primitives' sign-off
-# run beside it on the same cores, each printing when it ends.
-signoff: stage schematics prims pump
+# The builds run two at a time. The pump's sign-off takes most of the time, so the tests
+# and the primitives' sign-off run beside it on the same cores, each printing when it ends.
+signoff: $(BIN)/installed
+	$(MAKE) --no-print-directory -j 2 stage schematics prims pump
 	$(MAKE) --no-print-directory -j 2 --output-sync=target pump-signoff prims-signoff
 	@echo "open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | grep -v '^ *$$'
 
-test: stage schematics prims pump
+test: $(BIN)/installed
+	$(MAKE) --no-print-directory -j 2 stage schematics prims pump
 	$(MAKE) --no-print-directory -j 3 --output-sync=target pump-signoff tests prims-signoff rings centroids
 	@echo "open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | grep -v '^ *$$'

@@ -46,7 +46,9 @@ let samples = vector(chunks + 1) * 0
 let n = 0
 let converged = 0
 let estimate = 0
-let tnext = spacing
+* the first sample is the run's first 100 ns, the later ones 2 us apart, so a run that
+* starts at its level meets the estimator's four samples at 6.1 us
+let tnext = window
 let tstop = (chunks + 1) * spacing
 stop when time > $&tnext
 tran $&step $&tstop 0 $&step
