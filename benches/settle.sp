@@ -29,8 +29,9 @@ stop when time > $&tnext
 tran $&step $&tstop 0 $&step
 
 * Part 0 converges at 5 stages to the drift limit. Parts 1 and 2 follow the trims to 3
-* stages and back, each until its estimate is under a tenth of the band's half-width or
-* under the noise floor, or until the 75 us after its switch run out.
+* stages and back, each until its estimate is under a tenth of the band's half-width and
+* under the drift limit, or under the noise floor, or until the 75 us after its switch
+* run out. A tenth of the band's half-width of a 0.6 V step is 1.2 mV, over the limit.
 let part = 0
 while part < 3
   let n = 0
@@ -45,6 +46,9 @@ while part < 3
     let reference = samples[n]
     if part > 0
       let limit = band / 10 * abs(samples[n] - levels[part - 1])
+      if limit > 1m
+        let limit = 1m
+      end
     end
     .include tail.inc
     if converged = 0

@@ -102,7 +102,15 @@ Findings of the plan
      - medium
      - A dead nfet_01v8 branch costs only tens of millivolts, so vout5 alone
        may not catch it.
-     - Open. No branch-balance check and no fault entries yet.
+     - Closed. ``python -m gaulay.checks.balance`` judges each stage node and
+       vout by its ripple at f over its ripple at 2f, at most 0.1, and
+       ``make balance`` runs it on the extracted pump at tt and 5 stages,
+       where the worst node read 0.070 at commit 3732223 (0.0019 on the
+       schematic). ``tests/test_balance.py`` tests it, with a one-branch pump
+       against the hand value of its ripple at f. The faults
+       ``nfet_01v8_switch``, caught by ``make balance``, and
+       ``nfet_01v8_stage``, caught by spec:vout5, are entries of
+       ``signoff/xcp5.toml``. CI_FAULTS
    * - R11
      - high
      - Bench processes and the fault phase exceed 60 minutes on 2 cores.
@@ -157,7 +165,10 @@ Findings of the plan
        failing drift. The settle bench centres its band on each direction's
        extrapolated end, converged to a tenth of the band's half-width, and
        ``tests/test_settle.py`` fails this finding's waveform and passes one
-       that settles at 45 µs.
+       that settles at 45 µs. The benches print the same estimator's drift on
+       the extracted pump. Their first sample covers a run's first 100 ns and
+       the later ones stay 2 µs apart, so a run that starts at its level
+       stops after its fourth sample at 6.1 µs.
    * - R17
      - high
      - Three samples see only the fastest mode of a two-mode tail.
@@ -200,10 +211,10 @@ Findings of the plan
      - high
      - One nfet_01v8 charge switch leaves vout5 at 1.273 V or more, so a
        vout5 fault entry with one swapped switch survives.
-     - Open. The vout5 fault now swaps both charge switches of stage 5 and
-       the single swap belongs to the branch-balance check. Neither fault nor
-       the check is built, and the pending row
-       ``gaulay:fault:nfet_01v8_switch`` names both.
+     - Closed. The fault ``nfet_01v8_stage`` swaps both charge switches of
+       stage 5 and expects spec:vout5 to fail, and ``nfet_01v8_switch`` swaps
+       the one of branch b and expects the branch-balance check to fail, in
+       the schematic and the layout alike. CI_R21
    * - R22
      - high
      - The trim from tap 3 to tap 5 forward-biases the stage-5 transfer
@@ -237,7 +248,13 @@ Findings of the plan
    * - R25
      - high
      - An rc-extracted load run took 13.6 times as long as the schematic's.
-     - Open. The whole pump has no layout and no extracted run yet.
+     - Closed. A tt load run of the whole pump's rc extraction took 279.8 s
+       with the default solver and 101.8 s with KLU, against 10.9 s for the
+       schematic with KLU at the same 0.4 ns step, 9.4 times as long, with
+       the same figures under both solvers. The page xcp5, section Simulation
+       cost, gives the runs. Every simulation uses KLU with 1e12 Ω shunts,
+       every bench a 0.8 ns step confirmed against 0.4 ns on the extraction,
+       and the pump is drawn in fingers of up to 10 µm. rc extraction stays.
 
 Review of the changed gate drive
 --------------------------------
