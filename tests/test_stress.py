@@ -103,6 +103,56 @@ def test_unreadable_netlist_fails(netlist):
         flatten(case(netlist), netlist.removesuffix(".spice"), "xdut")
 
 
+EXTRACTED_NETS = ["vin", "vout", "0", "well"]
+
+
+def extracted(raw):
+    return check_files(path("stress_extracted.spice"), "stress_extracted", "xdut", path(raw), EXTRACTED_NETS)
+
+
+def test_pieces_are_judged_at_their_nets():
+    devices = flatten(case("stress_extracted.spice"), "stress_extracted", "xdut", EXTRACTED_NETS)
+    assert [(device.name, device.terminals) for device in devices] == [
+        ("xdut.x0", {"d": "xdut.mid", "g": "vin", "s": "vin", "b": "0"}),
+        ("xdut.x1", {"d": "vout", "g": "xdut.mid", "s": "xdut.mid", "b": "well"}),
+    ]
+
+
+def test_extracted_forward_bias_just_past_fails():
+    report = extracted("stress_extracted.txt")
+    worst = report.worst_junction("p")
+    assert (worst.device.name, worst.junction) == ("xdut.x1", "s")
+    assert worst.forward == pytest.approx(0.101)
+    assert not report.passed
+
+
+def test_raw_with_pieces_but_not_their_net_fails():
+    with pytest.raises(CheckError, match="xdut.mid, which xdut.x0 needs"):
+        extracted("stress_extracted_pieces_only.txt")
+
+
+@pytest.mark.parametrize("netlist, message", [
+    ("stress_extracted_resistor_garbled.spice", "line 7: cannot read"),
+    ("stress_extracted_resistor_short.spice", "line 12: cannot read"),
+    ("stress_extracted_resistor_negative.spice", "line 11: cannot read"),
+    ("stress_extracted_resistor_outside.spice", "outside any subcircuit"),
+    ("stress_extracted_capacitor_garbled.spice", "line 15: cannot read"),
+    ("stress_extracted_piece_apart.spice", "mid__a_120_40t1, which no chain of resistors joins to mid"),
+    ("stress_extracted_piece_elsewhere.spice", "mid__label1xt3, which no chain of resistors joins to mid"),
+    ("stress_extracted_piece_unnamed.spice", "a piece of no named net"),
+])
+def test_unreadable_extraction_fails(netlist, message):
+    with pytest.raises(CheckError, match=message):
+        flatten(case(netlist), "stress_extracted", "xdut", EXTRACTED_NETS)
+
+
+def test_command_cannot_read_a_garbled_resistor(capsys):
+    arguments = [path("stress_extracted_resistor_garbled.spice"), "stress_extracted", "xdut",
+                 path("stress_extracted.txt"), "--nets", ",".join(EXTRACTED_NETS)]
+    assert main(arguments) == 2
+    assert "3.0.5" in capsys.readouterr().err
+
+
 def test_undefined_top_fails():
     with pytest.raises(CheckError):
         flatten(case("stress_bounds.spice"), "stress_pair", "xdut")

@@ -21,6 +21,11 @@ JUNCTIONS = ("d", "s")
 MOS_MODELS = {device.model: device for device in MOS.values()}
 MIM_MODELS = {device.model for device in MIM.values()}
 PARAMETER = re.compile(r"[a-z_][a-z0-9_]*=[^=\s]+")
+VALUE = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)(e[-+]?\d+)?(meg|[fpnumkgt])?")
+SCALE = {None: 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9,
+         "t": 1e12}
+# an extraction with wire resistance splits a net into pieces named NET__PIECE
+PIECE = "__"
 
 
 @dataclass(frozen=True)
@@ -36,6 +41,7 @@ class Definition:
     name: str
     ports: tuple
     instances: tuple
+    resistors: tuple = ()
 
 
 @dataclass(frozen=True)
@@ -64,13 +70,20 @@ def parse_netlist(text):
                 raise CheckError(f"line {number}: cannot read {line.strip()!r}")
             if words[1] in definitions:
                 raise CheckError(f"line {number}: {words[1]} is defined twice")
-            opened = (words[1], tuple(ports), [])
+            opened = (words[1], tuple(ports), [], [])
         elif keyword == ".ends":
             if opened is None or len(words) > 2 or words[1:] not in ([], [opened[0]]):
                 raise CheckError(f"line {number}: cannot read {line.strip()!r}")
-            name, ports, instances = opened
-            definitions[name] = Definition(name, ports, tuple(instances))
+            name, ports, instances, resistors = opened
+            definitions[name] = Definition(name, ports, tuple(instances), tuple(resistors))
             opened = None
+        elif keyword[0] in "rc" and len(keyword) > 1:
+            if opened is None:
+                raise CheckError(f"line {number}: {words[0]} is outside any subcircuit")
+            if len(words) != 4 or words[1] == words[2] or _value(words[3]) is None:
+                raise CheckError(f"line {number}: cannot read {line.strip()!r}")
+            if keyword[0] == "r":
+                opened[3].append((words[1], words[2]))
         elif keyword.startswith("x") and len(keyword) > 1:
             if opened is None:
                 raise CheckError(f"line {number}: {words[0]} is outside any subcircuit")
@@ -88,10 +101,36 @@ def parse_netlist(text):
     return definitions
 
 
+def _value(word):
+    """A positive element value in SPICE's notation, or None."""
+    match = VALUE.fullmatch(word)
+    if not match:
+        return None
+    value = float(word[:match.start(3)] if match[3] else word) * SCALE[match[3]]
+    return value if 0 < value < float("inf") else None
+
+
+def _joined(resistors):
+    """Each node of the resistors with a representative of the nodes that they join it to."""
+    parent = {}
+
+    def root(node):
+        parent.setdefault(node, node)
+        while parent[node] != node:
+            parent[node] = parent[parent[node]]
+            node = parent[node]
+        return node
+
+    for first, second in resistors:
+        parent[root(first)] = root(second)
+    return {node: root(node) for node in parent}
+
+
 def flatten(text, top, instance, nets=None):
     """Every MOS device under the bench's instance of top, with its terminals as ngspice names the nodes.
 
-    Without nets, the bench connects each port of top to a net of the same name.
+    Without nets, the bench connects each port of top to a net of the same name. A terminal on
+    a piece of a net is taken at the node of the net itself.
     """
     definitions = parse_netlist(text)
     top, instance = top.lower(), instance.lower()
@@ -110,15 +149,18 @@ def flatten(text, top, instance, nets=None):
 
 
 def _expand(definitions, definition, path, binding, devices, stack):
-    def node(net):
+    joined = _joined(definition.resistors)
+
+    def node(net, where):
+        net = _whole(net, joined, where)
         if net in GROUND_NETS:
             return GROUND
         return binding.get(net, f"{path}.{net}")
 
     for instance in definition.instances:
         name = f"{path}.{instance.name}"
-        nodes = tuple(node(net) for net in instance.nets)
         where = f"line {instance.line}: {instance.name} in {definition.name}"
+        nodes = tuple(node(net, where) for net in instance.nets)
         if instance.target.startswith(KIT_PREFIX):
             devices.extend(_kit_device(instance.target, name, nodes, where))
         elif instance.target in definitions:
@@ -130,6 +172,18 @@ def _expand(definitions, definition, path, binding, devices, stack):
             _expand(definitions, child, name, dict(zip(child.ports, nodes)), devices, stack + (child.name,))
         else:
             raise CheckError(f"{where} names {instance.target}, which is neither defined nor a kit device")
+
+
+def _whole(net, joined, where):
+    """The net of which net is a piece, which the piece must reach through the netlist's resistors."""
+    whole, separator, _ = net.partition(PIECE)
+    if not separator:
+        return net
+    if not whole:
+        raise CheckError(f"{where} is on {net}, a piece of no named net")
+    if net not in joined or joined[net] != joined.get(whole):
+        raise CheckError(f"{where} is on {net}, which no chain of resistors joins to {whole}")
+    return whole
 
 
 def _kit_device(model, name, nodes, where):
