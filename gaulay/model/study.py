@@ -150,15 +150,30 @@ STRESS_VTEG = 0.3
 # the bench's first 5 us settle from set start values, which are no operating condition
 STRESS_SINCE = 5e-6
 BENCH_NETS = "vin,clk1,clk2,s3,s4,s5,s3_b,s4_b,s5_b,vout,v5,0"
+STRESS_TIMEOUT = 3600
 
 
-def stress(design, corner, folder):
+def stress(design, corner, folder, step=None):
     """The stress check over tap 3, tap 5 and tap 3 again at the absolute maximum TEG voltage."""
+    return _stress(schematic(design).text(), "", corner, folder, step)
+
+
+def stress_extracted(path, corner, folder, step=None, timeout=STRESS_TIMEOUT):
+    """The same check on the pump's extracted netlist at path, simulated with KLU."""
+    try:
+        with open(path) as stream:
+            netlist = stream.read()
+    except (OSError, UnicodeDecodeError) as error:
+        raise check.CheckError(f"cannot read {path}: {error}") from None
+    return _stress(netlist, ".option klu\n", corner, folder, step, timeout)
+
+
+def _stress(netlist, options, corner, folder, step=None, timeout=1800):
     with open(STRESS_BENCH) as stream:
         body = stream.read()
-    netlist = schematic(design).text()
-    spice.run(body, netlist, replace(corner, vdd=STRESS_VTEG), keep=folder)
     devices = check.flatten(netlist, "xcp5", "xdut", BENCH_NETS.split(","))
+    parameters = {} if step is None else {"step": step}
+    spice.run(body, options + netlist, replace(corner, vdd=STRESS_VTEG), parameters, timeout=timeout, keep=folder)
     return check.check(devices, check.read_raw(os.path.join(folder, "stress.raw")), STRESS_SINCE)
 
 
@@ -171,6 +186,8 @@ def main(argv=None):
     parser.add_argument("--condition", choices=list(CONDITIONS), default="vout5")
     parser.add_argument("--workers", type=int, default=2)
     parser.add_argument("-o", "--output", default=TABLE)
+    parser.add_argument("--extracted", help="stress: the pump's extracted netlist, run in place of the schematic")
+    parser.add_argument("--step", type=float, help="stress: the bench's maximum time step, s")
     options = parser.parse_args(argv)
     gain, need = CONDITIONS[options.condition]
     corners = spice.corners()
@@ -180,7 +197,10 @@ def main(argv=None):
         folder = os.path.join("build", "stress")
 
         def one(name):
-            return name, stress(design, spice.corner(name), os.path.join(folder, name))
+            if options.extracted:
+                return name, stress_extracted(options.extracted, spice.corner(name),
+                                              os.path.join(folder, "extracted", name), options.step)
+            return name, stress(design, spice.corner(name), os.path.join(folder, name), options.step)
 
         failed = False
         with ThreadPoolExecutor(options.workers) as pool:
