@@ -203,12 +203,16 @@ def main(argv=None):
             return name, stress(design, spice.corner(name), os.path.join(folder, name), options.step)
 
         failed = False
-        with ThreadPoolExecutor(options.workers) as pool:
-            for name, report in pool.map(one, names):
-                print(f"corner {name}")
-                for line in report.lines():
-                    print(f"  {line}")
-                failed = failed or not report.passed
+        try:
+            with ThreadPoolExecutor(options.workers) as pool:
+                for name, report in pool.map(one, names):
+                    print(f"corner {name}")
+                    for line in report.lines():
+                        print(f"  {line}")
+                    failed = failed or not report.passed
+        except (check.CheckError, spice.SimulationError) as error:
+            print(f"{parser.prog} stress: {error}", file=sys.stderr)
+            return 2
         return 1 if failed else 0
     if options.what == "fit":
         design = designs.DESIGNS[options.design]()
