@@ -11,6 +11,7 @@ from gaulay.model import study
 from conftest import CASES
 
 EXTRACT_TIMEOUT = 600
+STRESS_TIMEOUT = 3600
 
 
 @pytest.fixture(scope="module")
@@ -28,15 +29,23 @@ def extracted():
 
 
 @pytest.fixture(scope="module")
-def report(extracted, tmp_path_factory):
-    folder = str(tmp_path_factory.mktemp("stress"))
-    return study.stress_extracted(extracted, spice.corner("ss_cold"), folder)
+def folder(tmp_path_factory):
+    return tmp_path_factory.mktemp("stress")
+
+
+@pytest.fixture(scope="module")
+def report(extracted, folder):
+    return study.stress_extracted(extracted, spice.corner("ss_cold"), str(folder), timeout=STRESS_TIMEOUT)
 
 
 def test_extraction_holds_wire_resistance(extracted):
     with open(extracted) as stream:
         elements = [line[0].lower() for line in stream if line[:1].isalpha()]
     assert elements.count("r") > 0 and elements.count("c") > 0
+
+
+def test_extraction_runs_with_klu(report, folder):
+    assert "Using KLU as Direct Linear Solver" in (folder / "run.log").read_text()
 
 
 def test_no_device_over_its_rating_at_0_3_v(report):
@@ -48,8 +57,9 @@ def test_no_native_junction_forward_biased(report):
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss: the trim from tap 3 to tap 5 pulls v5 down to vout, and the "
-                                        "stage-5 transfer switches forward-bias their source junctions into the "
-                                        "well at v5 by about 0.66 V at ss_cold")
+                                        "stage-5 transfer switches of the extracted pump forward-bias their "
+                                        "junctions into the well at v5 by 0.655 V at ss_cold in a run at a 0.8 ns "
+                                        "step, limit 0.1 V")
 def test_no_pmos_junction_forward_biased_over_both_trims(report):
     assert report.worst_junction("p").forward <= 0.1
 
