@@ -11,7 +11,7 @@ from gaulay.model import study
 from conftest import CASES
 
 EXTRACT_TIMEOUT = 600
-STRESS_TIMEOUT = 3600
+STRESS_TIMEOUT = 5400
 
 
 @pytest.fixture(scope="module")

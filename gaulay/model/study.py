@@ -151,6 +151,9 @@ STRESS_VTEG = 0.3
 STRESS_SINCE = 5e-6
 BENCH_NETS = "vin,clk1,clk2,s3,s4,s5,s3_b,s4_b,s5_b,vout,v5,0"
 STRESS_TIMEOUT = 3600
+# the extraction at 0.8 ns read every worst figure within 7.1 mV of the bench's 0.4 ns at
+# ss_cold, in half the time
+STRESS_EXTRACTED_STEP = 0.8e-9
 
 
 def stress(design, corner, folder, step=None):
@@ -158,7 +161,7 @@ def stress(design, corner, folder, step=None):
     return _stress(schematic(design).text(), "", corner, folder, step)
 
 
-def stress_extracted(path, corner, folder, step=None, timeout=STRESS_TIMEOUT):
+def stress_extracted(path, corner, folder, step=STRESS_EXTRACTED_STEP, timeout=STRESS_TIMEOUT):
     """The same check on the pump's extracted netlist at path, simulated with KLU."""
     try:
         with open(path) as stream:
@@ -187,7 +190,7 @@ def main(argv=None):
     parser.add_argument("--workers", type=int, default=2)
     parser.add_argument("-o", "--output", default=TABLE)
     parser.add_argument("--extracted", help="stress: the pump's extracted netlist, run in place of the schematic")
-    parser.add_argument("--step", type=float, help="stress: the bench's maximum time step, s")
+    parser.add_argument("--step", type=float, help="stress: the bench's maximum time step, s; 0.8e-9 with --extracted")
     options = parser.parse_args(argv)
     gain, need = CONDITIONS[options.condition]
     corners = spice.corners()
@@ -199,7 +202,8 @@ def main(argv=None):
         def one(name):
             if options.extracted:
                 return name, stress_extracted(options.extracted, spice.corner(name),
-                                              os.path.join(folder, "extracted", name), options.step)
+                                              os.path.join(folder, "extracted", name),
+                                              options.step or STRESS_EXTRACTED_STEP)
             return name, stress(design, spice.corner(name), os.path.join(folder, name), options.step)
 
         failed = False

@@ -104,13 +104,13 @@ The last two change the design, so their outputs are committed with the sizes th
 
 ## Device stress check
 
-The stress check reads a netlist written by gaulay and the ngspice ASCII raw file of a tran run of a bench that instantiates it. The bench writes the raw file with `set filetype=ascii` and `write FILE` followed by the node voltages that the devices need.
+The stress check reads a netlist, written by gaulay or extracted by `signoff extract`, and the ngspice ASCII raw file of a tran run of a bench that instantiates it. The bench writes the raw file with `set filetype=ascii` and `write FILE` followed by the node voltages that the devices need.
 
     python -m gaulay.checks.stress NETLIST TOP INSTANCE RAW [--nets NETS] [--since SECONDS]
 
 | argument | meaning |
 |---|---|
-| `NETLIST` | netlist file written by gaulay's netlist writer |
+| `NETLIST` | netlist file written by gaulay's netlist writer, or an extraction |
 | `TOP` | the subcircuit that the bench instantiates |
 | `INSTANCE` | the bench's instance name of `TOP`, such as `xdut` |
 | `RAW` | the ASCII raw file of the tran run |
@@ -126,6 +126,31 @@ Without `--nets`, each port of `TOP` is taken to be on a bench net of the same n
 | `junction_forward_nmos` | largest V(body) − V(diffusion) of any NMOS | 0.3 V |
 
 A polarity without devices has no junction line. The last line is `stress_check = pass` or `stress_check = fail`, and each violation is written to standard error. The exit status is 0 on a pass and 1 on a violation. A netlist line the check cannot read, an undefined subcircuit, a wrong net count, a model missing from `gaulay.tech.MOS`, a raw file that is missing, truncated or garbled, a node voltage that a device needs and the raw file lacks, and a value that is not finite each stop the check with exit status 2.
+
+### Extracted netlists
+
+An extraction with wire resistance splits each net into pieces named `NET__PIECE`, joined to the net's own node `NET` by R lines, and adds C lines. The check reads R and C lines of the form name, two nodes and a positive value, and stops with exit status 2 on one it cannot read. It judges a device terminal on a piece at the node of the piece's net, so the bench saves the same nodes as for the schematic. A piece that no chain of resistors joins to its net stops the check. In the extracted pump the devices touch 446 pieces. The raw file of one stress run at ff_hot, with its 35 nodes, holds 71 MB of text, and with every piece it would hold about 950 MB.
+
+Judging at the net's node leaves out the IR drop along the wiring between a terminal and that node. In the extraction of the layout at commit f8e43a1, the resistance from a net's node to the farthest piece that a source, drain or body touches is 104 to 253 Ω. A run of the stress bench at ff_hot on that extraction, which saved all 446 pieces next to the nets' nodes in a binary raw file, put up to 0.69 mA into vout's 20 pF at the trim back to tap 3 and up to 0.51 mA through a flying capacitor's top plate, so resistance times current bounds the drop at about 0.17 V. In the same run the largest difference between a piece and its net's node was 29 mV, on vout at the trim back. At the nets' nodes the worst PMOS junction read 11 mV higher and the least rating margin 8 mV lower than at the devices' own pieces, so there the nets' nodes gave the worse figures, which the table below lists.
+
+### The pump's stress run
+
+`benches/stress.sp` holds VTEG at 0.3 V and trims from tap 3 to tap 5 and back, with stages above the tap unloaded. The check judges the run from 5 µs on.
+
+| command | what it runs |
+|---|---|
+| `python -m gaulay.model.study stress` | the schematic of `--design` at nine corners, or at `--corners` |
+| `python -m gaulay.model.study stress --extracted build/extracted/xcp5.spice` | the extraction that `signoff extract signoff/xcp5.toml xcp5` writes, with KLU, in `build/stress/extracted/CORNER` |
+
+`--step` replaces the maximum time step, which is the bench's 0.4 ns on the schematic and 0.8 ns on the extraction. `tests/test_stress_run.py` extracts the pump with `signoff extract` and runs the check on the extraction at ss_cold, where the trim from tap 3 to tap 5 forward-biases the stage-5 transfer switches' junctions past 0.1 V. That test is a listed miss. The runs of the extraction of commit f8e43a1's layout, each on one core of a shared 8-core machine, gave these figures:
+
+| corner | step | CPU seconds | `junction_forward_pmos` | `stress_volts_margin` |
+|---|---|---|---|---|
+| ff_hot | 0.4 ns | 1,182 | 0.438 V | 0.766 V |
+| ss_cold | 0.8 ns | 3,131 | 0.655 V | 0.359 V |
+| ss_cold | 0.4 ns | 6,613 | 0.657 V | 0.366 V |
+
+The two steps at ss_cold agree within 7.1 mV in every worst figure, and the NMOS one within 1.3 mV, which is why the extraction runs at 0.8 ns. In each run the worst junction is a finger of a stage-5 transfer switch at the trim to tap 5, and no NMOS junction is forward-biased. The worst margin is a finger of a stage-3 transfer switch at ff_hot and of a stage-5 charge switch at ss_cold.
 
 ## Branch-balance check
 
