@@ -61,11 +61,12 @@ def test_schematic_is_the_chosen_design(typed):
         assert stream.read() == schematic(boost_input()).text()
 
 
-def test_ports_nodes_and_plates_are_labelled(typed):
+def test_ports_nodes_plates_and_boost_nodes_are_labelled(typed):
     labels = {label.text for label in gdstk.read_gds(typed + ".gds").top_level()[0].labels}
     nodes = {f"v{index}" for index in range(1, 5)}
     plates = {f"{branch}{index}" for branch in "ab" for index in range(1, 6)}
-    assert labels == set(PORTS) | nodes | plates
+    boosts = {f"g{branch}{index}" for branch in "ab" for index in range(1, 6)}
+    assert labels == set(PORTS) | nodes | plates | boosts
 
 
 def test_bounding_box_is_within_the_area_row(typed):

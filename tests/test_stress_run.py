@@ -11,7 +11,7 @@ from gaulay.model import study
 from conftest import CASES
 
 EXTRACT_TIMEOUT = 600
-STRESS_TIMEOUT = 5400
+STRESS_TIMEOUT = 1200
 
 
 @pytest.fixture(scope="module")

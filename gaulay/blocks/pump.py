@@ -452,6 +452,9 @@ def xcp(stages=(3, 4, 5), cfly=5e-12, name=None):
     labels = [Pin(node(index), "met2", parts[index][1]["vin"].box) for index in range(1, length)]
     labels += [Pin(f"a{index}", "met4", parts[index - 1][1]["a"].box) for index in range(1, length + 1)]
     labels += [Pin(f"b{index}", "met4", parts[index - 1][1]["b"].box) for index in range(1, length + 1)]
+    # the boost nodes too, which the benches' .ic reaches by name only where they are labelled
+    labels += [Pin(f"g{branch}{index}", "met2", parts[index - 1][1][f"pgate_{branch}"].box)
+               for index in range(1, length + 1) for branch in "ab"]
     drawn = finish(cell, ports + labels, circuit)
     drawn.parts = {"array": array_box, **{f"stage{index}": box for index, (_, _, box) in enumerate(parts, start=1)},
                    **{f"tap{index}": box for index, box in taps_box}}

@@ -150,7 +150,7 @@ STRESS_VTEG = 0.3
 # the bench's first 5 us settle from set start values, which are no operating condition
 STRESS_SINCE = 5e-6
 BENCH_NETS = "vin,clk1,clk2,s3,s4,s5,s3_b,s4_b,s5_b,vout,v5,0"
-STRESS_TIMEOUT = 3600
+STRESS_TIMEOUT = 1800
 # the extraction at 0.8 ns read every worst figure within 7.1 mV of the bench's 0.4 ns at
 # ss_cold, in half the time
 STRESS_EXTRACTED_STEP = 0.8e-9
@@ -162,13 +162,17 @@ def stress(design, corner, folder, step=None):
 
 
 def stress_extracted(path, corner, folder, step=STRESS_EXTRACTED_STEP, timeout=STRESS_TIMEOUT):
-    """The same check on the pump's extracted netlist at path, simulated with KLU."""
+    """The same check on the pump's extracted netlist at path, simulated with KLU.
+
+    Every node gets a shunt of 1e12 ohm, as in the sign-off: without it KLU stalls on
+    the extraction's gigaohm resistors.
+    """
     try:
         with open(path) as stream:
             netlist = stream.read()
     except (OSError, UnicodeDecodeError) as error:
         raise check.CheckError(f"cannot read {path}: {error}") from None
-    return _stress(netlist, ".option klu\n", corner, folder, step, timeout)
+    return _stress(netlist, ".option klu rshunt=1e12\n", corner, folder, step, timeout)
 
 
 def _stress(netlist, options, corner, folder, step=None, timeout=1800):
