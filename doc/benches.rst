@@ -42,7 +42,9 @@ A short run reads a transient, so every steady-state bench runs in chunks of
 2 µs and stops only when the tail estimator judges its output converged. The
 estimator is ``benches/tail.inc``, a file of ngspice control lines that each
 bench includes after every new sample. A sample is the output averaged over
-its last 100 ns, ten clock periods.
+its last 100 ns, ten clock periods. The first sample is taken over a run's
+first 100 ns and the later ones 2 µs apart, so a run that starts at its level
+meets the estimator's four samples at 6.1 µs.
 
 .. list-table::
    :header-rows: 1
@@ -244,8 +246,10 @@ Results
 -------
 
 The figures below come from ``signoff run signoff/xcp5.toml`` on the sources
-of commit b66c7ef, which simulates the schematic while the whole pump has no
-layout. Each row is met at every corner.
+of commit b66c7ef, which simulated the schematic at a 0.4 ns step while the
+whole pump had no layout. Each row was met at every corner. The sign-off now
+runs the benches on the pump's rc extraction, and the page xcp5 gives those
+figures.
 
 .. list-table::
    :header-rows: 1
@@ -396,10 +400,11 @@ Stand-in pumps of a few behavioural sources test what the benches measure.
        switch of stage 5 alone to nfet_01v8 in the schematic and in the
        drawn stage
 
-The same files run each bench on the pump at tt, once at the bench's step and
-once at half of it. Every level agreed within 0.22 mV, against the 2 mV that
-the half-step rerun allows, in ``python -m gaulay.checks.timestep`` runs of
-the three benches at b66c7ef.
+The same files run each bench on the pump's schematic at tt, once at the
+bench's 0.8 ns step and once at 0.4 ns, and require every level to agree
+within 2 mV. At the earlier step of 0.4 ns, against 0.2 ns, the steps, settle
+and start-up levels agreed within 0.22 mV in ``python -m gaulay.checks.timestep``
+runs at b66c7ef. The page xcp5 gives the same comparison on the extraction.
 
 .. list-table::
    :header-rows: 1

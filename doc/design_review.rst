@@ -52,7 +52,9 @@ Findings of the plan
        budget.
      - Open in part. The README, section Setting up a fresh machine, gives
        the measured minutes of CI on 2 cores with the run that made them. The
-       faults of the primitives are built and run. The pump's are not built.
+       faults of the primitives and the pump's four are built and run in CI.
+       The fault on spec:vout5 reruns that row at nine corners on its
+       extraction. The calibration fault is not built.
    * - R5
      - medium
      - A bench built to the plan's figure names leaves binding rows without
@@ -70,7 +72,8 @@ Findings of the plan
        fails one at 51 µs. The sign-off run at b66c7ef reads at most 5.05 µs
        at ss_cold. The finding's 14 µs fall does not occur in this pump: it
        takes the output's charge at the trim to tap 3, and t_down is 4.56 µs
-       at ss_cold. The extracted netlist is not run yet.
+       at ss_cold. On the extracted pump, in the CI run of 4a25bf5, the worst
+       t_settle was 5.68 µs at ss_cold.
    * - R7
      - high
      - A bench started 0.6 V high reads 0.22 V high after 2 µs.
@@ -80,13 +83,15 @@ Findings of the plan
    * - R8
      - high
      - A pfet_01v8_lvt tap gate sees 2.0 V from gate to source at tap 3.
-     - Closed for the schematic. The tap gates are 10 µm of nfet_03v3_nvt and
-       pfet_g5v0d10v5. ``gaulay.checks.stress`` runs in ``tests/test_stress_run.py``
-       at VTEG 0.3 V with stages 4 and 5 unloaded and both trims at ss
-       −20 °C, and ``python -m gaulay.model.study stress`` ran it at nine
-       corners: no device exceeds its rating, the least margin being 0.29 V
-       on a stage-5 native switch. The load bench at tap 3 runs at ss −20 °C in every sign-off.
-       The extracted netlist is not checked yet.
+     - Closed. The tap gates are 10 µm of nfet_03v3_nvt and pfet_g5v0d10v5.
+       ``tests/test_stress_run.py`` runs ``gaulay.checks.stress`` on the
+       pump's rc extraction at VTEG 0.3 V with stages 4 and 5 unloaded and
+       both trims at ss −20 °C. On the extraction of commit 3d765fe no device
+       exceeded its rating, the least margin being 0.37 V at ss −20 °C and
+       0.78 V at ff 85 °C (README, section Device stress check). On the
+       schematic, ``python -m gaulay.model.study stress`` found 0.29 V at
+       nine corners. The load bench at tap 3 runs at ss −20 °C in every
+       sign-off.
    * - R9
      - medium
      - PMOS wells tied to the stage input forward-bias their junction past
@@ -96,8 +101,11 @@ Findings of the plan
        ``python -m gaulay.model.study stress``, flags the trim from tap 3
        to tap 5, where the stage-5 transfer switches forward-bias their
        junctions by up to 0.66 V, and 0.12 V in steady state at ff 85 °C and
-       VTEG 0.3 V. ``tests/test_stress_run.py`` keeps the trim case as a
-       listed miss.
+       VTEG 0.3 V. On the rc extraction of commit 3d765fe the trim reads
+       0.658 V at ss −20 °C and 0.447 V at ff 85 °C, and runs of an earlier
+       layout found the tap-4 gate's pfet_g5v0d10v5 junctions at 0.23 V and
+       0.13 V at the trim edges. ``tests/test_stress_run.py`` keeps the trim
+       case on the extraction as a listed miss.
    * - R10
      - medium
      - A dead nfet_01v8 branch costs only tens of millivolts, so vout5 alone
@@ -114,19 +122,19 @@ Findings of the plan
    * - R11
      - high
      - Bench processes and the fault phase exceed 60 minutes on 2 cores.
-     - Open in part. The README gives the measured minutes of CI on 2 cores.
-       One tt load run of 8 µs took 14.3 s of one core, models loaded, in
-       ``signoff sim signoff/xcp5.toml load --schematic --corner tt
-       --samples 0 --at stages=5`` while other work shared the machine. The
-       pump's faults are not built.
+     - Open in part. The README gives the measured minutes of CI on 2 cores,
+       with the rc-extracted pump's benches, the faults of the pump and of the
+       primitives, and the tests running beside the sign-off. The calib bench
+       and its fault are not built.
    * - R12
      - high
      - Coarse time steps read high.
-     - Open in part. ``gaulay.checks.timestep`` reruns the tt point of the
-       load, steps, settle and start-up benches at half their 0.4 ns step,
-       and the tests of each bench require agreement within 2 mV. The
-       steps, settle and start-up levels agreed within 0.22 mV at b66c7ef.
-       The calib bench is not built.
+     - Open in part. Every bench runs at 0.8 ns. ``gaulay.checks.timestep``
+       reruns the tt point of the load, steps, settle and start-up benches
+       on the schematic at 0.4 ns, and the tests of each bench require
+       agreement within 2 mV. On the rc extraction at tt the 0.4 ns runs
+       agreed within 1.0 mV in every level (page xcp5, section Simulation
+       cost). The calib bench is not built.
    * - R13
      - high
      - An unboosted pfet_01v8_lvt transfer switch passes 0.81 µA at
@@ -202,11 +210,12 @@ Findings of the plan
      - high
      - Settle and calib runs break the CI budget.
      - Open in part. The settle bench runs 5 → 3 → 5 in one process per
-       corner and ends each direction once converged. The README, section
-       Setting up a fresh machine, gives the minutes of CI on 2 cores and of
-       each of the load, steps, settle and start-up benches within it.
-       The calib bench is not built, and the extracted netlist's slowdown
-       waits for the whole pump's layout.
+       corner and ends each direction once converged. The rc-extracted pump
+       costs 9.4 times the schematic at the same step, and the sign-off now
+       runs every bench on it. KLU, a 0.8 ns step, fingers of up to 10 µm,
+       a first sample over a run's first 100 ns and the tests beside the
+       sign-off bring CI to the minutes that the README gives. The calib
+       bench is not built, and with it the budget has no room to spare.
    * - R21
      - high
      - One nfet_01v8 charge switch leaves vout5 at 1.273 V or more, so a

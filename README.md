@@ -154,15 +154,14 @@ Judging at the net's node leaves out the IR drop along the wiring between a term
 | `python -m gaulay.model.study stress` | the schematic of `--design` at nine corners, or at `--corners` |
 | `python -m gaulay.model.study stress --extracted build/extracted/xcp5.spice` | the extraction that `signoff extract signoff/xcp5.toml xcp5` writes, with KLU, in `build/stress/extracted/CORNER` |
 
-`--step` replaces the maximum time step, which is the bench's 0.4 ns on the schematic and 0.8 ns on the extraction. `tests/test_stress_run.py` extracts the pump with `signoff extract` and runs the check on the extraction at ss_cold, where the trim from tap 3 to tap 5 forward-biases the stage-5 transfer switches' junctions past 0.1 V. That test is a listed miss. The runs of the extraction of commit f8e43a1's layout, each on one core of a shared 8-core machine, gave these figures:
+`--step` replaces the maximum time step, which is the bench's 0.4 ns on the schematic and 0.8 ns on the extraction. The extraction is simulated with KLU and shunts of 1e12 Ω, as in the sign-off, because without the shunts KLU crawled through these runs for up to 110 CPU minutes. `tests/test_stress_run.py` extracts the pump with `signoff extract` and runs the check on the extraction at ss_cold, where the trim from tap 3 to tap 5 forward-biases the stage-5 transfer switches' junctions past 0.1 V. That test is a listed miss. Runs of the extraction of commit 3d765fe's layout at 0.8 ns gave these figures, in about 3.5 minutes each with two sharing the machine:
 
-| corner | step | CPU seconds | `junction_forward_pmos` | `stress_volts_margin` |
-|---|---|---|---|---|
-| ff_hot | 0.4 ns | 1,182 | 0.438 V | 0.766 V |
-| ss_cold | 0.8 ns | 3,131 | 0.655 V | 0.359 V |
-| ss_cold | 0.4 ns | 6,613 | 0.657 V | 0.366 V |
+| corner | `junction_forward_pmos` | `stress_volts_margin` | `junction_forward_nmos` |
+|---|---|---|---|
+| ss_cold | 0.658 V | 0.368 V | −0.211 V |
+| ff_hot | 0.447 V | 0.776 V | −0.212 V |
 
-The two steps at ss_cold agree within 7.1 mV in every worst figure, and the NMOS one within 1.3 mV, which is why the extraction runs at 0.8 ns. In each run the worst junction is a finger of a stage-5 transfer switch at the trim to tap 5, and no NMOS junction is forward-biased. The worst margin is a finger of a stage-3 transfer switch at ff_hot and of a stage-5 charge switch at ss_cold.
+In both runs the worst junction is a finger of a stage-5 transfer switch, 10 ns after the trim to tap 5, and no NMOS junction is forward-biased. On the extraction of commit f8e43a1's layout, without shunts, ss_cold at 0.8 ns and at 0.4 ns agreed within 7.1 mV in every worst figure, which is why the extraction runs at 0.8 ns. Those runs also found the pfet_g5v0d10v5 junctions of the tap-4 gate forward-biased at the trim edges, by 0.23 V at ss_cold and 0.13 V at ff_hot.
 
 ## Branch-balance check
 
