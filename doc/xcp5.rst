@@ -154,9 +154,9 @@ Sign-off
 design's schematic and ``parasitics = "rc"``, and simulates every netlist
 with ngspice's KLU solver through ``[spice] options``. The layout is clean in
 both DRC decks, and LVS matches its 56 devices and 12 ports. Magic's
-extraction with wire resistance gives 118 devices, one for each MOS finger and
-MIM unit, 1,951 resistors, 696 capacitors and 1,899 fF of wiring on 543
-nodes. Every bench then runs on that netlist at the nine corners, the load
+extraction with wire resistance of the layout of commit 3d765fe gives 118
+devices, one for each MOS finger and MIM unit, 1,970 resistors, 648
+capacitors and 1,899 fF of wiring on 552 nodes. Every bench then runs on that netlist at the nine corners, the load
 rows' mismatch samples too.
 
 .. list-table:: Planted faults
@@ -230,11 +230,12 @@ sharing the machine:
 KLU gave the same figures as the default solver to the last printed digit,
 and the extracted netlist costs 9.4 times the schematic at the same step. The
 sign-off therefore runs every bench at 0.8 ns, and the pump is drawn with
-fingers of up to 10 µm. Drawn so, one run took 46 s, of which ngspice's own
-count gave 10,018 time points, 39,801 Newton iterations, 13.8 s evaluating
-the devices and 21.0 s factoring the matrix. The resistors of a net join its
-pieces densely, 482 of them among the 68 nodes of vss and about 200 among the
-40 nodes of each of v1 to v4, which makes the matrix costly to factor.
+fingers of up to 10 µm. Drawn so, at commit 3d765fe, a tt load run that
+stopped at 6.1 µs took 38.7 s, of which ngspice's own count gave 7,643 time
+points, 29,934 Newton iterations, 13.4 s evaluating the devices and 19.3 s
+factoring the matrix. The resistors of a net join its pieces densely, 482 of
+them among the 68 nodes of vss and 200 to 224 among the 37 to 42 nodes of
+each of v1 to v4, which makes the matrix costly to factor.
 
 Each bench's 0.8 ns step was confirmed on the extracted netlist at tt against
 a run at 0.4 ns: the load level agreed within 1.0 mV, the start-up level
