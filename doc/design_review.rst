@@ -118,7 +118,9 @@ Findings of the plan
        against the hand value of its ripple at f. The faults
        ``nfet_01v8_switch``, caught by ``make balance``, and
        ``nfet_01v8_stage``, caught by spec:vout5, are entries of
-       ``signoff/xcp5.toml``. CI_FAULTS
+       ``signoff/xcp5.toml``. In patched copies of commit e6a7e29, vout5 read
+       0.433 V at ff_hot with both switches swapped, and ``make balance`` read
+       3.25 at v3 with one.
    * - R11
      - high
      - Bench processes and the fault phase exceed 60 minutes on 2 cores.
@@ -223,7 +225,9 @@ Findings of the plan
      - Closed. The fault ``nfet_01v8_stage`` swaps both charge switches of
        stage 5 and expects spec:vout5 to fail, and ``nfet_01v8_switch`` swaps
        the one of branch b and expects the branch-balance check to fail, in
-       the schematic and the layout alike. CI_R21
+       the schematic and the layout alike. In patched copies of commit
+       e6a7e29 the first read vout5 at 0.433 V at ff_hot and 0.450 V at tt, and
+       the second failed ``make balance`` with 3.25 at v3.
    * - R22
      - high
      - The trim from tap 3 to tap 5 forward-biases the stage-5 transfer

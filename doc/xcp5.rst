@@ -249,3 +249,34 @@ deck went on past 10 µs with the default solver, with E sources in place of
 its B sources, or with shunts, and ran to its end with shunts. The sign-off
 therefore shunts every node with 1e12 Ω, which left the tt load figures as
 they were to the last digit.
+
+Rows after extraction
+---------------------
+
+The figures below come from the CI run of commit 4a25bf5, whose ``signoff run
+signoff/xcp5.toml`` simulated the rc extraction at nine corners, before the
+first sample moved to a run's first 100 ns and the settle bench waited for the
+drift limit. Ripple and load drift are the worst of 3, 4 and 5 stages.
+
+.. csv-table:: Load rows of the extracted pump, 10 uA and 20 pF
+   :header: "corner", "vout5 (V)", "ripple (mV)", "load drift (mV)", "efficiency (%)"
+
+   tt, "1.568", "1.90", "0.02", "42.2"
+   tt_cold, "1.626", "1.72", "0.18", "62.7"
+   tt_hot, "1.421", "2.42", "0.39", "23.0"
+   ss_cold, "1.502", "1.11", "0.65", "69.4"
+   ss_room, "1.573", "1.24", "0.63", "61.1"
+   ss_hot, "1.506", "1.71", "0.04", "38.9"
+   ff_cold, "1.611", "2.30", "0.26", "41.4"
+   ff_room, "1.480", "2.73", "0.50", "24.6"
+   ff_hot, "1.282", "3.15", "0.07", "12.6"
+
+vout5 is met at every corner, least at ff_hot, where the topology study's
+schematic read 1.335 V. In the 40 mismatch samples at tt vout5 was at least
+1.567 V, the ripple at most 1.95 mV and the drift at most 0.02 mV. The stretch
+row efficiency misses its 35 % at ff_hot, ff_room and tt_hot, the same corners
+as on the schematic (finding C1 of the design review). In the same run d54 was
+at least 0.243 V and d43 at least 0.240 V, both at ff_hot, t_settle at most
+5.68 µs at ss_cold, and the start-up level at least 1.117 V at ff_hot. The
+settle drift read 1.20 mV at ss_cold, over its 1 mV, which led to the settle
+bench's change. Run again with it, at ss_cold, the settle drift read 0.82 mV.

@@ -8,17 +8,19 @@ Two commands, run from a clone of the repository, do everything. Each creates th
 
 | command | what it does | minutes on 2 cores |
 |---|---|---|
-| `make signoff` | builds the primitives, the stage cells and the pump's schematics into `build/` and signs them off with `signoff/xcp5.toml` and `signoff/prims.toml` | 19.9 |
-| `make test` | builds the same, runs the tests, the ring and common-centroid checks and the sign-off, and prints the open items of `signoff/pending` | 28.3, run by `.ci/run` |
+| `make signoff` | builds the primitives, the stage cells, the pump and its schematics into `build/` and signs them off with `signoff/xcp5.toml` and `signoff/prims.toml` | not measured since the pump's extraction |
+| `make test` | builds the same, runs the tests, the ring and common-centroid checks and both sign-offs side by side, and prints the open items of `signoff/pending` | 62.4, run by `.ci/run` |
 
-CI runs `.ci/run`, which installs what is missing and calls `make test` with an empty home folder. The minutes are wall time of both commands on fresh clones of commit 5ee5dac on 2026-12-21, each pinned with `taskset` to two cores of an 8-core machine while the other ran on two more, with an empty environment and the Python environment built from nothing. Of the 28.3 minutes, pytest took 8.6, the pump's spec check 14.5 and the primitives' faults check 2.6. Within the spec check, the pump's benches took these minutes of one core, summed over their runs from the file times of each run's folder:
+CI runs `.ci/run`, which installs what is missing and calls `make test` with an empty home folder. The minutes are wall time of `.ci/run` on a fresh clone of commit 4a25bf5 on 2026-12-21, pinned with `taskset` to two cores of an 8-core machine while other work ran on the other six, with an empty environment and the Python environment built from nothing. That is over the hour that CI allows. Two of the pump's four faults stopped early in that run, so a run whose faults all simulate takes some minutes more. The CI service has run this project faster than this machine measured: it took 15.1 minutes for commit 965b4a0, which this machine measured at 26.1. In the run of 4a25bf5 the builds took about 5 minutes, pytest 14.8 and the pump's spec check 60.5, the last two beside each other and beside the primitives' sign-off. Within the spec check, the pump's benches took these minutes, summed over their runs from the file times of each run's folder, while their runs shared the two cores with the tests:
 
-| bench | runs | minutes of one core |
+| bench | runs | minutes |
 |---|---|---|
-| load | 27 corner points and 40 samples | 13.7 |
-| steps | 9 corners | 5.3 |
-| settle | 9 corners | 5.4 |
-| startup | 9 corners, of which ss_cold runs its whole 80 µs in 2.0 | 3.9 |
+| load | 27 corner points and 40 samples | 63.5 |
+| steps | 9 corners | 23.1 |
+| settle | 9 corners | 16.7 |
+| startup | 9 corners, of which ss_cold runs its whole 80 µs | 13.8 |
+
+The page xcp5, section Simulation cost, gives what the extraction costs and what was done to cut it.
 
 ## What the machine needs
 
