@@ -32,8 +32,10 @@ DEVICE_SIZES := nfet_01v8_w0p42_l0p15_f1 nfet_01v8_w10_l0p15_f4 nfet_01v8_w120_l
 	pfet_g5v0d10v5_w0p42_l0p5_f1 pfet_g5v0d10v5_w10_l0p5_f2 pfet_g5v0d10v5_w100_l20p2_f8
 BOUND_SIZES := bound_nfet_01v8_finger bound_pfet_01v8_two_fingers bound_nfet_03v3_nvt_24_fingers bound_pair \
 	bound_pair_long bound_mirror_row bound_tgate bound_capmim_units bound_capmim_large bound_stage_clamp
+PUMP_SIZES := pump_c1p pump_c2p5 pump_c10p pump_stages23 pump_stages45 pump_c20p pump_c4p6 pump_c4p625 \
+	pump_stages23_c1p
 PRIM_LAYOUTS := $(TYPED:%=build/%.gds) \
-	$(foreach cell,$(SIZES) $(STAGE_SIZES) $(DEVICE_SIZES) $(BOUND_SIZES),build/prims/$(cell).gds)
+	$(foreach cell,$(SIZES) $(STAGE_SIZES) $(DEVICE_SIZES) $(BOUND_SIZES) $(PUMP_SIZES),build/prims/$(cell).gds)
 CENTROID_PAIRS := build/pair build/pair_ptap_ring build/prims/pair_centroid_pfet_01v8 \
 	build/prims/pair_centroid_native_16 build/prims/pair_centroid_narrow build/prims/pair_centroid_nfet_01v8_lvt
 
@@ -74,7 +76,8 @@ drc lvs pex spec faults: stage schematics pump
 
 # the primitives: the commands as the users typed them, then the fixed list of sizes that
 # the sign-off judges, each under a name of its own, with the stage and each MOS device
-# drawn alone at sizes across what their generators accept
+# drawn alone at sizes across what their generators accept, and whole pumps across the
+# flying capacitances and stage lists that xcp() accepts
 build/prims.made: $(SOURCES) | $(BIN)/installed
 	rm -rf build/prims $(PRIM_LAYOUTS)
 	$(GAULAY) prim pair --dev nfet_03v3_nvt --w 20 --l 0.5 --fingers 8 --style cc -o build/pair.gds
@@ -156,6 +159,15 @@ build/prims.made: $(SOURCES) | $(BIN)/installed
 	$(GAULAY) prim capmim --c 0.25p --rows 10 --columns 10 --dummies 1 -o build/prims/bound_capmim_units
 	$(GAULAY) prim capmim --c 20p --dummies 3 -o build/prims/bound_capmim_large
 	$(GAULAY) cell xcp_stage --wclamp 20 --lclamp 20.2 --clamp vout --clamp-body well -o build/prims/bound_stage_clamp
+	$(BIN)/python -c "from gaulay.blocks import xcp; xcp(stages=(3, 4, 5), cfly=1e-12, name='pump_c1p').write('build/prims/pump_c1p')"
+	$(BIN)/python -c "from gaulay.blocks import xcp; xcp(stages=(3, 4, 5), cfly=2.5e-12, name='pump_c2p5').write('build/prims/pump_c2p5')"
+	$(BIN)/python -c "from gaulay.blocks import xcp; xcp(stages=(3, 4, 5), cfly=10e-12, name='pump_c10p').write('build/prims/pump_c10p')"
+	$(BIN)/python -c "from gaulay.blocks import xcp; xcp(stages=(2, 3), cfly=5e-12, name='pump_stages23').write('build/prims/pump_stages23')"
+	$(BIN)/python -c "from gaulay.blocks import xcp; xcp(stages=(4, 5), cfly=5e-12, name='pump_stages45').write('build/prims/pump_stages45')"
+	$(BIN)/python -c "from gaulay.blocks import xcp; xcp(stages=(3, 4, 5), cfly=20e-12, name='pump_c20p').write('build/prims/pump_c20p')"
+	$(BIN)/python -c "from gaulay.blocks import xcp; xcp(stages=(3, 4, 5), cfly=4.6e-12, name='pump_c4p6').write('build/prims/pump_c4p6')"
+	$(BIN)/python -c "from gaulay.blocks import xcp; xcp(stages=(3, 4, 5), cfly=4.625e-12, name='pump_c4p625').write('build/prims/pump_c4p625')"
+	$(BIN)/python -c "from gaulay.blocks import xcp; xcp(stages=(2, 3), cfly=1e-12, name='pump_stages23_c1p').write('build/prims/pump_stages23_c1p')"
 	touch $@
 
 prims: build/prims.made

@@ -1,9 +1,12 @@
 import argparse
+import os
 
+import gdstk
 import klayout.db as db
 import klayout.lay as lay
 
 from gaulay.blocks import xcp
+from gaulay.errors import InputError
 
 # drawn layers shown, with their fill colours
 SHOWN = {
@@ -73,8 +76,24 @@ def main(argv=None):
     parser.add_argument("gds", nargs="?", default="build/xcp5.gds")
     parser.add_argument("-o", "--output", default="doc/xcp5_floorplan.png")
     parser.add_argument("--width", type=int, default=900)
+    parser.add_argument("--stages", default="3,4,5", help="stages of the call that drew the GDS, default 3,4,5")
+    parser.add_argument("--cfly", default="5p", help="cfly of the call that drew the GDS, default 5p")
     options = parser.parse_args(argv)
-    drawn = xcp(stages=(3, 4, 5), cfly=5e-12)
+    try:
+        stages = tuple(int(stage) for stage in options.stages.split(","))
+    except ValueError:
+        parser.error(f"argument --stages: {options.stages!r} is not a list of stage counts")
+    try:
+        drawn = xcp(stages=stages, cfly=options.cfly)
+    except InputError as error:
+        parser.error(str(error))
+    if not os.path.isfile(options.gds):
+        parser.error(f"{options.gds} is not a file")
+    # the parts come from the call, so a GDS that another call drew is refused by its outline
+    (x0, y0), (x1, y1) = gdstk.read_gds(options.gds).top_level()[0].bounding_box()
+    if max(abs(a - b) for a, b in zip((x0, y0, x1, y1), (drawn.extent.x0, drawn.extent.y0, drawn.extent.x1,
+                                                          drawn.extent.y1))) > 1e-3:
+        parser.error(f"{options.gds} is not the pump that xcp(stages={stages}, cfly={options.cfly!r}) draws")
     render(options.gds, drawn, options.output, options.width)
     for part, area in area_by_part(drawn).items():
         print(f"{part} = {area:.0f} um2")

@@ -102,6 +102,54 @@ def test_every_dummy_is_tied():
         assert ties, dummy
 
 
+def test_pitch_spreads_columns_with_fillers_between():
+    drawn = capmim(c="1p", rows=2, columns=3, dummy_width=1.2, bottom="rows", pitch=30)
+    plates = shapes(drawn, "capm")
+    side = 22.195
+    actives = sorted((plate for plate in plates if plate.width == plate.height == side), key=lambda plate: (plate.y0, plate.x0))
+    fillers = [plate for plate in plates if plate.width == 4.845 and plate.height == side]
+    assert len(plates) == 6 + 4 + 18
+    assert len(actives) == 6 and len(fillers) == 4
+    assert [round(actives[index + 1].x0 - actives[index].x0, 3) for index in (0, 1, 3, 4)] == [30.0] * 4
+    for unit in actives:
+        beside = [other for other in plates if other is not unit and overlaps(other, unit.grow(UNIT_SPACE + 0.01))]
+        for gap in (unit.x0 - max((other.x1 for other in beside if other.x1 <= unit.x0), default=-1e9),
+                    min((other.x0 for other in beside if other.x0 >= unit.x1), default=1e9) - unit.x1,
+                    unit.y0 - max((other.y1 for other in beside if other.y1 <= unit.y0), default=-1e9),
+                    min((other.y0 for other in beside if other.y0 >= unit.y1), default=1e9) - unit.y1):
+            assert round(gap, 3) == UNIT_SPACE
+
+
+def test_fillers_are_tied_to_their_rows_bottom_plate():
+    drawn = capmim(c="1p", rows=2, columns=3, dummy_width=1.2, bottom="rows", pitch=30)
+    fillers = [plate for plate in shapes(drawn, "capm") if plate.width == 4.845 and plate.height == 22.195]
+    assert len(fillers) == 4
+    cuts = shapes(drawn, "via3")
+    plates = shapes(drawn, "capm")
+    outside = [cut for cut in cuts if not any(inside(cut, plate) for plate in plates)]
+    pins = {pin.name: pin.box for pin in drawn.pins}
+    rows = [max((box for box in shapes(drawn, "met3") if inside(pins[name], box)), key=lambda box: box.width)
+            for name in ("bottom1", "bottom2")]
+    for filler in fillers:
+        row = next(box for box in rows if inside(filler, box))
+        ties = [box for box in shapes(drawn, "met4") if overlaps(box, filler)
+                and any(inside(cut, box) and inside(cut, filler) for cut in cuts)
+                and any(inside(cut, box) and inside(cut, row) for cut in outside)]
+        assert ties, filler
+
+
+def test_pitch_of_a_unit_and_its_space_draws_as_without():
+    close = capmim(c="1p", rows=2, columns=3, dummy_width=1.2, pitch=23.675)
+    default = capmim(c="1p", rows=2, columns=3, dummy_width=1.2)
+    assert close.name == default.name
+    assert close.spice == default.spice
+    assert sorted(shapes(close, "capm"), key=str) == sorted(shapes(default, "capm"), key=str)
+
+
+def test_spread_names_its_pitch():
+    assert capmim(c="1p", columns=2, pitch=30).name == "capmim_cap_mim_m3_1_1000f_1x2_d1_w22p195_shared_p30"
+
+
 def netlist_capacitance(text):
     total = 0.0
     for w, l in re.findall(r"sky130_fd_pr__cap_mim_m3_1 w=(\S+) l=(\S+)", text):
@@ -132,6 +180,8 @@ def test_names():
 
 
 def test_limits_accepted():
+    capmim(c="1p", columns=2, pitch=26.265)
+    capmim(c="1p", columns=2, dummy_width=1.2, pitch=49.155)
     capmim(c="1p", dummies=0)
     capmim(c="1p", dummy_width=1.11)
     capmim(c="1p", dummy_width=22.195)
@@ -167,6 +217,14 @@ def test_limits_accepted():
     (dict(c="1p", dummy_width=-1), "dummy_width"),
     (dict(c="1p", dummy_width="wide"), "dummy_width"),
     (dict(c="1p", dummy_width=float("nan")), "dummy_width"),
+    (dict(c="1p", columns=2, pitch=23.67), "pitch"),
+    (dict(c="1p", columns=2, pitch=24), "pitch"),
+    (dict(c="1p", columns=2, pitch=26.26), "pitch"),
+    (dict(c="1p", columns=2, dummy_width=1.2, pitch=49.16), "pitch"),
+    (dict(c="1p", columns=2, dummies=0, pitch=500), "pitch"),
+    (dict(c="1p", columns=2, pitch=30.001), "pitch"),
+    (dict(c="1p", columns=2, pitch="wide"), "pitch"),
+    (dict(c="1p", columns=2, pitch=float("nan")), "pitch"),
     (dict(bottom="columns"), "bottom"),
     (dict(bottom="Shared"), "bottom"),
     (dict(bottom=None), "bottom"),

@@ -4,7 +4,7 @@ from dataclasses import replace
 import gdstk
 
 from gaulay import netlist
-from gaulay.arguments import capacitance
+from gaulay.arguments import MOST_CAPACITANCE, capacitance
 from gaulay.blocks.xcp_stage import stage_circuit, xcp_stage
 from gaulay.devices.mim import unit
 from gaulay.devices.mos import mos_circuit
@@ -12,13 +12,16 @@ from gaulay.devices.via import draw_vias
 from gaulay.draw import Box, Pin, finish, place, rect
 from gaulay.errors import InputError
 from gaulay.model.design import boost_input
-from gaulay.prims.capmim import capmim
+from gaulay.prims.capmim import UNIT_SPACE, capmim
 from gaulay.prims.tgate import tgate
 from gaulay.tech import rule, snap
 
 PORTS = ["vin", "clk1", "clk2", "s3", "s4", "s5", "s3_b", "s4_b", "s5_b", "vout", "v5", "vss"]
 TAPS = (3, 4, 5)
 TAP_PORTS = ["node", "out", "select", "select_b", "well", "vss"]
+# the least flying capacitance drawn; the most is one MIM unit's, and the fixed list of
+# sizes signs off both ends
+CFLY_LEAST = 1e-12
 
 
 def node(index):
@@ -131,29 +134,35 @@ def checked(stages, cfly):
         raise InputError("stages", f"{taps} is not in rising order")
     if taps[0] < 2:
         raise InputError("stages", "a tap after stage 1 is not drawn; the first tap follows stage 2 or later")
-    return tuple(taps), capacitance(cfly, "cfly")
+    value = capacitance(cfly, "cfly")
+    if value < CFLY_LEAST * (1 - 1e-9):
+        raise InputError("cfly", f"{cfly!r} is under the {CFLY_LEAST * 1e12:g} pF that the pump is drawn for; "
+                                 f"it takes {CFLY_LEAST * 1e12:g} to {MOST_CAPACITANCE * 1e12:g} pF")
+    return tuple(taps), value
 
 
-# the array's dummy units are the narrowest that capm.6 allows along a 5 pF unit's side,
-# which keeps the bounding box inside the plan's 60,000 um2
-DUMMY_WIDTH = 2.5
+# the array's dummies and fillers are the narrowest that capm.6 allows along their length,
+# rounded up to this step, which keeps the 2.5 um dummies of the 5 pF array
+DUMMY_STEP = 0.1
 # across the gap between the array and the stages, from the array: the v column, the
 # clk2 and clk1 buses on met3 and the vss bus on met1
 V_COLUMN = 2.5
 CLOCK_BUS = 3.0
 VSS_BUS = 1.5
 BUS_GAP = 1.2
-# the stages stand one unit apart, each its lowest edge this far above its units' plates
+# each stage's lowest edge stands this far above its row's base
 STAGE_LIFT = 1.0
-# heights above a stage's units' plates, in the channel up to the next stage
-CLOCK_Y = 27.5
-A_Y = 31.0
-B_Y = 38.0
-GA_Y = 41.0
-V_Y = 45.0
-GB_Y = 45.0
-GB_DROP = 48.5
+# heights above the top of the tallest stage part, in the channel up to the next stage
+CLOCK_RISE = 2.27
+A_RISE = 5.77
+B_RISE = 12.77
+GA_RISE = 15.77
+V_RISE = 19.77
+GB_RISE = 19.77
+GB_DROP_RISE = 23.27
 VSS_Y = 0.2
+# how far inside a flying plate the routes of a and b land on it
+LANDING = 1.0
 # below the first stage, its own boost nodes, and below every stage its pgate stacks
 FIRST_GA = -1.5
 FIRST_GB = -3.9
@@ -167,6 +176,41 @@ RISER_GAP = 2.0
 TAP_X = 4.6
 VOUT_BUS = 14.1
 TOP_BUS = 16.6
+
+
+def narrowest(length):
+    """The narrowest dummy that capm.6 allows along length."""
+    steps = math.ceil(round(length / rule("capm.6") / DUMMY_STEP, 6))
+    return snap(max(rule("capm.1"), steps * DUMMY_STEP))
+
+
+def channel(tallest):
+    """The heights of the channel's tracks above a row's base, for stage parts at most tallest high."""
+    top = STAGE_LIFT + tallest
+    rises = dict(clock=CLOCK_RISE, a=A_RISE, b=B_RISE, ga=GA_RISE, v=V_RISE, gb=GB_RISE, gb_drop=GB_DROP_RISE)
+    return {track: snap(top + rise) for track, rise in rises.items()}
+
+
+def row_pitch(side, rise):
+    """The pitch of the pump's rows: the unit pitch, or wider where the channel needs more.
+
+    The gb run on met5 across the next stage's pgate stacks is the tightest pair
+    between two rows, so the least pitch keeps m5.2 between them. A row spread past the unit pitch
+    takes a filler dummy at least as wide as capm.6 asks along the unit's side.
+    """
+    close = snap(side + UNIT_SPACE)
+    least = snap(rise["gb"] + TOP_PAD + rule("m5.2") - PGATE_STACK)
+    if close >= least:
+        return close
+    return max(least, snap(close + UNIT_SPACE + narrowest(side)))
+
+
+def plate_drop(side, rise):
+    """How far a row's base lies below its plates, so that the runs of a and b land inside them."""
+    drop = max(0.0, snap(rise["b"] + WIDE / 2 + LANDING - side))
+    if rise["a"] - TOP_PAD / 2 - LANDING < drop - 1e-9:
+        raise ValueError(f"a {side:g} um plate cannot hold both the a and the b landing")
+    return drop
 
 
 def _box(x0, y0, x1, y1):
@@ -232,13 +276,21 @@ def xcp(stages=(3, 4, 5), cfly=5e-12, name=None):
     circuit = schematic(design, name, taps=taps)
     cell = gdstk.Cell(name)
 
-    # flying capacitor array
+    # the switch parts of the stages, drawn first because their height sets the channel's
+    drawn_parts = [xcp_stage(name=f"{name}_stage{index}", flying=False, **stage_sizes(design, stage))
+                   for index, stage in enumerate(design.stages, start=1)]
+    rise = channel(max(part.extent.height for part in drawn_parts))
+
+    # flying capacitor array, its rows at the unit pitch or spread to the channel's
     side = unit("cap_mim_m3_1", cfly, "cfly")[2]
-    array = capmim(c=cfly, rows=2, columns=length, dummies=1, dummy_width=min(DUMMY_WIDTH, side), bottom="rows",
-                   name=f"{name}_array")
+    pitch = row_pitch(side, rise)
+    filler = snap(pitch - side - 2 * UNIT_SPACE)
+    array = capmim(c=cfly, rows=2, columns=length, dummies=1, dummy_width=narrowest(max(side, filler)),
+                   bottom="rows", name=f"{name}_array", pitch=pitch)
     array_pins, array_box = _rotated(array, cell, 0.0, 0.0)
     plates_b = [_turned_plate(array.pins[index].box, side, array.extent, 0.0, 0.0) for index in range(length)]
     plates_a = [_turned_plate(array.pins[length + index].box, side, array.extent, 0.0, 0.0) for index in range(length)]
+    drop = plate_drop(side, rise)
 
     # channel columns
     x_array = array_box.x1
@@ -248,34 +300,32 @@ def xcp(stages=(3, 4, 5), cfly=5e-12, name=None):
     x_vss = snap(clk1_x0 + CLOCK_BUS + BUS_GAP + VSS_BUS / 2)
     x_stage = snap(x_vss + VSS_BUS / 2 + BUS_GAP)
 
-    # switch parts of the stages, each in line with its pair of plates
+    # each stage in line with its pair of plates, its row's base drop below them
     parts = []
     taps_drawn = []
     taps_box = []
-    for index, stage in enumerate(design.stages, start=1):
-        part = xcp_stage(name=f"{name}_stage{index}", flying=False, **stage_sizes(design, stage))
-        base = plates_b[index - 1].y0
-        dy = snap(base + STAGE_LIFT - part.extent.y0)
-        pins, box = place(cell, part, x_stage, dy)
+    for part, plate in zip(drawn_parts, plates_b):
+        base = snap(plate.y0 - drop)
+        pins, box = place(cell, part, x_stage, snap(base + STAGE_LIFT - part.extent.y0))
         parts.append((base, pins, box))
 
     # clock buses and the vss bus span the channel
     lowest = parts[0][0]
-    clk2_bus = _box(clk2_bus.x0, lowest, clk2_bus.x1, parts[-1][0] + CLOCK_Y + WIDE)
-    clk1_bus = _box(clk1_x0, lowest, clk1_x0 + CLOCK_BUS, parts[-1][0] + side)
+    clk2_bus = _box(clk2_bus.x0, lowest, clk2_bus.x1, parts[-1][0] + rise["clock"] + WIDE)
+    clk1_bus = _box(clk1_x0, lowest, clk1_x0 + CLOCK_BUS, plates_b[-1].y1)
     rect(cell, "met3", clk2_bus)
     rect(cell, "met3", clk1_bus)
-    vss_low = snap(array_box.y0 - 2.0)
+    vss_low = min(snap(array_box.y0 - 2.0), snap(lowest + VSS_Y))
     _vertical(cell, "met1", x_vss, vss_low - WIRE / 2, parts[-1][0] + VSS_Y + WIRE / 2, VSS_BUS)
 
-    # clocks out of the array: in every gap between rows, via2 down from each column's
-    # plate to met2, b's straight across to the clk2 bus, a's jogged below b's cuts and
-    # under the clk2 bus to the clk1 bus
+    # clocks out of the array: in the unit space above every row but the last, via2 down
+    # from each column's plate to met2, b's straight across to the clk2 bus, a's jogged
+    # below b's cuts and under the clk2 bus to the clk1 bus
     margin = rule("capm.8") + 0.16
     for index in range(length - 1):
-        low, high = plates_b[index], plates_b[index + 1]
-        y_gap = snap((low.y1 + high.y0) / 2)
-        height = snap(high.y0 - low.y1 - 2 * margin)
+        low = plates_b[index]
+        y_gap = snap(low.y1 + UNIT_SPACE / 2)
+        height = snap(UNIT_SPACE - 2 * margin)
         for plate, x_end, jog in ((plates_b[index], clk2_bus.center[0], 0.0),
                                   (plates_a[index], clk1_bus.center[0], -3.0)):
             cut_row = _box(plate.x0 + 1.0, y_gap - height / 2, plate.x1 - 1.0, y_gap + height / 2)
@@ -308,7 +358,7 @@ def xcp(stages=(3, 4, 5), cfly=5e-12, name=None):
         rect(cell, "met3", _box(clk1_bus.x0, clk1_pin.y1 - 3.5, clk1_pin.x1, clk1_pin.y1))
         clk2_pin = pins["clk2"].box
         x_drop = snap(clk2_pin.x0 + 3.0)
-        y_clock = snap(base + CLOCK_Y)
+        y_clock = snap(base + rise["clock"])
         _horizontal(cell, "met2", y_clock, clk2_bus.center[0], x_drop, WIDE)
         _stack(cell, "met2", "met3", clk2_bus.center[0], y_clock, WIDE)
         _stack(cell, "met2", "met3", x_drop, y_clock, WIDE)
@@ -317,7 +367,7 @@ def xcp(stages=(3, 4, 5), cfly=5e-12, name=None):
         # a from the far column on met5 over b's plate, b from the near column on met4
         a_pin, b_pin = pins["a"].box, pins["b"].box
         plate_a, plate_b = plates_a[index - 1], plates_b[index - 1]
-        y_a, y_b = snap(base + A_Y), snap(base + B_Y)
+        y_a, y_b = snap(base + rise["a"]), snap(base + rise["b"])
         x_a = a_pin.center[0]
         x_ngate_b = (x_a if last else max(x_a, parts[index][1]["ngate_b"].box.center[0]))
         rect(cell, "met4", _box(plate_a.x1 - 4.0, y_a - TOP_PAD / 2, plate_a.x1 - 0.2, y_a + TOP_PAD / 2))
@@ -337,7 +387,7 @@ def xcp(stages=(3, 4, 5), cfly=5e-12, name=None):
         y_out = vout_pin.center[1]
         _horizontal(cell, "met2", y_out, vout_pin.x0, x_riser + PAD / 2, vout_pin.height)
         _stack(cell, "met2", "met4", x_riser, y_out)
-        y_v = snap(base + V_Y)
+        y_v = snap(base + rise["v"])
         _vertical(cell, "met4", x_riser, y_out, y_v)
 
         if not last:
@@ -367,8 +417,8 @@ def xcp(stages=(3, 4, 5), cfly=5e-12, name=None):
                 for pin in (pgate_a, pgate_b):
                     _vertical(cell, "met2", pin.center[0], y_stack, pin.y1)
                     _stack(cell, "met2", "met5", pin.center[0], y_stack)
-            y_ga, y_gb = snap(base + GA_Y), snap(base + GB_Y)
-            y_gb_drop = snap(base + GB_DROP)
+            y_ga, y_gb = snap(base + rise["ga"]), snap(base + rise["gb"])
+            y_gb_drop = snap(base + rise["gb_drop"])
             ga_from = y_stack if index > 1 else snap(base + FIRST_GA)
             gb_from = y_stack if index > 1 else snap(base + FIRST_GB)
             _vertical(cell, "met5", x_ga, ga_from, y_ga + TOP_PAD / 2, TOP_PAD)
@@ -425,7 +475,7 @@ def xcp(stages=(3, 4, 5), cfly=5e-12, name=None):
     base, pins, box = parts[-1]
     right = box.x1
     x_vout, x_top = snap(right + VOUT_BUS), snap(right + TOP_BUS)
-    y_v = snap(base + V_Y)
+    y_v = snap(base + rise["v"])
     x_riser = snap(right + RISER_GAP)
     _horizontal(cell, "met4", y_v, x_riser - WIRE / 2, x_top + WIRE / 2)
     _vertical(cell, "met4", x_top, min(drawn[3] for drawn in tapped) - WIRE / 2, y_v + WIRE / 2)

@@ -1,8 +1,12 @@
+import csv
 import math
+import os
 from dataclasses import dataclass, replace
 
 from gaulay.tech import GRID
 
+# the study's branch currents at the reference sizes, written by make study-table
+TABLE = os.path.join(os.path.dirname(os.path.abspath(__file__)), "branch_reference.csv")
 FINGER = 5.0
 # the widest finger of the chosen design; fewer fingers mean fewer devices in the
 # pump's extraction, whose simulation time grows with them
@@ -120,9 +124,23 @@ MARGIN = 3.0
 BOOST_RATIO = 4.0
 
 
+def read_table(path=TABLE):
+    """Per stage, the branch current in amperes at each corner."""
+    with open(path) as stream:
+        rows = [row for row in csv.reader(line for line in stream if not line.startswith("#"))]
+    if len(rows) < 2 or rows[0][0] != "stage":
+        raise ValueError(f"{path} is not a branch table")
+    names = rows[0][1:]
+    table = []
+    for number, row in enumerate(rows[1:], start=1):
+        if len(row) != len(names) + 1 or int(row[0]) != number:
+            raise ValueError(f"{path}: row {number} is malformed")
+        table.append({name: float(value) * 1e-6 for name, value in zip(names, row[1:])})
+    return table
+
+
 def boost_input():
     """The chosen design: the reference's topology, sized from its branch table."""
-    from gaulay.model.study import read_table
     return size(BOOST_INPUT_REFERENCE.stages, read_table(), NEED, MARGIN, BOOST_RATIO, "boost_input")
 
 

@@ -9,6 +9,7 @@ from dataclasses import replace
 from gaulay import spice
 from gaulay.blocks.pump import node, schematic
 from gaulay.checks import stress as check
+from gaulay.model import design as designs
 from gaulay.model import hand
 
 # stage gains at which the branch currents are read: 0.16 V puts v5 at 1.0 V for the
@@ -17,7 +18,6 @@ CONDITIONS = {"vout5": (0.16, 10e-6), "steps": (0.2, 1e-6)}
 SETTLE = 1e-6
 WINDOW = 200e-9
 HERE = os.path.dirname(os.path.abspath(__file__))
-TABLE = os.path.join(HERE, "branch_reference.csv")
 FIT = os.path.join(HERE, "fit_tt.json")
 LOAD_BENCH = os.path.join(os.path.dirname(os.path.dirname(HERE)), "benches", "load.sp")
 FIT_LOADS = (1e-6, 10e-6)
@@ -91,21 +91,6 @@ def write_table(path, currents, gain, need, design):
         writer.writerow(["stage"] + names)
         for index in range(len(next(iter(currents.values()))[0])):
             writer.writerow([index + 1] + [f"{currents[name][0][index] * 1e6:.3f}" for name in names])
-
-
-def read_table(path=TABLE):
-    """Per stage, the branch current in amperes at each corner."""
-    with open(path) as stream:
-        rows = [row for row in csv.reader(line for line in stream if not line.startswith("#"))]
-    if len(rows) < 2 or rows[0][0] != "stage":
-        raise ValueError(f"{path} is not a branch table")
-    names = rows[0][1:]
-    table = []
-    for number, row in enumerate(rows[1:], start=1):
-        if len(row) != len(names) + 1 or int(row[0]) != number:
-            raise ValueError(f"{path}: row {number} is malformed")
-        table.append({name: float(value) * 1e-6 for name, value in zip(names, row[1:])})
-    return table
 
 
 def load_point(design, corner, load, stages=5):
@@ -185,14 +170,13 @@ def _stress(netlist, options, corner, folder, step=None, timeout=1800):
 
 
 def main(argv=None):
-    from gaulay.model import design as designs
     parser = argparse.ArgumentParser(prog="python -m gaulay.model.study")
     parser.add_argument("what", choices=["table", "currents", "fit", "stress"])
     parser.add_argument("--corners", help="corners with commas between them; default all")
     parser.add_argument("--design", default="boost_input")
     parser.add_argument("--condition", choices=list(CONDITIONS), default="vout5")
     parser.add_argument("--workers", type=int, default=2)
-    parser.add_argument("-o", "--output", default=TABLE)
+    parser.add_argument("-o", "--output", default=designs.TABLE)
     parser.add_argument("--extracted", help="stress: the pump's extracted netlist, run in place of the schematic")
     parser.add_argument("--step", type=float, help="stress: the bench's maximum time step, s; 0.8e-9 with --extracted")
     options = parser.parse_args(argv)
@@ -229,7 +213,7 @@ def main(argv=None):
         except ValueError as error:
             print(f"{parser.prog} fit of {design.name} at tt: {error}", file=sys.stderr)
             return 1
-        path = options.output if options.output != TABLE else FIT
+        path = options.output if options.output != designs.TABLE else FIT
         with open(path, "w") as stream:
             json.dump(result, stream, indent=2)
             stream.write("\n")

@@ -5,7 +5,7 @@ from gaulay.devices.mim import mim, unit
 from gaulay.devices.via import CUT_RULES
 from gaulay.draw import Box, Pin, cuts, finish, place, rect
 from gaulay.errors import InputError
-from gaulay.tech import rule, snap
+from gaulay.tech import rule, snap, snap_up
 
 # capm to capm of neighbouring units. KLayout's deck keeps capm.2b between capms grown by
 # capm.3 even where their met3 is joined, and Magic asks 1.34 um (capm.11) from a capm to
@@ -18,8 +18,8 @@ BOTTOMS = ("shared", "rows")
 PIN_SIDE = 0.5
 
 
-def checked(device, c, rows, columns, dummies, dummy_width, bottom):
-    """The checked arguments, with the unit's side and the dummy width in um."""
+def checked(device, c, rows, columns, dummies, dummy_width, bottom, pitch=None):
+    """The checked arguments, with the unit's side, the dummy width and the column pitch in um."""
     device, _, side = unit(device, c)
     rows = arguments.whole(rows, "rows", 1, arguments.MOST_UNITS)
     columns = arguments.whole(columns, "columns", 1, arguments.MOST_UNITS)
@@ -35,12 +35,28 @@ def checked(device, c, rows, columns, dummies, dummy_width, bottom):
                                             f"{rule('capm.6'):g} times its width (capm.6)")
     if bottom not in BOTTOMS:
         raise InputError("bottom", f"{bottom!r} is not a bottom plate choice; known are {', '.join(BOTTOMS)}")
-    return device, side, rows, columns, dummies, dummy_width, bottom
+    close = snap(side + UNIT_SPACE)
+    if pitch is None:
+        pitch = close
+    else:
+        pitch = arguments.extent(pitch, close, "pitch", "a unit and the unit space")
+        filler = snap(pitch - close - UNIT_SPACE)
+        if pitch > close and (filler < rule("capm.1") - 1e-9 or side > rule("capm.6") * filler + 1e-9):
+            least = snap_up(close + UNIT_SPACE + max(rule("capm.1"), side / rule("capm.6")))
+            raise InputError("pitch", f"{pitch:g} um leaves a {filler:g} um filler between the columns, narrower "
+                                      f"than capm.1 or capm.6 allow along a {side:g} um side; give {close:g} um "
+                                      f"or at least {least:g} um")
+        across = dummy_width if dummies else side
+        if pitch > close and filler > rule("capm.6") * across + 1e-9:
+            raise InputError("pitch", f"{pitch:g} um leaves a {filler:g} um filler, longer than {rule('capm.6'):g} "
+                                      f"times the {across:g} um of the units beside it (capm.6)")
+    return device, side, rows, columns, dummies, dummy_width, bottom, pitch
 
 
-def name_of(device, c, rows, columns, dummies, dummy_width, bottom):
+def name_of(device, c, rows, columns, dummies, dummy_width, bottom, side, pitch):
     femto = arguments.capacitance(c) * 1e15
-    return f"capmim_{device.name}_{femto:g}f_{rows}x{columns}_d{dummies}_w{dummy_width:g}_{bottom}".replace(".", "p")
+    spread = "" if pitch == snap(side + UNIT_SPACE) else f"_p{pitch:g}"
+    return f"capmim_{device.name}_{femto:g}f_{rows}x{columns}_d{dummies}_w{dummy_width:g}_{bottom}{spread}".replace(".", "p")
 
 
 def ports(rows, columns, dummies, bottom):
@@ -50,16 +66,16 @@ def ports(rows, columns, dummies, bottom):
 
 
 def capmim_circuit(device="cap_mim_m3_1", c=5e-12, rows=1, columns=1, dummies=1, dummy_width=None,
-                   bottom="shared", name=None):
+                   bottom="shared", name=None, pitch=None):
     """The array's subcircuit, written from its arguments without drawing anything.
 
     The dummies have only their port. Each has its top plate tied to its bottom plate,
     and LVS drops such shorted devices from the extracted netlist.
     """
-    device, side, rows, columns, dummies, dummy_width, bottom = checked(
-        device, c, rows, columns, dummies, dummy_width, bottom)
+    device, side, rows, columns, dummies, dummy_width, bottom, pitch = checked(
+        device, c, rows, columns, dummies, dummy_width, bottom, pitch)
     if name is None:
-        name = name_of(device, c, rows, columns, dummies, dummy_width, bottom)
+        name = name_of(device, c, rows, columns, dummies, dummy_width, bottom, side, pitch)
     circuit = netlist.Subcircuit(name, ports(rows, columns, dummies, bottom))
     for row in range(rows):
         plate = "bottom" if bottom == "shared" else f"bottom{row + 1}"
@@ -117,26 +133,38 @@ def _tie(cell, plate, step):
 
 
 def capmim(device="cap_mim_m3_1", c=5e-12, rows=1, columns=1, dummies=1, dummy_width=None, bottom="shared",
-           name=None):
-    device, side, rows, columns, dummies, dummy_width, bottom = checked(
-        device, c, rows, columns, dummies, dummy_width, bottom)
+           name=None, pitch=None):
+    """The array drawn, with pitch between the left edges of neighbouring columns of active units.
+
+    A pitch wider than a unit and the unit space puts a column of filler dummies between
+    each two columns of units, so that every unit still has a neighbour one unit space
+    away on each side. A filler lies on its row's bottom plate and is tied to it.
+    """
+    device, side, rows, columns, dummies, dummy_width, bottom, pitch = checked(
+        device, c, rows, columns, dummies, dummy_width, bottom, pitch)
     if name is None:
-        name = name_of(device, c, rows, columns, dummies, dummy_width, bottom)
-    circuit = capmim_circuit(device.name, c, rows, columns, dummies, dummy_width, bottom, name)
+        name = name_of(device, c, rows, columns, dummies, dummy_width, bottom, side, pitch)
+    circuit = capmim_circuit(device.name, c, rows, columns, dummies, dummy_width, bottom, name, pitch)
     active = mim(device.name, c)
     cell = gdstk.Cell(name)
 
-    # grid of units, dummy rings included
+    # grid of units, dummy rings and fillers included
+    filler = snap(pitch - side - 2 * UNIT_SPACE)
+    inner = [side]
+    for _ in range(columns - 1):
+        inner += [filler, side] if filler > 0 else [side]
     heights = [dummy_width] * dummies + [side] * rows + [dummy_width] * dummies
-    widths = [dummy_width] * dummies + [side] * columns + [dummy_width] * dummies
+    widths = [dummy_width] * dummies + inner + [dummy_width] * dummies
     ys, xs = _tracks(heights), _tracks(widths)
     last_row, last_column = len(heights) - 1, len(widths) - 1
+    step = 2 if filler > 0 else 1
+    active_columns = [dummies + step * column for column in range(columns)]
 
     # active units
     pins, plates = [], []
     for row in range(rows):
         for column in range(columns):
-            x, y = xs[dummies + column], ys[dummies + row]
+            x, y = xs[active_columns[column]], ys[dummies + row]
             placed, _ = place(cell, active, x, y)
             pins.append(Pin(f"top{row * columns + column + 1}", "met4", placed["top"].box))
             plates.append(Box(x, y, snap(x + side), snap(y + side)))
@@ -154,6 +182,13 @@ def capmim(device="cap_mim_m3_1", c=5e-12, rows=1, columns=1, dummies=1, dummy_w
         port = "bottom" if bottom == "shared" else f"bottom{index + 1}"
         pins.append(Pin(port, "met3", Box(metal.x0, metal.y0, snap(metal.x0 + PIN_SIDE), snap(metal.y0 + PIN_SIDE))))
 
+    # fillers, each tied in the gap to the unit on its left, over the same bottom plate
+    for row in range(rows):
+        for column in active_columns[:-1] if filler > 0 else []:
+            x, y = xs[column + 1], ys[dummies + row]
+            plate = rect(cell, "capm", Box(x, y, snap(x + filler), snap(y + side)))
+            _tie(cell, plate, (-1, 0))
+
     if dummies:
         # One met3 plate under every dummy, with a hole that keeps capm.2b from the active
         # plates. It has a port: left floating, it would be a node with only capacitors in
@@ -169,7 +204,7 @@ def capmim(device="cap_mim_m3_1", c=5e-12, rows=1, columns=1, dummies=1, dummy_w
         # dummy units, each tied top to bottom in the gap to its next neighbour on the ring
         for row in range(len(heights)):
             for column in range(len(widths)):
-                if dummies <= row < dummies + rows and dummies <= column < dummies + columns:
+                if dummies <= row < dummies + rows and dummies <= column <= active_columns[-1]:
                     continue
                 x, y = xs[column], ys[row]
                 plate = rect(cell, "capm", Box(x, y, snap(x + widths[column]), snap(y + heights[row])))
