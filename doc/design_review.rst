@@ -4,7 +4,8 @@ Design review
 The design review of the plan holds findings R1 to R15, written before any
 design work, R16 to R20, written after the plan's measurement changed, and
 R21 to R25, from simulations of the chosen design made outside this
-repository. The first table keeps each finding with the test or run that
+repository, and R26 to R28, from the review of the whole pump as drawn and
+extracted. The first table keeps each finding with the test or run that
 covers it here. A finding is closed only when everything its row of the
 review asks for is covered. The second table holds the review of the stage's
 gate drive that the topology study changed.
@@ -268,6 +269,46 @@ Findings of the plan
        cost, gives the runs. Every simulation uses KLU with 1e12 Ω shunts,
        every bench a 0.8 ns step confirmed against 0.4 ns on the extraction,
        and the pump is drawn in fingers of up to 10 µm. rc extraction stays.
+   * - R26
+     - high
+     - ``xcp(stages=(3, 4, 5), cfly=C)`` is clean only near 5 pF. At 1 pF
+       DRC fails m2.2 and via2 at each stage's ring and LVS finds clk1
+       shorted to clk2, at 2 to 4.5 pF DRC or LVS fails, and above about
+       5.03 pF every value is refused with a message about ``dummy_width``,
+       an argument the caller never passed.
+     - Closed. The rows of the pump keep the array's unit pitch only where it
+       is at least the 49.4 µm that a stage and its channel need, and are
+       spread to that pitch with filler dummies between them otherwise. The
+       channel's heights follow the tallest stage part, a stage drops below
+       a plate too short for the runs of a and b, and every dummy and filler
+       is the narrowest that capm.6 allows along it (page xcp5, section
+       Floorplan). The least pitch comes from m5.2 between the gb run and the
+       next stage's pgate stacks: drawn by the code of commit 39948c5, the
+       pump failed m5.2 at 4.6 pF (49.275 µm rows) and was clean in drc,
+       lvs and pex at 4.65, 4.7 and 4.8 pF. ``cfly`` is drawn from 1 to
+       20 pF and refused outside that range by name with the bound, in
+       cases of ``tests/cases/xcp_bad_input.txt``. The fixed list of
+       ``signoff/prims.toml`` holds nine whole pumps, among them 1, 2.5, 10
+       and 20 pF with stages (3, 4, 5) and stages (2, 3) and (4, 5) at
+       5 pF, all clean in drc, lvs and pex with wire resistance in
+       ``signoff run signoff/prims.toml`` at commit 271f23a, which ended
+       ``SIGNOFF PASS``, and ``make rings`` on the same code found each
+       array's ring of dummies complete. The 5 pF pump's polygons and
+       labels are those of commit 39948c5.
+   * - R27
+     - high
+     - The clean extracted pump fails the branch-balance check at
+       ss −20 °C, 0.205 at v1, where the schematic reads 0.0065. Plate a
+       reaches its charge switches through 22.3 Ω and b through 31.2 Ω, and
+       a couples 7.3 fF to clk2 where its met5 route crosses column b.
+     - Open. The branches are drawn as at commit 39948c5, and the balance
+       check runs in CI only through the single-switch fault at tt.
+   * - R28
+     - high
+     - ``.ci/run`` on 2 cores took 48.6 and 69.0 minutes at 39948c5 before
+       the calib bench.
+     - Open. No start table, merged trim bench or shorter start-up run is
+       built yet. The README gives the measured minutes.
 
 Review of the changed gate drive
 --------------------------------

@@ -186,8 +186,8 @@ capmim
 ------
 
 ``capmim(device="cap_mim_m3_1", c=5e-12, rows=1, columns=1, dummies=1,
-dummy_width=None, bottom="shared")`` draws ``rows`` by ``columns`` active
-units of capacitance ``c`` each, drawn as the MIM unit of
+dummy_width=None, bottom="shared", pitch=None)`` draws ``rows`` by
+``columns`` active units of capacitance ``c`` each, drawn as the MIM unit of
 ``gaulay.devices.mim``, inside ``dummies`` complete rings of dummy units.
 ``dummy_width`` is a dummy's width across its ring, by default the unit's
 side. The pump's area budget cannot afford full-size dummies, so the width
@@ -195,6 +195,17 @@ may be as small as the kit's capm width, as long as a side dummy is no longer
 than capm.6 allows, 20 times its width. Every pair of neighbouring units keeps
 ``UNIT_SPACE``, 1.48 µm, the largest of capm.2a, capm.2b and m3.2 with the
 plates' enclosure, and Magic's capm.11.
+
+``pitch`` is the distance between the left edges of neighbouring columns of
+active units, by default a unit's side and ``UNIT_SPACE``, which the pump
+widens to line its rows up with its stages. A wider pitch puts a column of
+filler dummies between each two columns of units, one unit space from both,
+so that each unit keeps a neighbour one unit space away on every side. A
+filler lies on its row's bottom plate and is tied to it, and the ring's
+dummies run along the fillers too. The filler must be as wide as capm.1 and
+capm.6 ask along the unit's side, and no longer than capm.6 allows along the
+ring's dummies, so a pitch between the default and that least spread is
+refused. The command line has no ``--pitch``.
 
 Each dummy has its top plate tied to its bottom plate, by via3 on its capm,
 met4 and via3 on the met3 in the gap to its neighbour. All dummies share one
@@ -299,7 +310,8 @@ Sign-off
 list of 27 more sizes of the primitives, which ``make prims`` draws into
 ``build/prims/``. The same list holds twelve sizes of the pump stage and three of
 each MOS device drawn alone, described under Sign-off in the pages xcp_stage
-and Devices and layout pieces. The primitives' part of the list covers pairs
+and Devices and layout pieces, and nine whole pumps, which the page xcp5
+lists under Sign-off. The primitives' part of the list covers pairs
 of both styles from the kit's minimum finger width
 to 16 fingers, mirrors of 1:1 to 1:8 in thin and thick oxide, of 2:5 and 3:4,
 and of 5:3 without dummies, whose centroids cannot meet, MIM arrays from

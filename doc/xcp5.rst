@@ -36,18 +36,21 @@ Arguments
        and the last at most 5, the stages that the study sizes
    * - ``cfly``
      - 5e-12
-     - a positive capacitance in farads, or a string such as ``5p``, up to
-       the 20 pF of one MIM unit and no smaller than the unit whose via3
-       frame fits
+     - a capacitance from 1 pF to 20 pF, in farads or as a string such as
+       ``5p``
    * - ``name``
      - ``xcp`` and the length
      - the cell's name
 
 Bad input stops the call with ``InputError``, whose message names the
-argument, before anything is written. ``tests/cases/xcp_bad_input.txt`` holds
-the cases that ``tests/test_pump_layout.py`` runs. A tap after stage 1 is not
-drawn, because stage 1 is wider than the others and its tap gate would not fit
-beside it.
+argument, before anything is written. A ``cfly`` outside its range is refused
+with the bound it passes. The upper bound is one MIM unit's 20 pF, and the
+lower is the least flying capacitance that the sign-off's fixed list of pumps
+holds. Trial pumps at 0.25, 0.5 and 0.75 pF were also clean in drc, lvs and
+pex, but nothing under 1 pF is signed off.
+``tests/cases/xcp_bad_input.txt`` holds the cases that
+``tests/test_pump_layout.py`` runs. A tap after stage 1 is not drawn, because
+stage 1 is wider than the others and its tap gate would not fit beside it.
 
 Ports
 -----
@@ -100,8 +103,11 @@ Floorplan
    :alt: The floorplan of xcp5, with the MIM array on the left and the five stages and three tap gates on the right
 
 ``python doc/floorplan.py`` renders this picture from build/xcp5.gds, outlines
-the parts, and prints their areas. The ten flying capacitors form one MIM
-array of two columns and five rows, with one ring of dummy units around it.
+the parts, and prints their areas. With ``--stages`` and ``--cfly`` it does
+the same for a pump that another call drew, taking the parts from that call,
+and it refuses a GDS whose outline differs from the call's. The ten flying
+capacitors form one MIM array of two columns and five rows, with one ring of
+dummy units around it.
 Column a, on the left, shares one met3 bottom plate on clk1, and column b
 another on clk2. Each row holds the two capacitors of one stage, stage 1 at
 the bottom. The array is a ``capmim`` of two rows and five columns turned a
@@ -120,32 +126,61 @@ Above each stage, the channel to the next one carries, lowest first, clk2 onto
 the stage's right boost plate, the top plate of the far capacitor a on met5
 across column b, the top plate of b on met4, the boost nodes of the stage on
 met5 to the next stage's clamp gates, and the stage output on met4 to the next
-stage's input. Both clocks leave the array through via2 in the gaps between
-its rows and run on met2 under column b and the dummies to their buses.
+stage's input. Both clocks leave the array through via2 in the unit space
+above each row but the last and run on met2 under column b and the dummies to
+their buses.
 
-The dummy units are 2.5 µm wide, the narrowest that capm.6 allows beside a
-5 pF unit's 49.835 µm side, and their plate is tied to vss below the array.
+The row pitch is the array's unit pitch, a unit's side and the 1.48 µm unit
+space, wherever that is at least what a stage and its channel need, 49.4 µm
+for the stages of the chosen design. The channel's tracks stand at fixed
+heights above the top of the tallest stage part, and its tightest pair is the
+met5 run of the boost node gb across the next stage's pgate stacks, which
+m5.2 keeps 1.6 µm apart. Under 4.625 pF the unit pitch is smaller, so the
+array's rows are spread to the channel's pitch, and a column of filler
+dummies stands in each gap, so that every flying capacitor still has a unit
+one unit space away on every side. A filler lies on its column's bottom plate
+and is tied to it. Where a plate is too short for the runs of a and b above
+its stage, the stage drops below its plates until both runs land 1 µm inside
+them. Every dummy and filler is the narrowest that capm.6 allows along its
+length, rounded up to 0.1 µm, 2.5 µm at 5 pF, and the dummies' plate is tied
+to vss below the array.
 
-.. list-table:: Area by part
+.. list-table:: Area by part, stages (3, 4, 5), µm²
    :header-rows: 1
-   :widths: 60 40
+   :widths: 46 18 18 18
 
    * - Part
-     - µm²
+     - 1 pF
+     - 5 pF
+     - 10 pF
    * - flying capacitor array with its dummy ring
+     - 11,668
      - 28,806
+     - 56,474
    * - switches and boost capacitors of the five stages
+     - 8,824
+     - 8,824
      - 8,824
    * - tap gates
      - 270
+     - 270
+     - 270
    * - channels and routing
+     - 18,117
      - 19,150
-   * - bounding box, 214.61 by 265.835 µm
+     - 30,386
+   * - bounding box
+     - 38,879
      - 57,051
+     - 95,954
 
-The areas come from ``python doc/floorplan.py`` at commit 3732223. The
-bounding box is the figure of row area, whose limit is 60,000 µm². The ten
-active units hold 24,835 µm² of it.
+The areas come from ``python doc/floorplan.py`` at commit 271f23a, on
+build/xcp5.gds and, with ``--cfly 1p`` and ``--cfly 10p``, on
+build/prims/pump_c1p.gds and build/prims/pump_c10p.gds. The 5 pF box is
+214.61 by 265.835 µm, the figure of row area, whose limit is 60,000 µm². Its
+ten active units hold 24,835 µm² of it. In the 1 pF array, spread to the
+channel's pitch, the ten active units hold 4,926 µm² and the eight fillers
+4,305 µm².
 
 Sign-off
 --------
@@ -156,8 +191,59 @@ with ngspice's KLU solver through ``[spice] options``. The layout is clean in
 both DRC decks, and LVS matches its 56 devices and 12 ports. Magic's
 extraction with wire resistance of the layout of commit 3d765fe gives 118
 devices, one for each MOS finger and MIM unit, 1,970 resistors, 648
-capacitors and 1,899 fF of wiring on 552 nodes. Every bench then runs on that netlist at the nine corners, the load
-rows' mismatch samples too.
+capacitors and 1,899 fF of wiring on 552 nodes. Every bench then runs on
+that netlist at the nine corners, the load rows' mismatch samples too.
+
+The fixed list of sizes in ``signoff/prims.toml`` holds nine more whole
+pumps, which ``make prims`` draws into ``build/prims/`` by the same call and
+which are judged in drc, lvs and pex with wire resistance but not simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 14 36
+
+   * - Cell
+     - ``stages``
+     - ``cfly``
+     - What it covers
+   * - pump_c1p
+     - (3, 4, 5)
+     - 1 pF
+     - the least cfly, rows spread to the channel's pitch and stages
+       17.305 µm below their plates
+   * - pump_c2p5
+     - (3, 4, 5)
+     - 2.5 pF
+     - spread rows, stages 4.31 µm below their plates
+   * - pump_c4p6
+     - (3, 4, 5)
+     - 4.6 pF
+     - the narrowest filler, 2.4 µm, with stages in line with their
+       plates
+   * - pump_c4p625
+     - (3, 4, 5)
+     - 4.625 pF
+     - the tightest rows at the unit pitch, 49.405 µm
+   * - pump_c10p
+     - (3, 4, 5)
+     - 10 pF
+     - a unit pitch above the channel's, 3.6 µm dummies
+   * - pump_c20p
+     - (3, 4, 5)
+     - 20 pF
+     - the greatest cfly
+   * - pump_stages23
+     - (2, 3)
+     - 5 pF
+     - three stages with taps after 2 and 3
+   * - pump_stages45
+     - (4, 5)
+     - 5 pF
+     - two taps
+   * - pump_stages23_c1p
+     - (2, 3)
+     - 1 pF
+     - the shortest pump at the least cfly
 
 .. list-table:: Planted faults
    :header-rows: 1

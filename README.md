@@ -45,7 +45,7 @@ The generators are called from Python or from the command line. Without `-o`, a 
     gaulay cell xcp_stage --wn 40 --fingers-n 8 --wp 60 --fingers-p 12 --cboost 2p --clamp vout -o build/xcp_stage
     gaulay cell xcp5_stage --stage 1
 
-The layout primitives take the forms that the users typed. The page Layout primitives gives their arguments and ports. `make prims` draws these and the fixed list of sizes that the sign-off judges, which also holds twelve sizes of the stage and three of each MOS device alone.
+The layout primitives take the forms that the users typed. The page Layout primitives gives their arguments and ports. `make prims` draws these and the fixed list of sizes that the sign-off judges, which also holds twelve sizes of the stage, three of each MOS device alone and nine whole pumps across the flying capacitances and stage lists that the pump's call accepts.
 
     gaulay prim pair --dev nfet_03v3_nvt --w 20 --l 0.5 --fingers 8 --style cc -o build/pair.gds
     gaulay prim capmim --dev cap_mim_m3_1 --c 5p --dummies 1
@@ -76,7 +76,7 @@ A device the kit lacks, a size under the kit's minimum or over the bounds below,
 
 ## The pump
 
-The whole pump is drawn by one call, which `make xcp5.gds` runs. It writes `build/xcp5.gds`, `build/xcp5.spice` and `build/xcp5.pins`. The page xcp5 gives its arguments, ports, floorplan and area.
+The whole pump is drawn by one call, which `make xcp5.gds` runs. It writes `build/xcp5.gds`, `build/xcp5.spice` and `build/xcp5.pins`. `cfly` may be 1 pF to 20 pF, and a value outside that range stops the call with a message that names `cfly` and the bound. The page xcp5 gives its arguments, ports, floorplan and area.
 
     from gaulay.blocks import xcp
     xcp(stages=(3, 4, 5), cfly=5e-12).write('build/xcp5')
@@ -86,7 +86,7 @@ The whole pump is drawn by one call, which `make xcp5.gds` runs. It writes `buil
 | `make xcp5.gds` | draws the pump |
 | `make drc`, `make lvs`, `make pex`, `make spec` | runs that check alone of `signoff run signoff/xcp5.toml`, on the pump, its stage cells and the stage that the generator draws by default |
 | `make faults` | runs the planted faults of `signoff/xcp5.toml` |
-| `python doc/floorplan.py` | renders the floorplan picture of the page xcp5 from `build/xcp5.gds` and prints the area of each part |
+| `python doc/floorplan.py` | renders the floorplan picture of the page xcp5 from `build/xcp5.gds` and prints the area of each part; `--stages` and `--cfly` name the call of another pump's GDS |
 
 `gaulay schematic xcp5 --design NAME -o FILE` writes the five-stage schematic of a design of the topology study, with its tap gates. `boost_input` is the design of xcp5, and `make schematics` writes it and the study's other attempts to `build/xcp5_NAME.spice`. The sign-off configuration picks the design with its variable `design`.
 
