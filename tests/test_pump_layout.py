@@ -162,7 +162,9 @@ def drawn_pumps():
     with open(os.path.join(ROOT, "Makefile")) as stream:
         text = stream.read()
     calls = re.findall(r"xcp\(stages=(\([^)]*\)), cfly=([0-9.e-]+), name='(\w+)'\)\.write\('build/prims/(\w+)'\)", text)
+    listed = re.search(r"^PUMP_SIZES := ((?:.*\\\n)*.*)$", text, re.MULTILINE).group(1).replace("\\\n", " ").split()
     assert calls
+    assert sorted(name for _, _, name, _ in calls) == sorted(listed)
     return {name: (ast.literal_eval(stages), float(cfly), stem) for stages, cfly, name, stem in calls}
 
 
