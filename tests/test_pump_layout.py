@@ -180,3 +180,14 @@ def test_fixed_list_holds_the_pumps_that_the_range_and_the_review_name():
         assert cells[name]["layout"] == f"build/prims/{name}.gds"
         assert cells[name]["schematic"] == f"build/prims/{name}.spice"
         assert cells[name]["parasitics"] == "rc"
+
+
+def test_spread_array_has_the_size_of_a_hand_calculation():
+    # five rows of 1 pF units at the channel's 49.4 um pitch, two columns, a ring of
+    # 1.3 um dummies one unit space out and the met3 enclosure of capm.3 around it
+    side, pitch, dummy, space, enclosure = 22.195, 49.4, 1.3, 1.48, 0.14
+    height = 4 * pitch + side + 2 * (space + dummy) + 2 * enclosure
+    width = 2 * side + space + 2 * (space + dummy) + 2 * enclosure
+    array = xcp(cfly=1e-12).parts["array"]
+    assert (array.height, array.width) == (pytest.approx(height), pytest.approx(width))
+    assert array.height * array.width == pytest.approx(11668, abs=1)
