@@ -228,9 +228,11 @@ study-fit: schematics
 clean:
 	rm -rf build
 
-# the branch-balance check on the stage nodes of one load run of the extracted pump at tt
-# and 5 stages
+# one load run of the extracted pump at tt and 5 stages, whose post script prints the
+# balance figure that the sign-off's rows judge at every corner, then the check on the
+# run's stage nodes, which fails when a node is over the limit
 .PHONY: balance
 balance: schematics pump
-	signoff sim signoff/xcp5.toml load --corner tt --samples 0 --at stages=5 --at balance=1 --out build/balance
+	rm -rf build/balance
+	signoff sim signoff/xcp5.toml load --corner tt --samples 0 --at stages=5 --out build/balance
 	$(BIN)/python -m gaulay.checks.balance $$(find build/balance/spec/load -name balance.raw)

@@ -1,5 +1,5 @@
 xcp5 load bench: TEG of {vdd} through 50 ohm, fixed sine clocks, {stages} stages, current sink and 20 pF
-.param load=10u cout=20p teg=50 step=0.8n chunks=50 start=0.8 gate=1.4 balance=0
+.param load=10u cout=20p teg=50 step=0.8n chunks=50 start=0.8 gate=1.4
 xdut vin clk1 clk2 s3 s4 s5 s3_b s4_b s5_b vout v5 0 xcp5
 vteg teg 0 {vdd}
 rteg teg vin {teg}
@@ -33,7 +33,6 @@ cload vout 0 {cout}
 .csparam step={step}
 .csparam vteg={vdd}
 .csparam iout={load}
-.csparam balance={balance}
 
 .control
 set num_threads=1
@@ -118,13 +117,11 @@ echo "v4 = $&node4"
 echo "v5 = $&node5"
 echo "settled_us = $&settled"
 
-* on request, the stage nodes over the window and two periods before it, cut out of the
-* run for the branch-balance check
-if balance > 0
-  let cut-tstart = tfrom - 20n
-  cutout v(xdut.v1) v(xdut.v2) v(xdut.v3) v(xdut.v4) v(v5) v(vout)
-  set filetype=ascii
-  write balance.raw v(xdut.v1) v(xdut.v2) v(xdut.v3) v(xdut.v4) v(v5) v(vout)
-end
+* the stage nodes over the window and two periods before it, cut out of the run for
+* the branch-balance check that the bench's post script runs
+let cut-tstart = tfrom - 20n
+cutout v(xdut.v1) v(xdut.v2) v(xdut.v3) v(xdut.v4) v(v5) v(vout)
+set filetype=ascii
+write balance.raw v(xdut.v1) v(xdut.v2) v(xdut.v3) v(xdut.v4) v(v5) v(vout)
 .endc
 .end

@@ -1,19 +1,22 @@
 import math
 import os
+import shutil
 import subprocess
 import sys
+import tomllib
 
 import numpy
 import pytest
 
 from gaulay import spice
 from gaulay.checks import CheckError
-from gaulay.checks.balance import LIMIT, check, check_file, component, main
+from gaulay.checks.balance import LIMIT, RAW, check, check_file, component, main
 from gaulay.checks.stress import Waveforms, read_raw
 
 from conftest import CASES, bench, case
 from standins import INNER, PORTS
 
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TIMEOUT = 120
 FREQUENCY = 100e6
 PERIOD = 1 / FREQUENCY
@@ -245,26 +248,140 @@ def test_module_runs():
     assert run.stdout.splitlines()[-1] == "balance_check = pass"
 
 
-@pytest.mark.parametrize("balance", [0, 1])
-def test_load_bench_writes_the_stage_nodes_only_when_asked(balance, tmp_path):
+def run_folder(tmp_path, name):
+    """A sign-off run's folder holding the case as the bench's raw file."""
+    shutil.copyfile(path(name), tmp_path / RAW)
+    return str(tmp_path)
+
+
+def post(monkeypatch, capsys, folder, stages):
+    monkeypatch.setenv("SIGNOFF_DIR", folder)
+    monkeypatch.setenv("SIGNOFF_STAGES", stages)
+    status = main(["--post"])
+    captured = capsys.readouterr()
+    return status, dict(line.split(" = ") for line in captured.out.splitlines()), captured.err
+
+
+@pytest.mark.parametrize("stages, nets, worst", [
+    ("3", ["v1", "v2", "v3", "vout"], 0.04),
+    ("5", ["v1", "v2", "v3", "v4", "v5", "vout"], 0.09),
+    ("5.0", ["v1", "v2", "v3", "v4", "v5", "vout"], 0.09)])
+def test_post_reads_the_nets_up_to_the_tap(stages, nets, worst, tmp_path, monkeypatch, capsys):
+    status, figures, error = post(monkeypatch, capsys, run_folder(tmp_path, "balance_stages.txt"), stages)
+    assert status == 0
+    assert list(figures) == ["balance"] + [f"balance_{net}" for net in nets]
+    assert all(math.isfinite(float(value)) for value in figures.values())
+    assert float(figures["balance"]) == pytest.approx(worst, rel=1e-6)
+    assert error == ""
+
+
+def test_post_past_limit_prints_its_figure(tmp_path, monkeypatch, capsys):
+    status, figures, error = post(monkeypatch, capsys, run_folder(tmp_path, "balance_past_limit.txt"), "5")
+    assert status == 0
+    assert float(figures["balance"]) == pytest.approx(LIMIT * 1.01, rel=1e-6)
+    assert float(figures["balance_v4"]) == float(figures["balance"])
+    assert "v4 (xdut.v4) ripples" in error
+
+
+def test_post_at_three_stages_leaves_out_the_weak_branch(tmp_path, monkeypatch, capsys):
+    status, figures, error = post(monkeypatch, capsys, run_folder(tmp_path, "balance_past_limit.txt"), "3")
+    assert status == 0
+    assert float(figures["balance"]) == pytest.approx(0.04, rel=1e-6)
+    assert "balance_v4" not in figures
+    assert error == ""
+
+
+@pytest.mark.parametrize("stages, says", [(None, "SIGNOFF_STAGES is not set"), ("", "SIGNOFF_STAGES is not set"),
+                                          ("0", "'0', not a whole number"), ("6", "'6', not a whole number"),
+                                          ("x", "'x', not a whole number"), ("4.5", "'4.5', not a whole number"),
+                                          ("nan", "'nan', not a whole number")])
+def test_post_refuses_a_bad_stage_count(stages, says, tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", run_folder(tmp_path, "balance_stages.txt"))
+    if stages is None:
+        monkeypatch.delenv("SIGNOFF_STAGES", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_STAGES", stages)
+    assert main(["--post"]) == 2
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert captured.err.startswith("balance: ") and says in captured.err
+
+
+def test_post_without_a_run_folder_fails(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    monkeypatch.setenv("SIGNOFF_STAGES", "5")
+    assert main(["--post"]) == 2
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "SIGNOFF_DIR is not set" in captured.err
+
+
+@pytest.mark.parametrize("name, says", [(None, "cannot read"), ("balance_stages_garbled.txt", "not a number"),
+                                        ("balance_truncated.txt", "numbers where"),
+                                        ("balance_two_periods.txt", "fewer than 10")])
+def test_post_cannot_read_the_raw_file(name, says, tmp_path, monkeypatch, capsys):
+    folder = run_folder(tmp_path, name) if name else str(tmp_path)
+    status, figures, error = post(monkeypatch, capsys, folder, "5")
+    assert status == 2
+    assert figures == {}
+    assert error.startswith("balance: ") and says in error
+
+
+@pytest.mark.parametrize("options", [("--post", TWO_PERIODS), ("--post", "--nets", "v1"), ()])
+def test_post_takes_no_raw_file_or_nets(options):
+    with pytest.raises(SystemExit) as stop:
+        main(list(options))
+    assert stop.value.code == 2
+
+
+def test_post_module_prints_only_figures(tmp_path):
+    environment = dict(os.environ, SIGNOFF_DIR=run_folder(tmp_path, "balance_past_limit.txt"), SIGNOFF_STAGES="5")
+    run = subprocess.run([sys.executable, "-m", "gaulay.checks.balance", "--post"], capture_output=True, text=True,
+                         env=environment, timeout=TIMEOUT)
+    assert run.returncode == 0
+    lines = run.stdout.splitlines()
+    assert lines[0] == "balance = 0.101"
+    for line in lines:
+        name, value = line.split(" = ")
+        assert name.isidentifier() and math.isfinite(float(value))
+
+
+def test_sign_off_prints_the_post_figure():
+    with open(os.path.join(ROOT, "signoff", "xcp5.toml"), "rb") as stream:
+        configuration = tomllib.load(stream)
+    load, = [entry for entry in configuration["bench"] if entry["name"] == "load"]
+    assert load["post"] == ".venv/bin/python -m gaulay.checks.balance --post"
+    rows = {row["name"]: row for row in configuration["spec"]}
+    assert rows["balance"]["at"] == {"stages": [3, 4, 5]}
+    assert rows["balance_mc"]["at"] == {"stages": 5} and rows["balance_mc"]["samples"] == 40
+    for row in rows.values():
+        assert (row["figure"], row["max"], row["stretch"]) == ("load.balance", LIMIT, True)
+    fault, = [entry for entry in configuration["fault"] if entry["name"] == "nfet_01v8_switch"]
+    assert (fault["command"], fault["says"]) == ("make balance", "balance_check = fail")
+    assert "fails" not in fault
+
+
+@pytest.mark.parametrize("stages", [3, 5])
+def test_load_bench_writes_the_stage_nodes_on_every_run(stages, tmp_path, monkeypatch, capsys):
     corner = spice.Corner("synthetic", "tt", 0.2, 27)
-    figures = spice.run(bench("load"), rippling_pump(0.2e-3), corner, {"stages": 5, "balance": balance},
-                        keep=str(tmp_path), models=False, timeout=TIMEOUT)
+    figures = spice.run(bench("load"), rippling_pump(0.2e-3), corner, {"stages": stages}, keep=str(tmp_path),
+                        models=False, timeout=TIMEOUT)
     assert figures["vout"] == pytest.approx(1.8, abs=1e-4)
-    raw = tmp_path / "balance.raw"
-    assert raw.exists() is bool(balance)
-    if balance:
-        waveforms = read_raw(str(raw))
-        assert sorted(waveforms.nodes) == ["v5", "vout", "xdut.v1", "xdut.v2", "xdut.v3", "xdut.v4"]
-        assert waveforms.time[-1] - waveforms.time[0] > 11 * PERIOD
-        report = check(waveforms)
-        # straight lines between the bench's steps of 0.8 ns scale a sine's amplitude by
-        # sinc squared of pi f h, more at 2f than at f, which reads the ratio 6.6 % high
-        step = 0.8e-9
+    waveforms = read_raw(str(tmp_path / RAW))
+    assert sorted(waveforms.nodes) == ["v5", "vout", "xdut.v1", "xdut.v2", "xdut.v3", "xdut.v4"]
+    assert waveforms.time[-1] - waveforms.time[0] > 11 * PERIOD
+    report = check(waveforms)
+    # straight lines between the bench's steps of 0.8 ns scale a sine's amplitude by
+    # sinc squared of pi f h, more at 2f than at f, which reads the ratio 6.6 % high
+    step = 0.8e-9
 
-        def flattened(frequency):
-            return (math.sin(math.pi * frequency * step) / (math.pi * frequency * step)) ** 2
+    def flattened(frequency):
+        return (math.sin(math.pi * frequency * step) / (math.pi * frequency * step)) ** 2
 
-        high = flattened(1 / PERIOD) / flattened(2 / PERIOD)
-        assert [node.ratio for node in report.nodes] == pytest.approx([0.2 * high] * 6, rel=0.01)
-        assert not report.passed
+    high = flattened(1 / PERIOD) / flattened(2 / PERIOD)
+    assert [node.ratio for node in report.nodes] == pytest.approx([0.2 * high] * 6, rel=0.01)
+    assert not report.passed
+    status, printed, _ = post(monkeypatch, capsys, str(tmp_path), str(stages))
+    assert status == 0
+    assert list(printed) == ["balance"] + [f"balance_v{index}" for index in range(1, stages + 1)] + ["balance_vout"]
+    assert float(printed["balance"]) == pytest.approx(0.2 * high, rel=0.01)

@@ -137,3 +137,18 @@ def test_low_threshold_nmos_at_its_length_bounds(tmp_path, l):
     assert main(["device", "mos", "--dev", "nfet_01v8_lvt", "--w", "0.42", "--l", str(l), "-o", stem]) == 0
     with open(stem + ".spice") as stream:
         assert f"sky130_fd_pr__nfet_01v8_lvt w=0.42 l={l:g} " in stream.read()
+
+
+@pytest.mark.parametrize("w, fingers", [(25, 4), (25, 5), (12.5, 2), (14, 2), (16, 2), (30, 3), (0.42, 1)])
+def test_every_strip_holds_an_odd_count_of_contacts(tmp_path, w, fingers):
+    # an even count on a strip of one finger made Magic feed it through about 200 ohm of
+    # its diffusion; 6.25 um and 7 um fingers hold even counts before shortening
+    stem = str(tmp_path / "strips")
+    write(mos_cell("pfet_01v8_lvt", w, 0.35, fingers), stem)
+    layout = read(stem)
+    diffusion = region(layout, "diff") - region(layout, "poly")
+    strips = [db.Region(polygon) for polygon in diffusion.each()]
+    assert len(strips) == fingers + 1
+    contacts = region(layout, "licon") & region(layout, "diff")
+    counts = [(contacts & strip).count() for strip in strips]
+    assert all(count % 2 == 1 for count in counts), counts

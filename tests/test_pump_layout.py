@@ -137,9 +137,10 @@ def test_runs_of_a_and_b_land_inside_their_plates(cfly):
     rise = channel(24.23)
     side = side_of(cfly)
     drop = plate_drop(side, rise)
-    assert rise["b"] + 0.5 + 1.0 <= drop + side + 1e-9
+    # both runs are 2 um wide and land 1 um inside their plates
+    assert rise["b"] + 1.0 + 1.0 <= drop + side + 1e-9
     assert rise["a"] - 1.0 - 1.0 >= drop - 1e-9
-    assert drop == 0 or rise["b"] + 0.5 + 1.0 == pytest.approx(drop + side)
+    assert drop == 0 or rise["b"] + 1.0 + 1.0 == pytest.approx(drop + side)
 
 
 def test_a_plate_too_small_for_both_landings_is_refused():

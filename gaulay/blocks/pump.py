@@ -171,6 +171,9 @@ WIRE = 0.5
 WIDE = 1.0
 PAD = 0.8
 TOP_PAD = 2.0
+# ga's run on met5 reaches this far past the next stage's clamp gate, so that it carries
+# as much as gb's longer run with its drop
+GA_REACH = 18.0
 # beside each tapped stage: its riser, its tap gate, the vout bus and the v5 bus
 RISER_GAP = 2.0
 TAP_X = 4.6
@@ -207,7 +210,7 @@ def row_pitch(side, rise):
 
 def plate_drop(side, rise):
     """How far a row's base lies below its plates, so that the runs of a and b land inside them."""
-    drop = max(0.0, snap(rise["b"] + WIDE / 2 + LANDING - side))
+    drop = max(0.0, snap(rise["b"] + TOP_PAD / 2 + LANDING - side))
     if rise["a"] - TOP_PAD / 2 - LANDING < drop - 1e-9:
         raise ValueError(f"a {side:g} um plate cannot hold both the a and the b landing")
     return drop
@@ -368,18 +371,22 @@ def xcp(stages=(3, 4, 5), cfly=5e-12, name=None):
         a_pin, b_pin = pins["a"].box, pins["b"].box
         plate_a, plate_b = plates_a[index - 1], plates_b[index - 1]
         y_a, y_b = snap(base + rise["a"]), snap(base + rise["b"])
-        x_a = a_pin.center[0]
-        x_ngate_b = (x_a if last else max(x_a, parts[index][1]["ngate_b"].box.center[0]))
+        x_a, x_b = a_pin.center[0], b_pin.center[0]
+        x_down = x_a if last else parts[index][1]["ngate_b"].box.center[0]
         rect(cell, "met4", _box(plate_a.x1 - 4.0, y_a - TOP_PAD / 2, plate_a.x1 - 0.2, y_a + TOP_PAD / 2))
         _stack(cell, "met4", "met5", plate_a.x1 - 2.5, y_a, TOP_PAD)
-        _horizontal(cell, "met5", y_a, plate_a.x1 - 2.5, x_ngate_b, TOP_PAD)
-        # the tongue reaches the ngate_b stack's met4 where the two stand closer than
-        # two pads
-        if abs(x_ngate_b - x_a) >= 2 * TOP_PAD or last:
-            _stack(cell, "met4", "met5", x_a, y_a, TOP_PAD)
+        _horizontal(cell, "met5", y_a, plate_a.x1 - 2.5, x_down, TOP_PAD)
+        # a leaves met5 short of this stage's gb run, which rises through it on met5
+        _stack(cell, "met4", "met5", x_down, y_a, TOP_PAD)
+        _horizontal(cell, "met4", y_a, x_down, x_a, TOP_PAD)
         _vertical(cell, "met4", x_a, a_pin.y0, y_a, a_pin.width)
-        _horizontal(cell, "met4", y_b, plate_b.x1 - 1.0, b_pin.center[0], WIDE)
-        _vertical(cell, "met4", b_pin.center[0], b_pin.y0, y_b + WIDE / 2, b_pin.width)
+        _horizontal(cell, "met4", y_b, plate_b.x1 - 1.0, x_b, TOP_PAD)
+        _vertical(cell, "met4", x_b, b_pin.y0, y_b + WIDE / 2, b_pin.width)
+        # b crosses column a on met5 as a crosses column b, open at its far end, so that
+        # each couples alike to the other's clock
+        rect(cell, "met4", _box(plate_b.x0 + 0.2, y_b - TOP_PAD / 2, plate_b.x0 + 4.0, y_b + TOP_PAD / 2))
+        _stack(cell, "met4", "met5", plate_b.x0 + 2.5, y_b, TOP_PAD)
+        _horizontal(cell, "met5", y_b, plate_a.x0 - 1.0, plate_b.x0 + 2.5, TOP_PAD)
 
         # the stage's output: up beside it on met4, across above it to the v column
         vout_pin = pins["vout"].box
@@ -422,7 +429,7 @@ def xcp(stages=(3, 4, 5), cfly=5e-12, name=None):
             ga_from = y_stack if index > 1 else snap(base + FIRST_GA)
             gb_from = y_stack if index > 1 else snap(base + FIRST_GB)
             _vertical(cell, "met5", x_ga, ga_from, y_ga + TOP_PAD / 2, TOP_PAD)
-            _horizontal(cell, "met5", y_ga, x_ga - TOP_PAD / 2, x_clamp_b + TOP_PAD / 2, TOP_PAD)
+            _horizontal(cell, "met5", y_ga, x_ga - TOP_PAD / 2, x_clamp_b + TOP_PAD / 2 + GA_REACH, TOP_PAD)
             _stack(cell, "met2", "met5", x_clamp_b, y_ga)
             _vertical(cell, "met2", x_clamp_b, y_ga, stub_bottom + WIRE)
             _vertical(cell, "met5", x_gb, gb_from, y_gb + TOP_PAD / 2, TOP_PAD)

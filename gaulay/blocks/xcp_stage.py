@@ -37,6 +37,8 @@ BOOST_GAP = 1.5
 LANDING = 1.0
 # the least overlap along which the met3 of two plates on one clock joins across their gap
 JOIN = 1.0
+# how far short of mkb's risers the run of mka's drain ends
+BESIDE = 1.0
 
 
 def _riser(cell, layer, x, y0, y1):
@@ -228,8 +230,7 @@ def xcp_stage(wn=20, wp=25, fingers_n=4, fingers_p=5, ln=0.5, lp=0.35, cfly=5e-1
     y_fly = snap(y_b + CAP_CLEARANCE)
     y_kick = snap(y_fly - SHARED_GAP - kick.height)
     half_stack = STACK_SIDE / 2
-    stack_a_x = snap(n_ring.x0 + half_stack)
-    ca_x = snap(max(0.0, stack_a_x + half_stack + LANDING - fly.width))
+    ca_x = snap(max(0.0, n_ring.x0 + STACK_SIDE + LANDING - fly.width))
     width = snap(ring_right + BOOST_GAP + kick.width)
     if flying:
         width = max(width, snap(ca_x + 2 * fly.width + PLATE_GAP))
@@ -274,15 +275,22 @@ def xcp_stage(wn=20, wp=25, fingers_n=4, fingers_p=5, ln=0.5, lp=0.35, cfly=5e-1
     gate_pins["pgate_a"], stack_pa = _gate_stub(cell, pa["g"], y_bottom, "met4", RISER_WIDTH, end="right")
     gate_pins["pgate_b"], stack_pb = _gate_stub(cell, pb["g"], y_bottom, "met4", RISER_WIDTH)
 
-    # clamp drains: mka's in met3 along the gate line to mpa's stack; mkb's down to the
-    # bottom strip of the rings, under every gate stub in met3 and up to mpb's stack
+    # Clamp drains in met3 along the bottom strip of the rings, under every gate stub:
+    # mkb's from its drain to mpb's stack, and mka's just above it, from its drain to
+    # mpa's stack. mka's run reaches on both sides to mkb's risers, so that the two
+    # boost nodes carry alike.
     half = RISER_WIDTH / 2
     y_gate = pa["g"].box.center[1]
     y_under = snap(max(p_ring.y0, k_ring.y0) + strip_width() / 2)
     x_drain, y_drain = ka["d"].box.center
+    x_stack, y_stack = stack_pa.center
+    y_over = snap(y_under + RISER_WIDTH + rule("m3.2"))
     draw_vias(cell, "met2", "met3", _pad(x_drain, y_drain))
-    _riser(cell, "met3", x_drain, y_drain, y_gate)
-    rect(cell, "met3", Box(snap(stack_pa.center[0]), snap(y_gate - half), snap(x_drain + half), snap(y_gate + half)))
+    _riser(cell, "met3", x_drain, y_drain, y_over)
+    _riser(cell, "met3", x_stack, y_stack, y_over)
+    x_from = snap(stack_pb.center[0] + BESIDE)
+    x_to = snap(kb["d"].box.center[0] - BESIDE)
+    rect(cell, "met3", Box(snap(x_from - half), snap(y_over - half), snap(x_to + half), snap(y_over + half)))
     x_drain, y_drain = kb["d"].box.center
     x_stack, y_stack = stack_pb.center
     draw_vias(cell, "met2", "met3", _pad(x_drain, y_drain))
@@ -302,20 +310,35 @@ def xcp_stage(wn=20, wp=25, fingers_n=4, fingers_p=5, ln=0.5, lp=0.35, cfly=5e-1
     if clamp_body == "source":
         _riser(cell, "met1", x_clamp, sources.center[1], snap(k_ring.y1 - strip_width() / 2))
 
-    # pump node stacks: a over the ptap ring's left side, b past the right side of the
-    # rings, each under its own plate
-    if flying:
-        stack_a = _clamped(stack_a_x, *_landing(cap_a_box.x0, cap_a_box.x1, STACK_SIDE), "the a stack")
-        low, high = _landing(cap_b_box.x0, cap_b_box.x1, STACK_SIDE)
-    else:
-        stack_a, low, high = stack_a_x, 0.0, width
-    stack_b = _clamped(ring_right - half_stack, low, min(high, kick_a_box.x0 - BOOST_GAP - half_stack), "the b stack")
+    # Each device's source leaves at three quarters of its source bus and its drain at a
+    # quarter of its drain bus. Where those lie too close for a pad beside a riser, as
+    # with one to three fingers, they leave at the far ends of the two buses instead.
+    def exits(pins):
+        source, drain = pins["s"].box, pins["d"].box
+        x_source = snap(source.x0 + 0.75 * source.width)
+        x_drain = snap(drain.x0 + 0.25 * drain.width)
+        if abs(x_source - x_drain) < RISER_WIDTH + rule("m3.2"):
+            x_source, x_drain = source.x0, drain.x1
+        return x_source, x_drain
+
+    # Pump node stacks on the tracks, placed so that each branch runs as far along its
+    # track to its charge switch as the other does, and as far to its transfer switch.
+    # The a stack lies between mna and mpa, the b stack between mpb and mnb.
+    x_na, x_nb = exits(na)[1], exits(nb)[1]
+    x_pa, x_pb = exits(pa)[0], exits(pb)[0]
+    stack_a = snap((x_pa + x_pb + x_na - x_nb) / 2)
+    stack_b = snap((x_pa + x_pb - x_na + x_nb) / 2)
+    # The b risers pass the a track on met3, so the a stack steps clear of them, which
+    # costs a few hundredths of an ohm at most.
+    clearance = snap(STACK_SIDE / 2 + RISER_WIDTH / 2 + rule("m3.2"))
+    for x in (x_nb, x_pb):
+        if abs(stack_a - x) < clearance:
+            stack_a = snap(x + clearance if stack_a >= x else x - clearance)
 
     # boost plates: a met4 route from each transfer gate's stack to the near side of its
-    # plate's frame, ckb's right side and cka's left side. The route passes under the
-    # pump node stack on its way, a's or b's, and keeps m4.2 below it. A small boost
-    # plate hangs too high for that: the route then runs below the plate, and the side
-    # of the frame reaches down to it.
+    # plate's frame, ckb's right side and cka's left side, keeping m4.2 below the pump
+    # node stacks. A small boost plate hangs too high for that: the route then runs
+    # below the plate, and the side of the frame reaches down to it.
     for stack, side, y_node in ((stack_pb, frame_of(kick_b["bottom"].box)[3], y_a),
                                 (stack_pa, frame_of(kick_a["bottom"].box)[2], y_b)):
         x, y = stack.center
@@ -331,18 +354,8 @@ def xcp_stage(wn=20, wp=25, fingers_n=4, fingers_p=5, ln=0.5, lp=0.35, cfly=5e-1
             rect(cell, "met4", Box(stack.x0, min(stack.y0, y_route - half), stack.x1, max(stack.y1, y_route + half)))
         rect(cell, "met4", Box(min(xs), snap(y_route - half), max(xs), snap(y_route + half)))
 
-    # exits: a met2 riser for vin and vout, a met3 riser for the pump nodes. Each device's
-    # source leaves at three quarters of its source bus and its drain at a quarter of its
-    # drain bus; where those lie too close for a pad beside a riser, as with one to three
-    # fingers, they leave at the far ends of the two buses instead.
-    def exits(pins):
-        source, drain = pins["s"].box, pins["d"].box
-        x_source = snap(source.x0 + 0.75 * source.width)
-        x_drain = snap(drain.x0 + 0.25 * drain.width)
-        if abs(x_source - x_drain) < RISER_WIDTH + rule("m3.2"):
-            x_source, x_drain = source.x0, drain.x1
-        return x_source, x_drain
-
+    # exits: a met2 riser for vout, a met3 riser for vin and the pump nodes, so that the
+    # vout track passes the vin risers
     def from_source(pins, layer, y_track):
         x = exits(pins)[0]
         y = pins["s"].box.center[1]
@@ -358,7 +371,9 @@ def xcp_stage(wn=20, wp=25, fingers_n=4, fingers_p=5, ln=0.5, lp=0.35, cfly=5e-1
         _riser(cell, layer, x, y, y_track)
         return x
 
-    vin_x = [from_source(na, "met2", y_vin), from_source(nb, "met2", y_vin)]
+    vin_x = [from_source(na, "met3", y_vin), from_source(nb, "met3", y_vin)]
+    for x in vin_x:
+        draw_vias(cell, "met2", "met3", _pad(x, y_vin))
     vout_x = [from_drain(pb, "met2", y_vout), from_drain(pa, "met2", y_vout)]
     if not flying:
         draw_vias(cell, "met1", "met2", _pad(vout_x[0], snap(p_ring.y1 - strip_width() / 2),
@@ -371,19 +386,36 @@ def xcp_stage(wn=20, wp=25, fingers_n=4, fingers_p=5, ln=0.5, lp=0.35, cfly=5e-1
         draw_vias(cell, "met2", "met3", _pad(x, y_b))
     (vin_x if clamp == "vin" else vout_x).append(x_clamp)
 
-    # pump node stacks, joined to the top plates by a met4 tongue, or without them
+    # pump node stacks, joined to the top plates by a met4 tongue that jogs under the gap
+    # below the plates where its stack lies under the other plate, or without them
     # ending at the top edge
     tongues = []
-    for x, y, cap in ((stack_a, y_a, cap_a if flying else None), (stack_b, y_b, cap_b if flying else None)):
+    y_jog = snap((y_b + y_fly) / 2)
+    nodes = ((stack_a, y_a, cap_a if flying else None, cap_a_box if flying else None),
+             (stack_b, y_b, cap_b if flying else None, cap_b_box if flying else None))
+    for x, y, cap, cap_box in nodes:
         stack = draw_vias(cell, "met2", "met4", _pad(x, y, STACK_SIDE))
-        tongues.append(rect(cell, "met4", Box(stack.x0, stack.y0, stack.x1, cap["top"].box.y1 if cap else y_fly)))
+        if not cap:
+            tongues.append(rect(cell, "met4", Box(stack.x0, stack.y0, stack.x1, y_fly)))
+            continue
+        land = _clamped(x, *_landing(cap_box.x0, cap_box.x1, STACK_SIDE), "a pump node's tongue")
+        start = stack.y0
+        if land != x:
+            start = snap(y_jog - half_stack)
+            rect(cell, "met4", Box(stack.x0, stack.y0, stack.x1, snap(y_jog + half_stack)))
+            rect(cell, "met4", Box(snap(min(x, land) - half_stack), start, snap(max(x, land) + half_stack),
+                                   snap(y_jog + half_stack)))
+        tongues.append(rect(cell, "met4", Box(snap(land - half_stack), start, snap(land + half_stack),
+                                              cap["top"].box.y1)))
 
     def track(y, xs):
         return rect(cell, "met2", Box(snap(min(xs) - TRACK_WIDTH / 2), snap(y - TRACK_WIDTH / 2),
                                       snap(max(xs) + TRACK_WIDTH / 2), snap(y + TRACK_WIDTH / 2)))
 
-    vin_track = track(y_vin, vin_x + [left + TRACK_WIDTH / 2])
-    vout_track = track(y_vout, vout_x + [right - TRACK_WIDTH / 2])
+    # vin and vout each run the stage's whole width, under both boost plates, so that
+    # neither couples to one clock more than to the other
+    vin_track = track(y_vin, vin_x + [left + TRACK_WIDTH / 2, right - TRACK_WIDTH / 2])
+    vout_track = track(y_vout, vout_x + [left + TRACK_WIDTH / 2, right - TRACK_WIDTH / 2])
     track(y_a, a_x + [stack_a])
     track(y_b, b_x + [stack_b])
 

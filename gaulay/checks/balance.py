@@ -1,5 +1,6 @@
 import argparse
 import math
+import os
 import sys
 from dataclasses import dataclass
 
@@ -12,6 +13,9 @@ FREQUENCY = 100e6
 PERIODS = 10
 NETS = ("v1", "v2", "v3", "v4", "v5", "vout")
 INSTANCE = "xdut"
+# the file that the load bench writes into its run folder on every run
+RAW = "balance.raw"
+MOST_STAGES = 5
 # Ripple at the clock frequency over ripple at twice it. In make balance at tt and 5 stages
 # the clean schematic's worst node read 0.0019, at v2, and with the mnb switch of stage 5
 # made nfet_01v8 the worst read 1.82, at vout.
@@ -106,6 +110,25 @@ class Report:
                   f"balance_check = {'pass' if self.passed else 'fail'}"]
         return found
 
+    def figures(self):
+        """The worst ratio as balance, then each net's, all as numbers for the sign-off."""
+        return [f"balance = {self.worst.ratio:.6g}"] + [f"balance_{node.net} = {node.ratio:.6g}" for node in self.nodes]
+
+
+def tap_nets(stages):
+    """The stage nodes up to the selected tap, then vout."""
+    return tuple(f"v{index}" for index in range(1, stages + 1)) + ("vout",)
+
+
+def stage_count(text):
+    try:
+        value = float(text)
+    except ValueError:
+        value = math.nan
+    if not value.is_integer() or not 1 <= value <= MOST_STAGES:
+        raise CheckError(f"SIGNOFF_STAGES is {text!r}, not a whole number of stages from 1 to {MOST_STAGES}")
+    return int(value)
+
 
 def check(waveforms, nets=NETS, frequency=FREQUENCY, periods=PERIODS, instance=INSTANCE):
     if not nets:
@@ -130,6 +153,18 @@ def check_file(raw, nets=NETS, frequency=FREQUENCY, periods=PERIODS, instance=IN
     return check(read_raw(raw), nets, frequency, periods, instance)
 
 
+def check_run(environment, frequency=FREQUENCY, periods=PERIODS, instance=INSTANCE):
+    """The check on the raw file of one sign-off run, at the stage count that the run selected."""
+    folder = environment.get("SIGNOFF_DIR", "")
+    if not folder:
+        raise CheckError("SIGNOFF_DIR is not set, so there is no run folder to read")
+    text = environment.get("SIGNOFF_STAGES", "")
+    if not text.strip():
+        raise CheckError("SIGNOFF_STAGES is not set, so the run's tap is unknown")
+    stages = stage_count(text)
+    return check_file(os.path.join(folder, RAW), tap_nets(stages), frequency, periods, instance)
+
+
 def _positive(text):
     value = float(text)
     if not math.isfinite(value) or value <= 0:
@@ -148,23 +183,39 @@ def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python -m gaulay.checks.balance",
         description="Ripple at the clock frequency against ripple at twice it on each stage node of the pump.")
-    parser.add_argument("raw", help="ngspice ASCII raw file of the tran run")
+    parser.add_argument("raw", nargs="?", help="ngspice ASCII raw file of the tran run")
+    parser.add_argument("--post", action="store_true",
+                        help=f"as the load bench's post script: read {RAW} in $SIGNOFF_DIR, judge v1 to the tap "
+                             "that $SIGNOFF_STAGES selects and vout, and print the figures for the sign-off")
     parser.add_argument("--frequency", type=_positive, default=FREQUENCY, help="the clock frequency, Hz")
-    parser.add_argument("--nets", default=",".join(NETS),
-                        help="the nets to judge, separated by commas, each a bench net or a net of the instance")
+    parser.add_argument("--nets",
+                        help="the nets to judge, separated by commas, each a bench net or a net of the instance "
+                             f"(default {','.join(NETS)})")
     parser.add_argument("--periods", type=_count, default=PERIODS, help="whole clock periods at the run's end")
     parser.add_argument("--instance", default=INSTANCE, help="the bench's instance name of the pump")
     arguments = parser.parse_args(argv)
-    nets = tuple(net.strip().lower() for net in arguments.nets.split(",") if net.strip())
+    if arguments.post and (arguments.raw is not None or arguments.nets is not None):
+        parser.error("--post reads its raw file and nets from the run, so it takes neither")
+    if not arguments.post and arguments.raw is None:
+        parser.error("a raw file, or --post, is needed")
+    instance = arguments.instance.lower()
     try:
-        report = check_file(arguments.raw, nets, arguments.frequency, arguments.periods, arguments.instance.lower())
+        if arguments.post:
+            report = check_run(os.environ, arguments.frequency, arguments.periods, instance)
+        else:
+            listed = ",".join(NETS) if arguments.nets is None else arguments.nets
+            nets = tuple(net.strip().lower() for net in listed.split(",") if net.strip())
+            report = check_file(arguments.raw, nets, arguments.frequency, arguments.periods, instance)
     except CheckError as error:
         print(f"balance: {error}", file=sys.stderr)
         return 2
-    for line in report.lines():
+    for line in report.figures() if arguments.post else report.lines():
         print(line)
     for violation in report.violations():
         print(violation, file=sys.stderr)
+    # the sign-off's row judges the figure, so a post run that reached one succeeds
+    if arguments.post:
+        return 0
     return 0 if report.passed else 1
 
 

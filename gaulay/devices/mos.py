@@ -1,3 +1,5 @@
+import math
+
 import gdstk
 
 from gaulay import arguments, netlist
@@ -16,6 +18,19 @@ SOURCE_BUS_HEIGHT = 0.50
 NATIVE_MARKER = 0.10
 # the device's outline to the inner edge of its body ring when drawn alone
 BODY_CLEARANCE = 0.5
+
+
+def odd_column(column, size, space):
+    """The column shortened by one cut pitch, centred, where it would hold an even count of cuts.
+
+    Magic's extresist feeds a strip of an even count of contacts that serves one finger
+    through a ladder of the diffusion, about 200 ohm, and every other strip directly.
+    """
+    pitch = size + space
+    count = math.floor((column.height + space) / pitch + 1e-9)
+    if count % 2:
+        return column
+    return Box(column.x0, snap(column.y0 + pitch / 2), column.x1, snap(column.y1 - pitch / 2))
 
 
 def name_of(device, w, l, fingers):
@@ -76,6 +91,7 @@ def mos(device, w, l, fingers=1):
     for index in range(fingers + 1):
         centre = index * pitch + strip / 2
         column = Box(snap(centre - contact / 2), rule("licon.5c"), snap(centre + contact / 2), snap(finger - rule("licon.5c")))
+        column = odd_column(column, contact, rule("licon.2"))
         placed = cuts(cell, "licon", column, contact, rule("licon.2"))
         li = rect(cell, "li", Box(column.x0, snap(placed[0].y0 - rule("li.5")), column.x1, snap(placed[-1].y1 + rule("li.5"))))
         vias = cuts(cell, "mcon", li, mcon, rule("ct.2"))
