@@ -1,5 +1,4 @@
 import argparse
-import math
 import os
 import re
 import sys
@@ -9,23 +8,21 @@ from dataclasses import dataclass
 import numpy
 
 from gaulay.checks import CheckError
+from gaulay.checks.stress import PIECE, parse_netlist
 
 # the a and b figures of a stage agree within this fraction of the larger
 TOLERANCE = 0.05
 # a coupling under COUPLING_FLOOR may differ by COUPLING_SLACK instead
 COUPLING_FLOOR = 20e-15
 COUPLING_SLACK = 1e-15
-BRANCHES = ("a", "b")
 # each branch's own clock, the one on its flying capacitor's bottom plate
 OWN_CLOCK = {"a": "clk1", "b": "clk2"}
 OTHER_CLOCK = {"a": "clk2", "b": "clk1"}
-NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?$", re.IGNORECASE)
-SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
 def net_of(piece):
     """The net of a piece that the extraction split off, NET__SUFFIX, or the net itself."""
-    return piece.split("__", 1)[0]
+    return piece.split(PIECE, 1)[0]
 
 
 @dataclass(frozen=True)
@@ -50,67 +47,22 @@ class Extraction:
         return found
 
 
-def _value(token, line_number):
-    found = NUMBER.match(token)
-    if not found:
-        raise CheckError(f"line {line_number}: {token!r} is not a number")
-    value = float(found.group(1)) * SCALE.get((found.group(2) or "").lower(), 1.0)
-    if not math.isfinite(value) or value <= 0:
-        raise CheckError(f"line {line_number}: {token} is not a positive value")
-    return value
-
-
 def parse(text, cell=None):
     """The resistors, capacitors and devices of one subcircuit of an extracted netlist."""
-    lines = []
-    for number, raw in enumerate(text.splitlines(), start=1):
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise CheckError(f"line {number}: a continuation with no line before it")
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:])
-            continue
-        lines.append((number, line))
-    inside = False
-    seen = False
-    extraction = Extraction([], [], [])
-    for number, line in lines:
-        tokens = line.split()
-        keyword = tokens[0].lower()
-        if keyword == ".subckt":
-            if inside:
-                raise CheckError(f"line {number}: a subcircuit inside another")
-            inside = len(tokens) > 1 and (cell is None or tokens[1] == cell)
-            if inside and seen:
-                raise CheckError(f"line {number}: a second subcircuit {tokens[1]}")
-            seen = seen or inside
-            continue
-        if keyword == ".ends":
-            inside = False
-            continue
-        if not inside:
-            continue
-        kind = keyword[0]
-        if kind in "rc":
-            if len(tokens) != 4:
-                raise CheckError(f"line {number}: a {'resistor' if kind == 'r' else 'capacitor'} "
-                                 f"needs two nodes and a value: {line}")
-            target = extraction.resistors if kind == "r" else extraction.capacitors
-            target.append((tokens[1].lower(), tokens[2].lower(), _value(tokens[3], number)))
-        elif kind == "x":
-            nodes = [token.lower() for token in tokens[1:] if "=" not in token]
-            if len(nodes) < 2:
-                raise CheckError(f"line {number}: a device with no model: {line}")
-            extraction.devices.append(Device(tokens[0], nodes[-1], tuple(nodes[:-1])))
-        else:
-            raise CheckError(f"line {number}: an element this check does not read: {line}")
-    if not seen:
-        raise CheckError(f"the netlist has no subcircuit{' ' + cell if cell else ''}")
-    if not extraction.devices:
-        raise CheckError("the subcircuit has no devices")
-    return extraction
+    definitions = parse_netlist(text)
+    if cell is not None:
+        if cell.lower() not in definitions:
+            raise CheckError(f"the netlist has no subcircuit {cell}")
+        definition = definitions[cell.lower()]
+    elif len(definitions) == 1:
+        definition, = definitions.values()
+    else:
+        raise CheckError(f"the netlist holds {len(definitions)} subcircuits; name one with --cell"
+                         if definitions else "the netlist has no subcircuit")
+    devices = [Device(instance.name, instance.target, instance.nets) for instance in definition.instances]
+    if not devices:
+        raise CheckError(f"{definition.name} has no devices")
+    return Extraction(list(definition.resistors), list(definition.capacitors), devices)
 
 
 def resistance(resistors, sources, sinks):

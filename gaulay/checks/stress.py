@@ -42,6 +42,7 @@ class Definition:
     ports: tuple
     instances: tuple
     resistors: tuple = ()
+    capacitors: tuple = ()
 
 
 @dataclass(frozen=True)
@@ -70,20 +71,19 @@ def parse_netlist(text):
                 raise CheckError(f"line {number}: cannot read {line.strip()!r}")
             if words[1] in definitions:
                 raise CheckError(f"line {number}: {words[1]} is defined twice")
-            opened = (words[1], tuple(ports), [], [])
+            opened = (words[1], tuple(ports), [], [], [])
         elif keyword == ".ends":
             if opened is None or len(words) > 2 or words[1:] not in ([], [opened[0]]):
                 raise CheckError(f"line {number}: cannot read {line.strip()!r}")
-            name, ports, instances, resistors = opened
-            definitions[name] = Definition(name, ports, tuple(instances), tuple(resistors))
+            name, ports, instances, resistors, capacitors = opened
+            definitions[name] = Definition(name, ports, tuple(instances), tuple(resistors), tuple(capacitors))
             opened = None
         elif keyword[0] in "rc" and len(keyword) > 1:
             if opened is None:
                 raise CheckError(f"line {number}: {words[0]} is outside any subcircuit")
             if len(words) != 4 or words[1] == words[2] or _value(words[3]) is None:
                 raise CheckError(f"line {number}: cannot read {line.strip()!r}")
-            if keyword[0] == "r":
-                opened[3].append((words[1], words[2]))
+            opened[3 if keyword[0] == "r" else 4].append((words[1], words[2], _value(words[3])))
         elif keyword.startswith("x") and len(keyword) > 1:
             if opened is None:
                 raise CheckError(f"line {number}: {words[0]} is outside any subcircuit")
@@ -121,7 +121,7 @@ def _joined(resistors):
             node = parent[node]
         return node
 
-    for first, second in resistors:
+    for first, second, _ in resistors:
         parent[root(first)] = root(second)
     return {node: root(node) for node in parent}
 
