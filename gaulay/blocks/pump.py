@@ -376,9 +376,12 @@ def xcp(stages=(3, 4, 5), cfly=5e-12, name=None):
         rect(cell, "met4", _box(plate_a.x1 - 4.0, y_a - TOP_PAD / 2, plate_a.x1 - 0.2, y_a + TOP_PAD / 2))
         _stack(cell, "met4", "met5", plate_a.x1 - 2.5, y_a, TOP_PAD)
         _horizontal(cell, "met5", y_a, plate_a.x1 - 2.5, x_down, TOP_PAD)
-        # a leaves met5 short of this stage's gb run, which rises through it on met5
-        _stack(cell, "met4", "met5", x_down, y_a, TOP_PAD)
-        _horizontal(cell, "met4", y_a, x_down, x_a, TOP_PAD)
+        # a leaves met5 short of this stage's gb run, which rises through it on met5: on
+        # the next stage's ngate_b stack, or on a stack of its own above the last stage
+        if last:
+            _stack(cell, "met4", "met5", x_a, y_a, TOP_PAD)
+        else:
+            _horizontal(cell, "met4", y_a, x_down, x_a, TOP_PAD)
         _vertical(cell, "met4", x_a, a_pin.y0, y_a, a_pin.width)
         _horizontal(cell, "met4", y_b, plate_b.x1 - 1.0, x_b, TOP_PAD)
         _vertical(cell, "met4", x_b, b_pin.y0, y_b + WIDE / 2, b_pin.width)
