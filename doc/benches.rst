@@ -20,7 +20,7 @@ of 0.8 ns.
      - Figures
    * - ``benches/load.sp``
      - 10 µA at the tap that ``stages`` selects
-     - vout, ripple, efficiency, drift
+     - vout, ripple, efficiency, drift, and balance from its post script
    * - ``benches/steps.sp``
      - 1 µA, plateaus at 5, 4 and 3 stages in one run
      - d54, d43, drift, and vout5, vout4, vout3
@@ -124,13 +124,81 @@ A single weak switch costs vout only tens of millivolts, so the vout5 row does
 not catch it (R10, R21), and the branch-balance check judges each stage node
 by its ripple at the clock frequency f over its ripple at 2f.
 
-``make balance`` runs the load bench at tt and 5 stages with ``balance=1``,
-which makes the bench write v1 to v4, v5 and vout over its last 120 ns to
-``balance.raw`` in its run folder under ``build/balance`` once it has
-converged. It then runs the check on that file and fails when the check fails.
-The bench prints the same figures either way, and the sign-off runs it without
-the file. The target simulates the schematic with ``--schematic`` until the
-pump has a layout.
+The load bench writes v1 to v4, v5 and vout over its last 120 ns to
+``balance.raw`` in its run folder on every run. Its post script in
+``signoff/xcp5.toml``, ``.venv/bin/python -m gaulay.checks.balance --post``,
+reads that file after each run and prints the worst ratio over v1 to the tap
+that the run selects and vout. Two rows of ``signoff/xcp5.toml`` print that
+figure. Both are stretch rows, which gate nothing, because the figure reads
+over the limit at some corners of the clean extraction and in half of the
+mismatch samples of the schematic at tt (finding R27 of the design review).
+The fault nfet_01v8_switch is therefore caught by ``make balance``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 57 25
+
+   * - Row
+     - Runs
+     - Limit
+   * - balance
+     - 3, 4 and 5 stages at each of the nine corners
+     - at most 0.1, stretch
+   * - balance_mc
+     - 5 stages, 40 mismatch samples at the typical corner
+     - as balance
+
+``make balance`` is the designer's single run. It simulates the extracted pump
+at tt and 5 stages into ``build/balance``, where the post script prints
+``balance`` among the bench's figures, then runs the check on the run's
+``balance.raw`` for the figure of each node and fails when a node is over the
+limit.
+
+Post script
+~~~~~~~~~~~
+
+.. code-block:: text
+
+   python -m gaulay.checks.balance --post [--frequency F] [--periods N] [--instance NAME]
+
+signoff starts the script in the project's root after each run of the load
+bench, with these variables set.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Variable
+     - Meaning
+   * - ``SIGNOFF_DIR``
+     - the run's folder, which holds ``balance.raw``
+   * - ``SIGNOFF_STAGES``
+     - the stage count that the run selects, a whole number from 1 to 5,
+       which may be written as 5.0
+
+At 3 stages the script judges v1, v2, v3 and vout, and at 5 stages all six
+nets. Standard output holds only figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Figure
+     - Meaning
+   * - ``balance``
+     - the worst ratio of ripple at f over ripple at 2f among the nets judged
+   * - ``balance_NET``
+     - the ratio of each net judged, from v1 to vout
+
+Each net over the limit is written to standard error with both amplitudes.
+The script exits 0 whenever it reaches a figure, within the limit or over it,
+because the row judges the figure. It exits 2 with a message that starts with
+``balance:`` and names the cause when ``SIGNOFF_DIR`` or ``SIGNOFF_STAGES`` is
+not set, when the stage count is not a whole number from 1 to 5, and for each
+cause of exit 2 that the check gives below.
+
+Check
+~~~~~
 
 .. code-block:: text
 
@@ -146,6 +214,10 @@ pump has a layout.
    * - ``RAW``
      -
      - the ngspice ASCII raw file of a tran run
+   * - ``--post``
+     -
+     - in place of ``RAW`` and ``--nets``, read the run that the
+       environment names, as above
    * - ``--frequency``
      - 100e6
      - the clock frequency f in Hz
@@ -171,23 +243,12 @@ f by 2 %, which reads the ratio 6.6 % high. A node that is still
 settling adds a slope, which the check does not remove, so it reads a
 converged run.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 25 50 25
-
-   * - Figure
-     - Meaning
-     - Limit
-   * - ``balance_NET``
-     - ripple at f over ripple at 2f on the net
-     - at most 0.1
-
-The check prints one line for each net in the order given, then the worst
-ratio as ``balance_worst`` and its net as ``balance_worst_node``, and last
-``balance_check = pass`` or ``balance_check = fail``. Each net over the limit
-is written to standard error with both amplitudes. A pump of one branch reads
-2, because the sawtooth of a charge packet delivered once a period holds half
-as much at 2f as at f.
+The check prints ``balance_NET`` for each net in the order given, then the
+worst ratio as ``balance_worst`` and its net as ``balance_worst_node``, and
+last ``balance_check = pass`` or ``balance_check = fail``. Each net over the
+limit is written to standard error with both amplitudes. A pump of one branch
+reads 2, because the sawtooth of a charge packet delivered once a period holds
+half as much at 2f as at f.
 
 .. list-table::
    :header-rows: 1
@@ -206,11 +267,14 @@ as much at 2f as at f.
        periods asked for, a net that ripples less than 1 µV at 2f, or a bad
        option
 
+Figures
+~~~~~~~
+
 The limit sits between two runs of ``make balance`` on the sources of commit
-1509af8, one on the worktree and one on a copy with the planted fault
-``tests/faults/single_switch.patch``, which makes the charge switch mnb of
-stage 5 an nfet_01v8. vout read 1.608 V in the clean run and 1.529 V in the
-faulted run, both within the vout5 row.
+1509af8, when the target simulated the schematic, one on the worktree and one
+on a copy with the planted fault ``tests/faults/single_switch.patch``, which
+makes the charge switch mnb of stage 5 an nfet_01v8. vout read 1.608 V in the
+clean run and 1.529 V in the faulted run, both within the vout5 row.
 
 .. list-table::
    :header-rows: 1
@@ -241,6 +305,47 @@ faulted run, both within the vout5 row.
 The clean run took 13 s of wall time with its schematics built, and the
 faulted run 36 s in a fresh copy that built its Python environment and
 schematics first.
+
+On the schematic of commit 6db7ccc, ``signoff sim signoff/xcp5.toml load
+--schematic --corner tt --samples 0 --at stages=3`` and the same at
+``stages=5`` printed these figures through the post script, each run taking
+6 s of wall time. Both met the balance row, with v2 the worst node.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Figure
+     - 3 stages
+     - 5 stages
+   * - ``balance_v1``
+     - 0.00240
+     - 0.00240
+   * - ``balance_v2``
+     - 0.00557
+     - 0.00558
+   * - ``balance_v3``
+     - 0.00146
+     - 0.00300
+   * - ``balance_v4``
+     -
+     - 0.00241
+   * - ``balance_v5``
+     -
+     - 0.00042
+   * - ``balance_vout``
+     - 0.00069
+     - 0.00017
+
+The page xcp5, section Rows after extraction, gives the figures of the
+extracted pump at every corner and sample. On the schematic under mismatch,
+``signoff sim signoff/xcp5.toml load --schematic --corner tt --samples 10
+--at stages=5`` read 0.039 to 0.383, five of the ten samples over 0.1, and
+the same at ss_cold read 0.249 to 0.861, all ten over, on the sources of this
+change, whose schematic netlist is that of commit 6db7ccc. The ratio sets the
+ripple at f against a ripple at 2f that is only 2.5 mV at v1 and v4 of the
+extraction at ss_cold, so a branch that mismatch alone leaves weaker than its
+partner reads like one that a wrong switch weakens.
 
 Results
 -------
@@ -392,9 +497,12 @@ Stand-in pumps of a few behavioural sources test what the benches measure.
      - ratios 1 % either side of the limit, a weak branch at v3 named worst
        whether v3 comes first or second, a packet pump of one branch whose
        ripple at f matches the hand value of (I/(f·C))/π within 2 %, the load
-       bench writing its raw file only with ``balance=1``, and a missing,
-       truncated or garbled raw file, a missing net, a run too short and a node
-       without ripple failing with exit status 2
+       bench writing its raw file on every run at 3 and 5 stages, the post
+       script judging v1 to the selected tap and vout, a case 1 % past the
+       limit that the post script still prints and exits 0 on, and a missing,
+       truncated or garbled raw file, a missing net, a run too short, a node
+       without ripple, a missing run folder or stage count and a stage count
+       of 0, 6 or x failing with exit status 2
    * - ``tests/test_single_switch.py``
      - the planted single-switch fault, applied to a copy, changes the mnb
        switch of stage 5 alone to nfet_01v8 in the schematic and in the

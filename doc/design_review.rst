@@ -301,8 +301,36 @@ Findings of the plan
        ss −20 °C, 0.205 at v1, where the schematic reads 0.0065. Plate a
        reaches its charge switches through 22.3 Ω and b through 31.2 Ω, and
        a couples 7.3 fF to clk2 where its met5 route crosses column b.
-     - Open. The branches are drawn as at commit 39948c5, and the balance
-       check runs in CI only through the single-switch fault at tt.
+     - Open in part. The branches are drawn alike: ``python -m
+       gaulay.checks.branches`` on the extraction of commit 34b4aad's layout
+       finds the feeds of a and b within 1.5 %, every finger of a switch
+       within 1 %, the couplings within 1 fF and the boost nodes within
+       4.3 %, where the extraction of commit 6db7ccc's failed on every stage
+       (page xcp5, section Branches). ``tests/test_branches.py`` compares its
+       figures with a hand calculation. The load bench's post script prints
+       the balance figure on every run, and the rows balance and balance_mc
+       print it at nine corners, three stage counts and 40 samples. They are
+       stretch rows, because the figure still fails: in ``signoff run
+       signoff/xcp5.toml`` on the layout of commit 34b4aad it read over 0.1 at
+       10 of 27 corner points, worst 0.162 at ff_room and 3 stages, and
+       0.148 at ss −20 °C, and in 37 of the 40 samples, worst 0.758. On the
+       schematic, mismatch alone read 0.039 to 0.383 in ten samples at tt and
+       0.249 to 0.861 at ss −20 °C. In copies of one ss −20 °C run of this
+       layout, which read 0.142, averaging every extracted capacitance with
+       its mirror under a and b and clk1 and clk2 left 0.084, and shorting
+       the clock nets' resistors as well left 0.008. In a trial layout whose
+       clock feeds were matched, which read 0.186, averaging the capacitances
+       alone left 0.009. The figure therefore follows femtofarads of
+       asymmetry across the whole floorplan, and the ripple at 2f that it
+       divides by is 2.5 mV at v1 and v4 there, so at its limit of 0.1 it
+       cannot tell mismatch from a weak branch. Magic lumps each coupling
+       between two nets and hangs it on pieces that differ from one
+       extraction to the next, and two extractions of this layout read 0.142
+       and 0.148 at ss −20 °C and 5 stages. The locked pending list has no row for a project's
+       own row, so a binding balance row would fail the sign-off. The fault
+       ``nfet_01v8_switch`` stays a command fault on ``make balance``. The
+       mean of a_k less the mean of b_k (R21) would separate the two, and
+       is not built.
    * - R28
      - high
      - ``.ci/run`` on 2 cores took 48.6 and 69.0 minutes at 39948c5 before

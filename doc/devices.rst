@@ -105,6 +105,17 @@ Inside the stage and the primitives the devices are drawn bare, by
 ``mos(device, w, l, fingers)``, and share the tap rings that their block
 draws around whole rows.
 
+Every source and drain strip holds an odd count of licons, its column
+shortened by one cut pitch, centred, where the finger's width would leave
+room for an even count. Magic's extraction with wire resistance feeds a strip
+of an even count that serves one finger through a ladder of its diffusion,
+and every other strip directly. The outer source strips of a 25 µm pfet of
+four fingers were fed through 196.7 Ω against 39.0 Ω for the middle one, and
+the four fingers of each transfer switch of the pump from stage 2 up through
+219 and 61 Ω. With odd counts the four fingers of that pfet drawn alone read
+41.0 to 41.4 Ω, in ``signoff extract`` runs of the device alone at the
+sources of commit 6db7ccc and with the change.
+
 Naming
 ------
 

@@ -126,7 +126,8 @@ Above each stage, the channel to the next one carries, lowest first, clk2 onto
 the stage's right boost plate, the top plate of the far capacitor a on met5
 across column b, the top plate of b on met4, the boost nodes of the stage on
 met5 to the next stage's clamp gates, and the stage output on met4 to the next
-stage's input. Both clocks leave the array through via2 in the unit space
+stage's input. The section Branches gives how the routes of a and b are
+matched. Both clocks leave the array through via2 in the unit space
 above each row but the last and run on met2 under column b and the dummies to
 their buses.
 
@@ -174,13 +175,217 @@ to vss below the array.
      - 57,051
      - 95,954
 
-The areas come from ``python doc/floorplan.py`` at commit 271f23a, on
-build/xcp5.gds and, with ``--cfly 1p`` and ``--cfly 10p``, on
-build/prims/pump_c1p.gds and build/prims/pump_c10p.gds. The 5 pF box is
+The areas come from ``python doc/floorplan.py`` at commit 271f23a, and again
+with the same figures at commit ce7a9a1, on build/xcp5.gds and, with
+``--cfly 1p`` and ``--cfly 10p``, on build/prims/pump_c1p.gds and
+build/prims/pump_c10p.gds. The 5 pF box is
 214.61 by 265.835 µm, the figure of row area, whose limit is 60,000 µm². Its
 ten active units hold 24,835 µm² of it. In the 1 pF array, spread to the
 channel's pitch, the ten active units hold 4,926 µm² and the eight fillers
 4,305 µm².
+
+Branches
+--------
+
+The two branches of every stage are drawn alike, as a differential pair is.
+Each top plate reaches its charge switch, its transfer switch and every finger
+of each through the same resistance within 5 %. Each couples to its own clock
+and to the other clock alike, within 1 fF under 20 fF and within 5 % above,
+and the boost nodes ga and gb carry the same wiring capacitance within 5 %.
+The layout does this in five places.
+
+- In the stage part, the a and b stacks stand on their tracks where each
+  branch runs as far to its charge switch as the other, and as far to its
+  transfer switch (page xcp_stage).
+- Every source and drain strip of a device holds an odd count of licons,
+  which Magic's extraction feeds directly (page MOS devices).
+- a crosses column b on met5 from its plate's near edge, and b crosses column
+  a on met5 from its plate's near edge as far as a's far edge, open there, so
+  that each couples alike to the other's clock. b runs on met4 2 µm wide, as
+  wide as a's met5, and a leaves met5 for met4 short of the stage's gb run.
+- The clamp drains run side by side along the rings' bottom strip, and ga's
+  met5 run to the next stage's clamp gate reaches 18 µm past it, which matches
+  gb's longer run with its drop.
+- vin and vout each run the whole width of the stage part, under both boost
+  plates.
+
+``python -m gaulay.checks.branches NETLIST`` computes these figures from the
+netlist that ``signoff extract`` writes with wire resistance, for a and b of
+every stage that the netlist holds. ``--cell NAME`` picks one subcircuit of a
+file that holds several. Each feed is the effective resistance between the
+flying capacitor's top-plate terminal and the pieces of the switch's fingers,
+all joined for the switch and one at a time for its fingers. The couplings
+add every extracted capacitor between the pieces of the two nets, and the
+boost-node figure every capacitor from a piece of ga or gb to another net.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Column
+     - Meaning
+   * - charge feed, its fingers
+     - plate to the charge switch, ohm, and the least and greatest of its
+       fingers
+   * - transfer feed, its fingers
+     - plate to the transfer switch, ohm, and its fingers
+   * - own clock, other clock
+     - coupling of the node to the clock of its own capacitor (clk1 for a,
+       clk2 for b) and to the other clock, fF
+   * - boost node
+     - wiring capacitance of ga or gb, fF
+   * - clock to plate, clock to boost plate
+     - from the clock port to the bottom of the flying capacitor and of the
+       branch's boost capacitor, ohm, printed and not judged
+
+The command prints one row a branch, then ``branches_check = pass`` or
+``fail``, with each figure outside its tolerance on standard error. It exits
+0 when all agree, 1 when one does not, and 2, with a message that starts with
+``branches:``, when it reaches no figure: a missing netlist, a line it cannot
+read, a value that is not a positive number, no subcircuit, a pump node
+without its flying capacitor or either switch, a boost node or clock port
+missing, or two ends that no resistors join. ``tests/test_branches.py``
+compares its figures on ``tests/cases/branches_stage.spice`` with a hand
+calculation.
+
+.. list-table:: Branch figures of the extraction, before and after
+   :header-rows: 1
+   :widths: 10 8 12 13 12 13 10 10 12
+
+   * - Stage
+     - Branch
+     - charge feed (Ω)
+     - its fingers (Ω)
+     - transfer feed (Ω)
+     - its fingers (Ω)
+     - own clock (fF)
+     - other clock (fF)
+     - boost node (fF)
+   * - 1, before
+     - a
+     - 19.66
+     - 27.31
+     - 31.48
+     - 48.49 to 48.85
+     - 25.96
+     - 7.29
+     - 41.13
+   * - 1, before
+     - b
+     - 29.19
+     - 36.83
+     - 32.61
+     - 49.62 to 49.98
+     - 25.11
+     - 0.89
+     - 43.75
+   * - 2, before
+     - a
+     - 21.49
+     - 22.31
+     - 49.13
+     - 61.46 to 219.11
+     - 27.89
+     - 7.29
+     - 27.11
+   * - 2, before
+     - b
+     - 30.33
+     - 31.15
+     - 50.67
+     - 63.01 to 220.65
+     - 27.03
+     - 0.89
+     - 30.72
+   * - 5, before
+     - a
+     - 21.49
+     - 22.31
+     - 49.13
+     - 61.46 to 219.11
+     - 25.96
+     - 6.86
+     - 16.14
+   * - 5, before
+     - b
+     - 30.33
+     - 31.15
+     - 50.67
+     - 63.01 to 220.65
+     - 24.35
+     - 0.84
+     - 18.08
+   * - 1, after
+     - a
+     - 24.51
+     - 32.50
+     - 27.11
+     - 44.12 to 44.48
+     - 25.88
+     - 7.45
+     - 46.36
+   * - 1, after
+     - b
+     - 24.15
+     - 32.14
+     - 27.24
+     - 44.25 to 44.61
+     - 26.77
+     - 7.46
+     - 45.96
+   * - 2, after
+     - a
+     - 25.15
+     - 25.97
+     - 32.06
+     - 59.70 to 60.06
+     - 27.73
+     - 7.34
+     - 32.14
+   * - 2, after
+     - b
+     - 24.97
+     - 25.79
+     - 31.98
+     - 59.61 to 59.97
+     - 28.68
+     - 7.46
+     - 32.86
+   * - 5, after
+     - a
+     - 24.88
+     - 25.70
+     - 31.80
+     - 59.43 to 59.79
+     - 25.80
+     - 6.95
+     - 18.29
+   * - 5, after
+     - b
+     - 24.97
+     - 25.79
+     - 31.98
+     - 59.61 to 59.97
+     - 25.69
+     - 7.43
+     - 19.11
+
+Stages 3 and 4 read as stage 2 within 0.1 fF, and the charge switches' fingers
+all share one piece, so each range is one figure. The figures before come
+from ``signoff extract`` of the pump drawn by the sources of commit 6db7ccc,
+those after from the extraction that ``signoff run signoff/xcp5.toml`` wrote
+for the layout of commit 34b4aad. Before, the check failed on every stage,
+and after it passes.
+
+The clock feeds are printed and not judged. clk2 reaches the boost plate of
+ga through 11.6 to 13.6 Ω, over the met2 run above the stage, and clk1 that of
+gb through 0.4 to 3.2 Ω, and clk1 reaches the plates of a through 4.3 Ω
+against 2.8 Ω for clk2 and b, both before and after. In trials outside the
+repository, a 2.5 µm met2 run for clk1 made the flying plates' feeds 2.84
+against 2.80 Ω, and with it a met3 strap over a 3 µm clk2 run brought ga's
+feed to 2.3 to 4.9 Ω. In single runs of ``signoff sim`` at ss −20 °C and 5
+stages the first trial read the balance figure 0.200 and the second 0.186,
+against 0.142 without either, so neither is kept (R27).
 
 Sign-off
 --------
@@ -210,11 +415,11 @@ which are judged in drc, lvs and pex with wire resistance but not simulated.
      - (3, 4, 5)
      - 1 pF
      - the least cfly, rows spread to the channel's pitch and stages
-       17.305 µm below their plates
+       17.805 µm below their plates
    * - pump_c2p5
      - (3, 4, 5)
      - 2.5 pF
-     - spread rows, stages 4.31 µm below their plates
+     - spread rows, stages 4.81 µm below their plates
    * - pump_c4p6
      - (3, 4, 5)
      - 4.6 pF
@@ -259,7 +464,7 @@ which are judged in drc, lvs and pex with wire resistance but not simulated.
    * - nfet_01v8_switch
      - the charge switch of branch b of stage 5 becomes nfet_01v8, in the
        schematic and the layout
-     - ``make balance``, the branch-balance check
+     - ``make balance``, a command fault
    * - open_tap_gate
      - the second tap gate's output is left unconnected in the layout
      - lvs
@@ -276,11 +481,17 @@ to a5 and b1 to b5 unmatched, in runs of ``signoff run signoff/xcp5.toml
 
 ``make rings`` runs the ring check on the pump too: at commit 3732223 it found
 21 closed rings around its 80 gates and one MIM array with its complete ring
-of dummies. ``make balance`` runs the branch-balance check on the extracted
-pump at tt and 5 stages. At commit 3732223 the clean pump's worst node, v2,
-read 0.070 against the limit of 0.1, where the schematic read 0.0019. The two
-branches of a stage are routed differently, a on met5 across column b and b
-on met4, and no run here has separated that from the other parasitics.
+of dummies.
+
+The load bench's post script prints the branch-balance figure on every run,
+and the rows balance and balance_mc print it at the nine corners, three stage
+counts and 40 mismatch samples. Both rows are stretch rows, and the fault
+nfet_01v8_switch is caught by ``make balance``, one load run of the extracted
+pump at tt and 5 stages, which fails over the limit of 0.1. The section Rows
+after extraction gives the figures and finding R27 of the design review the
+reason: the clean extraction reads over 0.1 at 10 of the 27 corner points,
+and device mismatch alone reads over 0.1 on the schematic in half of the
+samples at tt.
 
 Simulation cost
 ---------------
@@ -339,30 +550,36 @@ they were to the last digit.
 Rows after extraction
 ---------------------
 
-The figures below come from the CI run of commit 4a25bf5, whose ``signoff run
-signoff/xcp5.toml`` simulated the rc extraction at nine corners, before the
-first sample moved to a run's first 100 ns and the settle bench waited for the
-drift limit. Ripple and load drift are the worst of 3, 4 and 5 stages.
+The figures below come from ``signoff run signoff/xcp5.toml`` on the layout and
+benches of commit 34b4aad, with the branches drawn alike, which simulated the
+rc extraction at nine corners. Ripple, load drift and balance are the worst of
+3, 4 and 5 stages.
 
 .. csv-table:: Load rows of the extracted pump, 10 uA and 20 pF
-   :header: "corner", "vout5 (V)", "ripple (mV)", "load drift (mV)", "efficiency (%)"
+   :header: "corner", "vout5 (V)", "ripple (mV)", "load drift (mV)", "efficiency (%)", "balance"
 
-   tt, "1.568", "1.90", "0.02", "42.2"
-   tt_cold, "1.626", "1.72", "0.18", "62.7"
-   tt_hot, "1.421", "2.42", "0.39", "23.0"
-   ss_cold, "1.502", "1.11", "0.65", "69.4"
-   ss_room, "1.573", "1.24", "0.63", "61.1"
-   ss_hot, "1.506", "1.71", "0.04", "38.9"
-   ff_cold, "1.611", "2.30", "0.26", "41.4"
-   ff_room, "1.480", "2.73", "0.50", "24.6"
-   ff_hot, "1.282", "3.15", "0.07", "12.6"
+   tt, "1.567", "1.88", "0.48", "42.3", "0.058"
+   tt_cold, "1.623", "1.71", "0.51", "62.8", "0.013"
+   tt_hot, "1.420", "2.41", "0.05", "23.0", "0.129"
+   ss_cold, "1.496", "1.09", "0.64", "69.2", "0.148"
+   ss_room, "1.570", "1.22", "0.58", "61.1", "0.052"
+   ss_hot, "1.504", "1.70", "0.83", "39.0", "0.127"
+   ff_cold, "1.609", "2.31", "0.16", "41.6", "0.016"
+   ff_room, "1.480", "2.72", "0.02", "24.7", "0.162"
+   ff_hot, "1.283", "3.15", "0.00", "12.6", "0.040"
 
-vout5 is met at every corner, least at ff_hot, where the topology study's
-schematic read 1.335 V. In the 40 mismatch samples at tt vout5 was at least
-1.567 V, the ripple at most 1.95 mV and the drift at most 0.02 mV. The stretch
-row efficiency misses its 35 % at ff_hot, ff_room and tt_hot, the same corners
-as on the schematic (finding C1 of the design review). In the same run d54 was
-at least 0.243 V and d43 at least 0.240 V, both at ff_hot, t_settle at most
-5.68 µs at ss_cold, and the start-up level at least 1.117 V at ff_hot. The
-settle drift read 1.20 mV at ss_cold, over its 1 mV, which led to the settle
-bench's change. Run again with it, at ss_cold, the settle drift read 0.82 mV.
+vout5 is met at every corner, least at ff_hot, where it read 1.282 V before
+the branches were drawn alike, in the CI run of commit 4a25bf5, and the
+topology study's schematic 1.335 V. The stretch row efficiency misses its
+35 % at ff_hot, ff_room and tt_hot, as before the change (12.6 % at ff_hot)
+and as on the schematic (finding C1 of the design review). In the 40
+mismatch samples at tt vout5 was at least 1.565 V, the ripple at most
+1.95 mV and the drift at most 0.52 mV. d54 was at least 0.243 V and d43 at
+least 0.240 V, both at ff_hot, t_settle at most 5.73 µs at ss_cold, the steps
+and settle drifts at most 0.98 mV at ss_hot, and the start-up level at least
+1.117 V at ff_hot.
+
+The balance figure is over 0.1 at 10 of the 27 corner points: at all three
+stage counts at ss_cold, ss_hot and ff_room, and at 4 stages at tt_hot. In the
+40 mismatch samples it read 0.044 to 0.758, 37 of them over 0.1. Both balance
+rows are stretch rows, and finding R27 of the design review gives why.

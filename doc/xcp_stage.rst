@@ -144,29 +144,38 @@ Each gate leaves on a met2 stub to the bottom edge. The stubs of the transfer
 gates start at a met1 to met4 stack on the gate bar, at the left end of mpb's
 bar and at the right end of mpa's, next to the clamps. From each stack a met4
 route runs out to the near side of the boost capacitor's top-plate frame:
-pgate_b to the right side of ckb, pgate_a to the left side of cka. On its way
-the route passes under the met4 of the a or b node's stack and keeps 0.3 µm
-(m4.2) below it. A small boost plate, such as one of 50 fF at the default
+pgate_b to the right side of ckb, pgate_a to the left side of cka, and keeps
+0.3 µm (m4.2) below the met4 of the pump node stacks. A small boost plate, such as one of 50 fF at the default
 sizes, hangs too high for a route at that depth to land on its side, and the
 route then runs below the plate with the side of the frame reaching down to
 it.
 
-The clamp drains join the transfer gates in met3. mka's drain runs along the
-gate line to the stack on mpa. mkb's drain runs down to the bottom strip of
-the rings, left under every gate stub to mpb's stack, and up to it. The two
-clamp sources are strapped in met1 and leave on one met3 riser.
+The clamp drains join the transfer gates in met3, both along the bottom strip
+of the rings and under every gate stub. mkb's drain runs left to the stack on
+mpb. mka's drain runs just above it to the stack on mpa, and its run reaches
+on both sides to 1 µm short of mkb's risers, so that the boost nodes pgate_a
+and pgate_b carry the same wiring capacitance within 5 %. The two clamp
+sources are strapped in met1 and leave on one met3 riser.
 
-Above the rings run four met2 tracks, lowest first vout, vin, a and b. vin
-runs from the left edge and vout to the right edge, under the bottom plates
-of the boost capacitors. Met2 risers join the sources of the charge switches
-to vin and the drains of the transfer switches to vout, and met3 risers join
-the pump nodes to a and b. A source leaves at three quarters of its bus and
-a drain at a quarter of its bus. On devices of one to three fingers, where
-those two points lie too close for a via pad beside a riser, they leave at
-the far ends of the two buses. The clamp riser lands on vin or on vout, as
-``clamp`` asks. A via stack with a met4 tongue joins the a track to ca over
-the left side of the ptap ring, and the b track to cb past the right side of
-the rightmost ring.
+Above the rings run four met2 tracks, lowest first vout, vin, a and b. vin and
+vout each run the whole width of the stage, under the bottom plates of both
+boost capacitors, so that neither couples to one clock more than to the
+other. A met2 riser joins each drain of the transfer switches to vout, and
+met3 risers join the sources of the charge switches to vin and the pump nodes
+to a and b, so that vout passes the vin risers. A source leaves at three
+quarters of its bus and a drain at a quarter of its bus. On devices of one to
+three fingers, where those two points lie too close for a via pad beside a
+riser, they leave at the far ends of the two buses. The clamp riser lands on
+vin or on vout, as ``clamp`` asks.
+
+A met2 to met4 stack on each pump node's track feeds its two switches. The a
+stack lies between mna and mpa, and the b stack between mpb and mnb, placed
+so that each branch runs as far along its track to its charge switch as the
+other branch does, and as far to its transfer switch. The b risers pass the a
+track on met3, so the a stack steps 1.05 µm clear of them where the ideal
+point lies closer. A met4 tongue joins each stack to its flying capacitor, and
+where the stack lies under the other capacitor the tongue jogs under the gap
+below the plates to land on its own.
 
 The top plate of each capacitor is contacted by via3 and met4 only in a frame
 along its edge. A met4 plate over the whole capacitor made Magic extract
@@ -181,7 +190,7 @@ For the default sizes the rings, with the gate stubs under them, reach lower
 than the boost capacitors and set the height of the lower row, and the two
 flying capacitors set the width. When the rings and the boost capacitors need
 more width than the flying ones, the flying capacitors move apart, with cb
-kept over the right end of the rings so that the b stack lands on it.
+kept over the right end of the rings.
 
 Stages of the chosen design
 ---------------------------

@@ -165,13 +165,31 @@ Judging at the net's node leaves out the IR drop along the wiring between a term
 
 In both runs the worst junction is a finger of a stage-5 transfer switch, 10 ns after the trim to tap 5, and no NMOS junction is forward-biased. On the extraction of commit f8e43a1's layout, without shunts, ss_cold at 0.8 ns and at 0.4 ns agreed within 7.1 mV in every worst figure, which is why the extraction runs at 0.8 ns. Those runs also found the pfet_g5v0d10v5 junctions of the tap-4 gate forward-biased at the trim edges, by 0.23 V at ss_cold and 0.13 V at ff_hot.
 
-## Branch-balance check
+## Branches of the pump
 
-A branch that delivers less than its partner makes the pump's stage nodes ripple once a clock period. The page Benches of xcp5, section Branch balance, gives the check's figure, limit and exit statuses.
+The two branches of every stage are drawn alike: each top plate reaches its charge switch, its transfer switch and every finger of each through the same resistance within 5 %, each couples alike to either clock, and the boost nodes carry the same wiring capacitance. `python -m gaulay.checks.branches NETLIST` computes these figures from the netlist that `signoff extract` writes and fails when a and b of a stage disagree. The page xcp5, section Branches, gives them before and after the layout was changed.
+
+A branch that delivers less than its partner makes the pump's stage nodes ripple once a clock period. The load bench's post script prints the worst node's ratio of ripple at the clock frequency over ripple at twice it as `balance` after every run, and the rows balance and balance_mc of `signoff/xcp5.toml` print it at every corner, stage count and mismatch sample. Both are stretch rows: the clean extraction reads over their limit of 0.1 at some corners, and mismatch alone reads over it in most samples. The page Benches of xcp5, section Branch balance, gives the check's figure, limit and exit statuses.
 
 | command | what it does |
 |---|---|
-| `make balance` | runs the load bench at tt and 5 stages with its stage nodes written to `build/balance`, then `python -m gaulay.checks.balance` on them, and fails when the check fails |
+| `make balance` | runs the load bench once on the extracted pump at tt and 5 stages into `build/balance`, where its post script prints `balance`, then runs `python -m gaulay.checks.balance` on the run's stage nodes for the figure of each node, and fails when a node is over the limit, which catches the fault nfet_01v8_switch |
+
+In `signoff run signoff/xcp5.toml` on the layout and benches of commit 34b4aad, with the branches drawn alike, vout5 was least at ff_hot, 1.283 V against 1.282 V before the change, and the efficiency at ff_hot read 12.60 % against 12.6 %. The balance figure, worst of 3, 4 and 5 stages, read:
+
+| corner | balance |
+|---|---|
+| tt | 0.058 |
+| tt_cold | 0.013 |
+| tt_hot | 0.129 |
+| ss_cold | 0.148 |
+| ss_room | 0.052 |
+| ss_hot | 0.127 |
+| ff_cold | 0.016 |
+| ff_room | 0.162 |
+| ff_hot | 0.040 |
+
+In the same run the 40 mismatch samples at tt read 0.044 to 0.758, 37 of them over 0.1.
 
 ## Repository
 
