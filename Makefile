@@ -229,8 +229,8 @@ clean:
 	rm -rf build
 
 # one load run of the extracted pump at tt and 5 stages, whose post script prints the
-# balance figure that the sign-off's rows judge at every corner, then the check on the
-# run's stage nodes, which fails when a node is over the limit
+# balance figure that the sign-off's stretch rows print at every corner, then the check
+# on the run's stage nodes, which fails when a node is over the limit
 .PHONY: balance
 balance: schematics pump
 	rm -rf build/balance

@@ -315,22 +315,25 @@ Findings of the plan
        10 of 27 corner points, worst 0.162 at ff_room and 3 stages, and
        0.148 at ss −20 °C, and in 37 of the 40 samples, worst 0.758. On the
        schematic, mismatch alone read 0.039 to 0.383 in ten samples at tt and
-       0.249 to 0.861 at ss −20 °C. In copies of one ss −20 °C run of this
-       layout, which read 0.142, averaging every extracted capacitance with
-       its mirror under a and b and clk1 and clk2 left 0.084, and shorting
-       the clock nets' resistors as well left 0.008. In a trial layout whose
-       clock feeds were matched, which read 0.186, averaging the capacitances
-       alone left 0.009. The figure therefore follows femtofarads of
-       asymmetry across the whole floorplan, and the ripple at 2f that it
-       divides by is 2.5 mV at v1 and v4 there, so at its limit of 0.1 it
-       cannot tell mismatch from a weak branch. Magic lumps each coupling
-       between two nets and hangs it on pieces that differ from one
-       extraction to the next, and two extractions of this layout read 0.142
-       and 0.148 at ss −20 °C and 5 stages. The locked pending list has no row for a project's
-       own row, so a binding balance row would fail the sign-off. The fault
-       ``nfet_01v8_switch`` stays a command fault on ``make balance``. The
-       mean of a_k less the mean of b_k (R21) would separate the two, and
-       is not built.
+       0.249 to 0.861 at ss −20 °C. In copies, outside the repository, of
+       one ss −20 °C run of this layout, which read 0.142, averaging every
+       extracted capacitance with its mirror under a and b and clk1 and clk2
+       left 0.084, and shorting the clock nets' resistors as well left 0.008.
+       In a trial layout whose clock feeds were matched, which read 0.186,
+       averaging the capacitances alone left 0.009. The figure therefore
+       follows femtofarads of asymmetry across the whole floorplan, and the
+       ripple at 2f that it divides by is 2.5 mV at v1 and v4 there, so at
+       its limit of 0.1 it cannot tell mismatch from a weak branch. Magic
+       lumps each coupling between two nets and hangs it on pieces that
+       differ from one extraction to the next, and two extractions of this
+       layout read 0.142 and 0.148 at ss −20 °C and 5 stages. The locked
+       pending list has no row for a project's own row, so a binding balance
+       row would fail the sign-off, and the fault ``nfet_01v8_switch`` stays
+       a command fault on ``make balance``. The ripple at f alone would
+       separate the two: in the sign-off run of commit 34b4aad's layout its
+       worst node read 0.19 to 1.73 mV over the 27 corner points and 40
+       samples, and 48.5 mV at v4 in the faulted copy at tt. Neither it nor
+       the mean of a_k less the mean of b_k (R21) is built.
    * - R28
      - high
      - ``.ci/run`` on 2 cores took 48.6 and 69.0 minutes at 39948c5 before

@@ -198,7 +198,8 @@ The layout does this in five places.
   branch runs as far to its charge switch as the other, and as far to its
   transfer switch (page xcp_stage).
 - Every source and drain strip of a device holds an odd count of licons,
-  which Magic's extraction feeds directly (page MOS devices).
+  which Magic's extraction feeds directly (page Devices and layout pieces,
+  section MOS devices).
 - a crosses column b on met5 from its plate's near edge, and b crosses column
   a on met5 from its plate's near edge as far as a's far edge, open there, so
   that each couples alike to the other's clock. b runs on met4 2 µm wide, as
