@@ -25,13 +25,6 @@ def net_of(piece):
     return piece.split(PIECE, 1)[0]
 
 
-@dataclass(frozen=True)
-class Device:
-    name: str
-    model: str
-    terminals: tuple
-
-
 @dataclass
 class Extraction:
     resistors: list
@@ -43,8 +36,12 @@ class Extraction:
         for first, second, _ in self.resistors + self.capacitors:
             found.update(piece for piece in (first, second) if net_of(piece) == net)
         for device in self.devices:
-            found.update(piece for piece in device.terminals if net_of(piece) == net)
+            found.update(piece for piece in device.nets if net_of(piece) == net)
         return found
+
+    def resistors_of(self, net):
+        """The resistors between two pieces of the net."""
+        return [resistor for resistor in self.resistors if net_of(resistor[0]) == net_of(resistor[1]) == net]
 
 
 def parse(text, cell=None):
@@ -59,10 +56,9 @@ def parse(text, cell=None):
     else:
         raise CheckError(f"the netlist holds {len(definitions)} subcircuits; name one with --cell"
                          if definitions else "the netlist has no subcircuit")
-    devices = [Device(instance.name, instance.target, instance.nets) for instance in definition.instances]
-    if not devices:
+    if not definition.instances:
         raise CheckError(f"{definition.name} has no devices")
-    return Extraction(list(definition.resistors), list(definition.capacitors), devices)
+    return Extraction(list(definition.resistors), list(definition.capacitors), list(definition.instances))
 
 
 def resistance(resistors, sources, sinks):
@@ -134,16 +130,16 @@ def _terminals(devices, net, prefix):
     """The source or drain piece on net of every finger whose model starts with prefix."""
     found = []
     for device in devices:
-        if not device.model.startswith(prefix) or len(device.terminals) != 4:
+        if not device.target.startswith(prefix) or len(device.nets) != 4:
             continue
-        drain, _, source, _ = device.terminals
+        drain, _, source, _ = device.nets
         found += [piece for piece in (drain, source) if net_of(piece) == net]
     return found
 
 
 def _bottoms(devices, top, clock):
-    found = [device.terminals[1] for device in devices
-             if "cap_mim" in device.model and net_of(device.terminals[0]) == top and net_of(device.terminals[1]) == clock]
+    found = [device.nets[1] for device in devices
+             if "cap_mim" in device.target and net_of(device.nets[0]) == top and net_of(device.nets[1]) == clock]
     if not found:
         raise CheckError(f"{top} has no capacitor on {clock}")
     return found
@@ -151,7 +147,7 @@ def _bottoms(devices, top, clock):
 
 def feed(extraction, net, pieces):
     """Effective resistance from the net's port, or its piece of that name, to the pieces."""
-    resistors = [resistor for resistor in extraction.resistors if net_of(resistor[0]) == net_of(resistor[1]) == net]
+    resistors = extraction.resistors_of(net)
     if not any(net in resistor[:2] for resistor in resistors):
         raise CheckError(f"the netlist has no piece {net} to feed from")
     return resistance(resistors, [net], pieces)
@@ -159,15 +155,15 @@ def feed(extraction, net, pieces):
 
 def branch(extraction, stage, name):
     net = f"{name}{stage}"
-    plates = [device.terminals[0] for device in extraction.devices
-              if "cap_mim" in device.model and net_of(device.terminals[0]) == net]
+    plates = [device.nets[0] for device in extraction.devices
+              if "cap_mim" in device.target and net_of(device.nets[0]) == net]
     if not plates:
         raise CheckError(f"{net} has no flying capacitor")
     charge = _terminals(extraction.devices, net, "sky130_fd_pr__nfet")
     transfer = _terminals(extraction.devices, net, "sky130_fd_pr__pfet")
     if not charge or not transfer:
         raise CheckError(f"{net} has no {'charge' if not charge else 'transfer'} switch")
-    resistors = [resistor for resistor in extraction.resistors if net_of(resistor[0]) == net_of(resistor[1]) == net]
+    resistors = extraction.resistors_of(net)
     boost = f"g{name}{stage}"
     if not extraction.pieces(boost):
         raise CheckError(f"the netlist has no boost node {boost}")
@@ -185,7 +181,7 @@ def branch(extraction, stage, name):
 
 
 def stages_of(extraction):
-    found = sorted({int(net_of(piece)[1:]) for device in extraction.devices for piece in device.terminals
+    found = sorted({int(net_of(piece)[1:]) for device in extraction.devices for piece in device.nets
                     if re.fullmatch(r"a\d+", net_of(piece))})
     if not found:
         raise CheckError("the netlist has no pump node a1, a2, ...")

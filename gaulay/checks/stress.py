@@ -81,9 +81,10 @@ def parse_netlist(text):
         elif keyword[0] in "rc" and len(keyword) > 1:
             if opened is None:
                 raise CheckError(f"line {number}: {words[0]} is outside any subcircuit")
-            if len(words) != 4 or words[1] == words[2] or _value(words[3]) is None:
+            value = _value(words[3]) if len(words) == 4 else None
+            if value is None or words[1] == words[2]:
                 raise CheckError(f"line {number}: cannot read {line.strip()!r}")
-            opened[3 if keyword[0] == "r" else 4].append((words[1], words[2], _value(words[3])))
+            opened[3 if keyword[0] == "r" else 4].append((words[1], words[2], value))
         elif keyword.startswith("x") and len(keyword) > 1:
             if opened is None:
                 raise CheckError(f"line {number}: {words[0]} is outside any subcircuit")
