@@ -2,6 +2,8 @@ PYTHON ?= python3
 VENV := .venv
 BIN := $(VENV)/bin
 SOURCES := $(shell find gaulay -name '*.py')
+# the cores that this process may run on, as signoff counts them
+CORES := $(shell nproc)
 
 DESIGNS := boost_output per_stage_output boost_input_partner boost_input
 SCHEMATICS := $(DESIGNS:%=build/xcp5_%.spice)
@@ -40,7 +42,7 @@ CENTROID_PAIRS := build/pair build/pair_ptap_ring build/prims/pair_centroid_pfet
 	build/prims/pair_centroid_native_16 build/prims/pair_centroid_narrow build/prims/pair_centroid_nfet_01v8_lvt
 
 .PHONY: all stage schematics prims pump xcp5.gds drc lvs pex spec faults rings centroids signoff test study study-table \
-	study-fit clean
+	study-fit start-table clean
 
 all: stage schematics prims pump
 
@@ -181,17 +183,18 @@ centroids: build/prims.made
 		$(BIN)/python -m gaulay.checks.centroid $$stem.gds --nets gate_a,gate_b || exit 1; \
 	done
 
-# The builds run two at a time. The pump's sign-off takes most of the time, so the tests
-# and the primitives' sign-off run beside it on the same cores, each printing when it ends.
+# The builds run one a core. The pump's sign-off takes most of the time, so the tests, the
+# primitives' sign-off and the layout checks all run beside it, each printing when it ends;
+# each sign-off runs one simulation or tool a core.
 signoff: $(BIN)/installed
-	$(MAKE) --no-print-directory -j 2 stage schematics prims pump
+	$(MAKE) --no-print-directory -j $(CORES) stage schematics prims pump
 	$(MAKE) --no-print-directory -j 2 --output-sync=target pump-signoff prims-signoff
 	@echo "open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | grep -v '^ *$$'
 
 test: $(BIN)/installed
-	$(MAKE) --no-print-directory -j 2 stage schematics prims pump
-	$(MAKE) --no-print-directory -j 3 --output-sync=target pump-signoff tests prims-signoff rings centroids
+	$(MAKE) --no-print-directory -j $(CORES) stage schematics prims pump
+	$(MAKE) --no-print-directory -j 5 --output-sync=target pump-signoff tests prims-signoff rings centroids
 	@echo "open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | grep -v '^ *$$'
 
@@ -217,6 +220,11 @@ study: schematics
 		done; \
 	done
 	$(BIN)/python -m gaulay.model.study stress
+
+# rewrites the committed start table from the extracted pump's load and steps runs at
+# every corner, about 15 CPU minutes
+start-table: stage schematics pump
+	$(BIN)/python -m gaulay.model.start
 
 # these rewrite the committed branch table and hand-model fit, and with them the sizes
 study-table: $(BIN)/installed

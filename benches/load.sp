@@ -1,5 +1,5 @@
 xcp5 load bench: TEG of {vdd} through 50 ohm, fixed sine clocks, {stages} stages, current sink and 20 pF
-.param load=10u cout=20p teg=50 step=0.8n chunks=50 start=0.8 gate=1.4
+.param load=10u cout=20p teg=50 step=0.8n chunks=50 tap={stages}
 xdut vin clk1 clk2 s3 s4 s5 s3_b s4_b s5_b vout v5 0 xcp5
 vteg teg 0 {vdd}
 rteg teg vin {teg}
@@ -17,26 +17,20 @@ es5b s5_b 0 v5 0 {stages == 5 ? 0 : 1}
 iload vout 0 {load}
 cload vout 0 {cout}
 
-* the stage nodes start below the converged state, each stage gaining start times
-* vdd; each boost node starts where it settles, mid-swing under a clamp at its stage
-* input, with the stage inputs at gate times vdd a stage, because a cold clamp
-* takes tens of microseconds to lift a boost node that starts low
-.ic v(xdut.v1)={vdd*(1+1*start)} v(xdut.v2)={vdd*(1+2*start)} v(xdut.v3)={vdd*(1+3*start)}
-+ v(xdut.v4)={vdd*(1+4*start)} v(v5)={vdd*(1+5*start)} v(vout)={vdd*(1+stages*start)}
-+ v(xdut.ga1)={vdd*(1-0.8)} v(xdut.gb1)={vdd*(1-0.8)}
-+ v(xdut.ga2)={vdd*(1+1*gate-0.8)} v(xdut.gb2)={vdd*(1+1*gate-0.8)}
-+ v(xdut.ga3)={vdd*(1+2*gate-0.8)} v(xdut.gb3)={vdd*(1+2*gate-0.8)}
-+ v(xdut.ga4)={vdd*(1+3*gate-0.8)} v(xdut.gb4)={vdd*(1+3*gate-0.8)}
-+ v(xdut.ga5)={vdd*(1+4*gate-0.8)} v(xdut.gb5)={vdd*(1+4*gate-0.8)}
+.include initial.inc
 
 .csparam chunks={chunks}
 .csparam step={step}
-.csparam vteg={vdd}
-.csparam iout={load}
 
 .control
 set num_threads=1
+.include start.inc
+if found = 1
+  reset
+end
 save v(vout) v(vin) v(xdut.v1) v(xdut.v2) v(xdut.v3) v(xdut.v4) v(v5) i(vteg) v(clk1) i(vclk1) v(clk2) i(vclk2)
+save v(xdut.a1) v(xdut.b1) v(xdut.a2) v(xdut.b2) v(xdut.a3) v(xdut.b3) v(xdut.a4) v(xdut.b4) v(xdut.a5) v(xdut.b5)
+save v(xdut.ga1) v(xdut.gb1) v(xdut.ga2) v(xdut.gb2) v(xdut.ga3) v(xdut.gb3) v(xdut.ga4) v(xdut.gb4) v(xdut.ga5) v(xdut.gb5)
 let spacing = 2u
 let window = 100n
 let limit = 1m
@@ -116,6 +110,7 @@ echo "v3 = $&node3"
 echo "v4 = $&node4"
 echo "v5 = $&node5"
 echo "settled_us = $&settled"
+.include record.inc
 
 * the stage nodes over the window and two periods before it, cut out of the run for
 * the branch-balance check that the bench's post script runs

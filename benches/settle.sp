@@ -1,5 +1,5 @@
 xcp5 settle bench: TEG of {vdd} through 50 ohm, fixed sine clocks, 1 uA and 20 pF, trimmed from 5 to 3 stages and back
-.param load=1u cout=20p teg=50 step=0.8n chunks=40 segment=75u slew=10n start=0.8 gate=1.4
+.param load=1u cout=20p teg=50 step=0.8n chunks=40 segment=75u slew=10n tap=5
 * the pump at 5 stages, with the selects that the control script moves
 .include trimmed.inc
 
@@ -10,6 +10,10 @@ xcp5 settle bench: TEG of {vdd} through 50 ohm, fixed sine clocks, 1 uA and 20 p
 
 .control
 set num_threads=1
+.include start.inc
+if found = 1
+  reset
+end
 save v(vout) v(v5)
 let spacing = 2u
 let window = 100n

@@ -1,5 +1,5 @@
 xcp5 start-up bench: a cold pump at 5 stages, TEG of {vdd} through 50 ohm and its sine clocks switched on together, 1 uA and 20 pF
-.param load=1u cout=20p teg=50 step=0.8n chunks=40 rise=10n
+.param load=1u cout=20p teg=50 step=0.8n span=80u target=0.75 rise=10n
 xdut vin clk1 clk2 s3 s4 s5 s3_b s4_b s5_b vout v5 0 xcp5
 vteg teg 0 pwl(0 0 {rise} {vdd})
 rteg teg vin {teg}
@@ -20,57 +20,35 @@ es5b s5_b 0 v5 0 0
 iload vout 0 {load}
 cload vout 0 {cout}
 
-.csparam chunks={chunks}
 .csparam step={step}
+.csparam span={span}
+.csparam target={target}
 
+* The run stops once vout passes the row's 0.75 V and prints the time it took, with vout
+* averaged over the 100 ns after it. A pump that never passes runs the whole span and
+* prints vout averaged over its last 100 ns.
 .control
 set num_threads=1
 save v(vout)
-let spacing = 2u
 let window = 100n
-let limit = 1m
-let floor = 50u
-let samples = vector(chunks + 1) * 0
-let n = 0
-let converged = 0
-* the first sample is the run's first 100 ns, the later ones 2 us apart, so a run that
-* starts at its level meets the estimator's four samples at 6.1 us
-let tnext = window
-let tstop = (chunks + 1) * spacing
-stop when time > $&tnext
-tran $&step $&tstop 0 $&step uic
-
-let reference = 0
-while converged = 0
+stop when v(vout) > $&target
+tran $&step $&span 0 $&step uic
+let last = length(time) - 1
+if v(vout)[last] > target
+  meas tran passed when v(vout)=$&target cross=1
+  let tnext = time[last] + window
+  delete all
+  stop when time > $&tnext
+  resume
   let tfrom = tnext - window
-  let shifted = v(vout) - reference
-  meas tran offset avg shifted from=$&tfrom to=$&tnext
-  let samples[n] = reference + offset
-  let reference = samples[n]
-  .include tail.inc
-  if converged = 0
-    if n >= chunks - 1
-      let converged = -1
-    end
-  end
-  if converged = 0
-    let n = n + 1
-    let tnext = tnext + spacing
-    delete all
-    stop when time > $&tnext
-    resume
-  end
+  meas tran level avg v(vout) from=$&tfrom to=$&tnext
+  let t_start = passed * 1e6
+  echo "vout = $&level"
+  echo "t_start = $&t_start"
+else
+  let tfrom = span - window
+  meas tran level avg v(vout) from=$&tfrom to=$&span
+  echo "vout = $&level"
 end
-
-* a pump still rising at the end of its window prints its last reading and a failing drift
-if converged = -1
-  let estimate = unsettled
-end
-let level = samples[n]
-let drift = estimate * 1000
-let settled = tnext * 1e6
-echo "vout = $&level"
-echo "drift = $&drift"
-echo "settled_us = $&settled"
 .endc
 .end

@@ -4,10 +4,11 @@ rteg teg vin {teg}
 vclk1 clk1 0 sin({vdd} {vdd} 100meg 0 0 0)
 vclk2 clk2 0 sin({vdd} {vdd} 100meg 0 0 180)
 
-* one-hot selects referred to v5; the control script moves the tap by rewriting these
-vtap3 tap3 0 pwl(0 0 1 0)
-vtap4 tap4 0 pwl(0 0 1 0)
-vtap5 tap5 0 pwl(0 1 1 1)
+* one-hot selects referred to v5, at the tap that tap gives; the settle bench's control
+* script moves the tap during its run by rewriting these
+vtap3 tap3 0 pwl(0 {tap == 3 ? 1 : 0} 1 {tap == 3 ? 1 : 0})
+vtap4 tap4 0 pwl(0 {tap == 4 ? 1 : 0} 1 {tap == 4 ? 1 : 0})
+vtap5 tap5 0 pwl(0 {tap == 5 ? 1 : 0} 1 {tap == 5 ? 1 : 0})
 bs3 s3 0 v=v(v5) * v(tap3)
 bs4 s4 0 v=v(v5) * v(tap4)
 bs5 s5 0 v=v(v5) * v(tap5)
@@ -18,11 +19,4 @@ bs5b s5_b 0 v=v(v5) * (1 - v(tap5))
 iload vout 0 {load}
 cload vout 0 {cout}
 
-* start values as in the load bench, below the converged state at 5 stages
-.ic v(xdut.v1)={vdd*(1+1*start)} v(xdut.v2)={vdd*(1+2*start)} v(xdut.v3)={vdd*(1+3*start)}
-+ v(xdut.v4)={vdd*(1+4*start)} v(v5)={vdd*(1+5*start)} v(vout)={vdd*(1+5*start)}
-+ v(xdut.ga1)={vdd*(1-0.8)} v(xdut.gb1)={vdd*(1-0.8)}
-+ v(xdut.ga2)={vdd*(1+1*gate-0.8)} v(xdut.gb2)={vdd*(1+1*gate-0.8)}
-+ v(xdut.ga3)={vdd*(1+2*gate-0.8)} v(xdut.gb3)={vdd*(1+2*gate-0.8)}
-+ v(xdut.ga4)={vdd*(1+3*gate-0.8)} v(xdut.gb4)={vdd*(1+3*gate-0.8)}
-+ v(xdut.ga5)={vdd*(1+4*gate-0.8)} v(xdut.gb5)={vdd*(1+4*gate-0.8)}
+.include initial.inc

@@ -1,4 +1,5 @@
 import os
+from collections import defaultdict
 
 import pytest
 
@@ -33,3 +34,15 @@ def case(name):
 def bench(name):
     with open(os.path.join(BENCHES, f"{name}.sp")) as stream:
         return stream.read()
+
+
+def pytest_terminal_summary(terminalreporter):
+    """Each module's minutes, set-up and tear-down included, slowest first."""
+    seconds = defaultdict(float)
+    for reports in terminalreporter.stats.values():
+        for report in reports:
+            if isinstance(report, pytest.TestReport):
+                seconds[report.nodeid.split("::")[0]] += report.duration
+    terminalreporter.section("minutes by module")
+    for module, total in sorted(seconds.items(), key=lambda item: (-item[1], item[0])):
+        terminalreporter.write_line(f"{total / 60:6.2f}  {module}")

@@ -1,11 +1,14 @@
 PORTS = "vin clk1 clk2 s3 s4 s5 s3_b s4_b s5_b vout v5 vss"
 # the nets inside xcp5 that the benches start with .ic
-INNER = [f"v{index}" for index in range(1, 5)] + [f"g{branch}{index}" for index in range(1, 6) for branch in "ab"]
+INNER = ([f"v{index}" for index in range(1, 5)] + [f"{branch}{index}" for index in range(1, 6) for branch in "ab"]
+         + [f"g{branch}{index}" for index in range(1, 6) for branch in "ab"])
+# the kit's thin-oxide thickness at tt, by which the benches tell the process without the models
+THIN_OXIDE = ".param sw_tox_lv_corner=4.148e-9"
 
 
 def standin(*lines):
     """A stand-in for xcp5 with v5 held at 1 V, so that each select reads its tap's share from 0 to 1."""
-    body = [f".subckt xcp5 {PORTS}", "bv5 v5 vss v=1", "rin vin vss 1k"]
+    body = [THIN_OXIDE, f".subckt xcp5 {PORTS}", "bv5 v5 vss v=1", "rin vin vss 1k"]
     body += [f"r{net} {net} vss 1k" for net in INNER]
     body += list(lines) + [".ends xcp5"]
     return "\n".join(body) + "\n"
@@ -32,7 +35,7 @@ def trimmed(low, high, down, up, lag=1e-9):
 
 
 def tapped(levels, rises=None):
-    """vout is levels[tap] at the selected tap; the tap's share rises through rises[tap] seconds and falls at once."""
+    """vout is levels[tap] at the selected tap; the tap's share rises from 0 through rises[tap] seconds and falls at once."""
     rises = rises or {}
     lines = []
     for tap in (3, 4, 5):
@@ -41,4 +44,5 @@ def tapped(levels, rises=None):
                   f"(v(s{tap}) > v(share{tap}) ? {1e-9 / rise:.6g} : 1)",
                   f"cshare{tap} share{tap} vss 1n"]
     lines.append("bout vout vss v=" + " + ".join(f"{levels[tap]:.6g} * v(share{tap})" for tap in (3, 4, 5)))
-    return standin(*lines)
+    # each share starts at 0 V, as the tap's own run starts
+    return standin(*lines) + ".ic " + " ".join(f"v(xdut.share{tap})=0" for tap in (3, 4, 5)) + "\n"

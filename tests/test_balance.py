@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -14,7 +15,7 @@ from gaulay.checks.balance import LIMIT, RAW, check, check_file, component, main
 from gaulay.checks.stress import Waveforms, read_raw
 
 from conftest import CASES, bench, case
-from standins import INNER, PORTS
+from standins import INNER, PORTS, THIN_OXIDE
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TIMEOUT = 120
@@ -73,8 +74,8 @@ def write_raw(target, waveforms):
 
 def rippling_pump(first):
     """A stand-in for xcp5 whose stage nodes ripple 1 mV at 2f and first at f."""
-    lines = [f".subckt xcp5 {PORTS}", "rin vin vss 1k"]
-    lines += [f"r{net} {net} vss 1k" for net in INNER if net.startswith("g")]
+    lines = [THIN_OXIDE, f".subckt xcp5 {PORTS}", "rin vin vss 1k"]
+    lines += [f"r{net} {net} vss 1k" for net in INNER if not net.startswith("v")]
     for index, net in enumerate(("v1", "v2", "v3", "v4", "v5", "vout"), 1):
         lines.append(f"b{net} {net} vss v={0.3 * index:g} + {first:g} * sin(2 * pi * 100meg * time) "
                      f"+ 1m * sin(2 * pi * 200meg * time)")
@@ -373,7 +374,7 @@ def test_load_bench_writes_the_stage_nodes_on_every_run(stages, tmp_path, monkey
     report = check(waveforms)
     # straight lines between the bench's steps of 0.8 ns scale a sine's amplitude by
     # sinc squared of pi f h, more at 2f than at f, which reads the ratio 6.6 % high
-    step = 0.8e-9
+    step = float(re.search(r"\bstep=([0-9.]+)n\b", bench("load"))[1]) * 1e-9
 
     def flattened(frequency):
         return (math.sin(math.pi * frequency * step) / (math.pi * frequency * step)) ** 2

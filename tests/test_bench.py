@@ -24,9 +24,11 @@ def test_half_step_rerun_agrees_within_2_mv(cells):
 
 def test_slow_pump_started_high_fails_drift(cells):
     # 1 nF in place of 20 pF makes the pump fifty times slower, so a start 0.5 V above
-    # the converged level is still falling when the run's twelve microseconds end
+    # the converged level is still falling when the run's twelve microseconds end; at
+    # 28 C the start table has no row, so the run starts where start puts it
     start = (1.6 + 0.5 - 0.2) / (5 * 0.2)
-    figures = spice.run(load_bench(), cells, spice.corner("tt"), {"stages": 5, "cout": 1e-9, "start": start, "chunks": 6})
+    corner = spice.Corner("tt_28", "tt", 0.2, 28)
+    figures = spice.run(load_bench(), cells, corner, {"stages": 5, "cout": 1e-9, "start": start, "chunks": 6})
     assert figures["vout"] > 1.6
     assert figures["drift"] > 1.0
 

@@ -1,3 +1,4 @@
+import math
 from dataclasses import replace
 
 import pytest
@@ -7,28 +8,40 @@ from gaulay.checks.timestep import confirmed, rerun
 
 from conftest import bench
 from standins import following
-from test_bench import load_bench
 
 CORNER = spice.Corner("synthetic", "tt", 0.17, 27)
 STEP = 0.8e-9
 VTEG = 0.17
-LOAD = 1e-6
+TARGET = 0.75
 
 
-def started(output, chunks=40):
-    return spice.run(bench("startup"), following(output), CORNER, {"chunks": chunks}, models=False, timeout=300)
+def started(output, span=80e-6):
+    return spice.run(bench("startup"), following(output), CORNER, {"span": span}, models=False, timeout=300)
 
 
-def test_quick_start_converges():
+def test_quick_start_stops_where_it_passes_0_75_v():
+    # 1.5 V (1 - exp(-t / 1 us)) passes 0.75 V at ln 2 us
     figures = started("1.5 * (1 - exp(-time / 1u))")
-    assert figures["vout"] == pytest.approx(1.5, abs=1e-4)
-    assert figures["drift"] <= 1.0
+    assert figures["t_start"] == pytest.approx(math.log(2), abs=1e-3)
+    assert TARGET <= figures["vout"] <= 1.5 * (1 - math.exp(-(math.log(2) + 0.1)))
 
 
-def test_start_still_rising_at_the_end_prints_a_failing_drift():
-    figures = started("1.5 * (1 - exp(-time / 30u))", chunks=10)
-    assert figures["vout"] < 1.5 * (1 - 0.4)
-    assert figures["drift"] > 1.0
+@pytest.mark.parametrize("final, passed", [(0.7495, False), (0.7505, True)])
+def test_level_either_side_of_the_row(final, passed):
+    figures = started(f"{final} * (1 - exp(-time / 1u))", span=20e-6)
+    assert ("t_start" in figures) is passed
+    assert (figures["vout"] >= TARGET) is passed
+
+
+def test_start_that_never_passes_prints_its_level_at_the_end_of_its_span():
+    figures = started("1.5 * (1 - exp(-time / 30u))", span=20e-6)
+    assert "t_start" not in figures
+    assert figures["vout"] == pytest.approx(1.5 * (1 - math.exp(-(20 - 0.05) / 30)), abs=1e-4)
+
+
+def test_start_that_passes_late_in_its_span_is_timed():
+    figures = started("1.5 * (1 - exp(-time / 30u))")
+    assert figures["t_start"] == pytest.approx(30 * math.log(2), abs=1e-3)
 
 
 @pytest.fixture(scope="module")
@@ -37,12 +50,10 @@ def pump_runs(cells):
 
 
 def test_half_step_rerun_agrees(pump_runs):
-    assert confirmed(*pump_runs, "vout")
+    coarse, fine = pump_runs
+    assert confirmed(coarse, fine, "t_start", limit=0.01)
 
 
-def test_cold_start_reaches_the_load_bench_level(pump_runs, cells):
-    # the load bench starts below the converged state with every boost node set, the start-up bench from 0 V
-    loaded = spice.run(load_bench(), cells, replace(spice.corner("tt"), vdd=VTEG), {"stages": 5, "load": LOAD})
+def test_cold_start_passes_0_75_v_at_tt(pump_runs):
     coarse, _ = pump_runs
-    assert coarse["drift"] <= 1.0
-    assert coarse["vout"] == pytest.approx(loaded["vout"], abs=2e-3)
+    assert coarse["vout"] >= TARGET
