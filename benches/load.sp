@@ -1,5 +1,5 @@
 xcp5 load bench: TEG of {vdd} through 50 ohm, fixed sine clocks, {stages} stages, current sink and 20 pF
-.param load=10u cout=20p teg=50 step=0.8n chunks=50 tap={stages}
+.param load=10u cout=20p teg=50 step=0.9n chunks=50 tap={stages}
 xdut vin clk1 clk2 s3 s4 s5 s3_b s4_b s5_b vout v5 0 xcp5
 vteg teg 0 {vdd}
 rteg teg vin {teg}

@@ -1,7 +1,9 @@
 * The run's state at the end of its last window, where both clocks are back at their
 * starting phase, as one line of start.txt in the run folder: the tap, load and TEG
-* voltage, then v1 to v5, vout, a1, b1 to a5, b5 and ga1, gb1 to ga5, gb5. make
+* voltage, whether the run converged (1) or not (-1), its remaining error and its level
+* in volts, then v1 to v5, vout, a1, b1 to a5, b5 and ga1, gb1 to ga5, gb5. make
 * start-table reads these lines into the start table.
+let record_level = samples[n]
 meas tran record_v1 find v(xdut.v1) at=$&tnext
 meas tran record_v2 find v(xdut.v2) at=$&tnext
 meas tran record_v3 find v(xdut.v3) at=$&tnext
@@ -28,4 +30,4 @@ meas tran record_ga4 find v(xdut.ga4) at=$&tnext
 meas tran record_gb4 find v(xdut.gb4) at=$&tnext
 meas tran record_ga5 find v(xdut.ga5) at=$&tnext
 meas tran record_gb5 find v(xdut.gb5) at=$&tnext
-echo "$&tap $&iout $&vteg $&record_v1 $&record_v2 $&record_v3 $&record_v4 $&record_v5 $&record_vout $&record_a1 $&record_b1 $&record_a2 $&record_b2 $&record_a3 $&record_b3 $&record_a4 $&record_b4 $&record_a5 $&record_b5 $&record_ga1 $&record_gb1 $&record_ga2 $&record_gb2 $&record_ga3 $&record_gb3 $&record_ga4 $&record_gb4 $&record_ga5 $&record_gb5" >> start.txt
+echo "$&tap $&iout $&vteg $&converged $&estimate $&record_level $&record_v1 $&record_v2 $&record_v3 $&record_v4 $&record_v5 $&record_vout $&record_a1 $&record_b1 $&record_a2 $&record_b2 $&record_a3 $&record_b3 $&record_a4 $&record_b4 $&record_a5 $&record_b5 $&record_ga1 $&record_gb1 $&record_ga2 $&record_gb2 $&record_ga3 $&record_gb3 $&record_ga4 $&record_gb4 $&record_ga5 $&record_gb5" >> start.txt

@@ -1,5 +1,5 @@
 xcp5 settle bench: TEG of {vdd} through 50 ohm, fixed sine clocks, 1 uA and 20 pF, trimmed from 5 to 3 stages and back
-.param load=1u cout=20p teg=50 step=0.8n chunks=40 segment=75u slew=10n tap=5
+.param load=1u cout=20p teg=50 step=0.9n chunks=40 segment=75u slew=10n tap=5
 * the pump at 5 stages, with the selects that the control script moves
 .include trimmed.inc
 

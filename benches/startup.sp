@@ -1,5 +1,5 @@
 xcp5 start-up bench: a cold pump at 5 stages, TEG of {vdd} through 50 ohm and its sine clocks switched on together, 1 uA and 20 pF
-.param load=1u cout=20p teg=50 step=0.8n span=80u target=0.75 rise=10n
+.param load=1u cout=20p teg=50 step=0.9n span=80u target=0.75 rise=10n
 xdut vin clk1 clk2 s3 s4 s5 s3_b s4_b s5_b vout v5 0 xcp5
 vteg teg 0 pwl(0 0 {rise} {vdd})
 rteg teg vin {teg}
@@ -24,25 +24,44 @@ cload vout 0 {cout}
 .csparam span={span}
 .csparam target={target}
 
-* The run stops once vout passes the row's 0.75 V and prints the time it took, with vout
-* averaged over the 100 ns after it. A pump that never passes runs the whole span and
-* prints vout averaged over its last 100 ns.
+* The first time vout passes the row's 0.75 V, 100 ns windows begin, one after another,
+* and the run stops at the first whose average passes too, so that a ripple peak over
+* 0.75 V is no start. It prints vout averaged over that window and the window's start as
+* t_start in us. A pump whose windows never pass runs the whole span and prints vout
+* averaged over its last 100 ns.
 .control
 set num_threads=1
 save v(vout)
 let window = 100n
+let passed = 0
 stop when v(vout) > $&target
 tran $&step $&span 0 $&step uic
 let last = length(time) - 1
 if v(vout)[last] > target
-  meas tran passed when v(vout)=$&target cross=1
-  let tnext = time[last] + window
-  delete all
-  stop when time > $&tnext
-  resume
-  let tfrom = tnext - window
-  meas tran level avg v(vout) from=$&tfrom to=$&tnext
-  let t_start = passed * 1e6
+  let tfrom = time[last]
+  while passed = 0
+    let tnext = tfrom + window
+    if tnext > span
+      let passed = -1
+    else
+      delete all
+      stop when time > $&tnext
+      resume
+      meas tran level avg v(vout) from=$&tfrom to=$&tnext
+      if level >= target
+        let passed = 1
+      else
+        let tfrom = tnext
+      end
+    end
+  end
+  if passed = -1
+    delete all
+    resume
+  end
+end
+if passed = 1
+  let t_start = tfrom * 1e6
   echo "vout = $&level"
   echo "t_start = $&t_start"
 else

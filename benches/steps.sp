@@ -1,13 +1,21 @@
 xcp5 steps bench: TEG of {vdd} through 50 ohm, fixed sine clocks, 1 uA and 20 pF at 5, then 4, then 3 stages
-.param load=1u cout=20p teg=50 step=0.8n chunks=40 tap=5
-* the pump at the tap that the control script sets before each plateau's run
+.param load=1u cout=20p teg=50 step=0.9n chunks=40 slew=10n tap=5
+* the pump at 5 stages, with the selects that the control script moves
 .include trimmed.inc
 
 .csparam chunks={chunks}
 .csparam step={step}
+.csparam slew={slew}
 
 .control
 set num_threads=1
+.include start.inc
+if found = 1
+  reset
+end
+save v(vout) v(v5) v(xdut.v1) v(xdut.v2) v(xdut.v3) v(xdut.v4)
+save v(xdut.a1) v(xdut.b1) v(xdut.a2) v(xdut.b2) v(xdut.a3) v(xdut.b3) v(xdut.a4) v(xdut.b4) v(xdut.a5) v(xdut.b5)
+save v(xdut.ga1) v(xdut.gb1) v(xdut.ga2) v(xdut.gb2) v(xdut.ga3) v(xdut.gb3) v(xdut.ga4) v(xdut.gb4) v(xdut.ga5) v(xdut.gb5)
 let spacing = 2u
 let window = 100n
 let limit = 1m
@@ -16,25 +24,17 @@ let levels = vector(3) * 0
 let estimates = vector(3) * 0
 let ends = vector(3) * 0
 let samples = vector(chunks + 1) * 0
-
-* Each plateau is a run of its own at its tap, started from the start table's row for
-* it and converged in 2 us chunks as a load run is. The first sample is the run's first
-* 100 ns and the later ones 2 us apart, so a run that starts at its level meets the
+* The run starts from the start table's row at 5 stages. The first sample is the run's
+* first 100 ns, the later ones 2 us apart, so a run that starts at its level meets the
 * estimator's four samples at 6.1 us.
+let tnext = window
+let tstop = 3 * (chunks + 1) * spacing
+stop when time > $&tnext
+tran $&step $&tstop 0 $&step
+
+* each plateau runs in 2 us chunks until the tail estimate holds, then the tap moves down
 let plateau = 0
 while plateau < 3
-  let tap = 5 - plateau
-  alterparam tap = $&tap
-  .include start.inc
-  reset
-  save v(vout) v(v5) v(xdut.v1) v(xdut.v2) v(xdut.v3) v(xdut.v4)
-  save v(xdut.a1) v(xdut.b1) v(xdut.a2) v(xdut.b2) v(xdut.a3) v(xdut.b3) v(xdut.a4) v(xdut.b4) v(xdut.a5) v(xdut.b5)
-  save v(xdut.ga1) v(xdut.gb1) v(xdut.ga2) v(xdut.gb2) v(xdut.ga3) v(xdut.gb3) v(xdut.ga4) v(xdut.gb4) v(xdut.ga5) v(xdut.gb5)
-  let tnext = window
-  let tstop = (chunks + 1) * spacing
-  delete all
-  stop when time > $&tnext
-  tran $&step $&tstop 0 $&step
   let n = 0
   let converged = 0
   let reference = 0
@@ -60,10 +60,26 @@ while plateau < 3
     end
   end
   let levels[plateau] = samples[n]
-  .include record.inc
+  if plateau = 0
+    .include record.inc
+  end
   let estimates[plateau] = estimate
   let ends[plateau] = tnext
   let plateau = plateau + 1
+  if plateau < 3
+    let tedge = tnext + slew
+    if plateau = 1
+      alter @vtap5[pwl] = [ 0 1 $&tnext 1 $&tedge 0 1 0 ]
+      alter @vtap4[pwl] = [ 0 0 $&tnext 0 $&tedge 1 1 1 ]
+    else
+      alter @vtap4[pwl] = [ 0 1 $&tnext 1 $&tedge 0 1 0 ]
+      alter @vtap3[pwl] = [ 0 0 $&tnext 0 $&tedge 1 1 1 ]
+    end
+    let tnext = tnext + spacing
+    delete all
+    stop when time > $&tnext
+    resume
+  end
 end
 
 let vout5 = levels[0]

@@ -4,8 +4,8 @@ rteg teg vin {teg}
 vclk1 clk1 0 sin({vdd} {vdd} 100meg 0 0 0)
 vclk2 clk2 0 sin({vdd} {vdd} 100meg 0 0 180)
 
-* one-hot selects referred to v5, at the tap that tap gives; the settle bench's control
-* script moves the tap during its run by rewriting these
+* one-hot selects referred to v5, starting at the tap that tap gives; the control script
+* moves the tap by rewriting these
 vtap3 tap3 0 pwl(0 {tap == 3 ? 1 : 0} 1 {tap == 3 ? 1 : 0})
 vtap4 tap4 0 pwl(0 {tap == 4 ? 1 : 0} 1 {tap == 4 ? 1 : 0})
 vtap5 tap5 0 pwl(0 {tap == 5 ? 1 : 0} 1 {tap == 5 ? 1 : 0})

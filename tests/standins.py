@@ -35,7 +35,7 @@ def trimmed(low, high, down, up, lag=1e-9):
 
 
 def tapped(levels, rises=None):
-    """vout is levels[tap] at the selected tap; the tap's share rises from 0 through rises[tap] seconds and falls at once."""
+    """vout is levels[tap] at the selected tap; the tap's share rises through rises[tap] seconds and falls at once."""
     rises = rises or {}
     lines = []
     for tap in (3, 4, 5):
@@ -44,5 +44,30 @@ def tapped(levels, rises=None):
                   f"(v(s{tap}) > v(share{tap}) ? {1e-9 / rise:.6g} : 1)",
                   f"cshare{tap} share{tap} vss 1n"]
     lines.append("bout vout vss v=" + " + ".join(f"{levels[tap]:.6g} * v(share{tap})" for tap in (3, 4, 5)))
-    # each share starts at 0 V, as the tap's own run starts
-    return standin(*lines) + ".ic " + " ".join(f"v(xdut.share{tap})=0" for tap in (3, 4, 5)) + "\n"
+    return standin(*lines)
+
+
+def latched(levels, low, high, set_above, clear_below, settling=0.2e-6):
+    """vout relaxes to levels[tap], and at tap 4 to high once vout has passed set_above and to low otherwise.
+
+    The latch holds until vout falls under clear_below, so the 4-stage level depends on the way the run got there.
+    """
+    target = " + ".join(f"{levels[tap]:.6g} * v(s{tap})" for tap in (3, 5))
+    latch = f"(u(v(vout) - {clear_below:g}) * max(u(v(latch) - 0.5), u(v(vout) - {set_above:g})))"
+    four = f"v(s4) * ({low:.6g} + {high - low:.6g} * v(latch))"
+    return standin(f"blatch vss latch i=({latch} - v(latch)) * 0.1",
+                   "clatch latch vss 1n",
+                   f"bpush vss vout i=({target} + {four} - v(vout)) * {20e-12 / settling:.6g} + {{load}}")
+
+
+def hidden(levels, size, slow, settling=0.2e-6):
+    """vout relaxes to levels[tap] less size times 1 - x, where the clocks pump x from 0 V to 1 V in slow seconds.
+
+    No row of the start table holds x, and x starts at 0 V in every run.
+    """
+    target = " + ".join(f"{levels[tap]:.6g} * v(s{tap})" for tap in (3, 4, 5))
+    # the mean of |clk1 - vdd| over a period is 2 vdd / pi
+    return standin(f"bx vss x i=(abs(v(clk1) - {{vdd}}) * pi / (2 * {{vdd}}) - v(x)) * {1e-9 / slow:.6g}",
+                   "cx x vss 1n",
+                   f"bpush vss vout i=({target} - {size:.6g} * (1 - v(x)) - v(vout)) * {20e-12 / settling:.6g} "
+                   "+ {load}")

@@ -372,8 +372,8 @@ def test_load_bench_writes_the_stage_nodes_on_every_run(stages, tmp_path, monkey
     assert sorted(waveforms.nodes) == ["v5", "vout", "xdut.v1", "xdut.v2", "xdut.v3", "xdut.v4"]
     assert waveforms.time[-1] - waveforms.time[0] > 11 * PERIOD
     report = check(waveforms)
-    # straight lines between the bench's steps of 0.8 ns scale a sine's amplitude by
-    # sinc squared of pi f h, more at 2f than at f, which reads the ratio 6.6 % high
+    # straight lines between the bench's steps of 0.9 ns scale a sine's amplitude by
+    # sinc squared of pi f h, more at 2f than at f, which reads the ratio 8.5 % high
     step = float(re.search(r"\bstep=([0-9.]+)n\b", bench("load"))[1]) * 1e-9
 
     def flattened(frequency):

@@ -6,7 +6,7 @@ from gaulay.checks.timestep import LIMIT_VOLTS, confirmed, difference, rerun
 
 from conftest import bench
 
-STEP = 0.8e-9
+STEP = 0.9e-9
 
 
 def load_bench():
@@ -52,4 +52,4 @@ def test_missing_or_garbled_figure_fails(coarse, fine):
 
 def test_rerun_command_without_its_bench_fails(tmp_path):
     from gaulay.checks.timestep import main
-    assert main([str(tmp_path / "absent.sp"), "--step", "0.8e-9"]) == 2
+    assert main([str(tmp_path / "absent.sp"), "--step", "0.9e-9"]) == 2

@@ -13,7 +13,7 @@ from standins import trimmed
 CORNER = spice.Corner("synthetic", "tt", 0.2, 27)
 LOW, HIGH = 1.2, 1.5
 LIMIT_US = 50
-STEP = 0.8e-9
+STEP = 0.9e-9
 LOAD = 1e-6
 OUTPUT_CAPACITANCE = 20e-12
 FAST = 20e-9

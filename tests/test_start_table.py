@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import shutil
@@ -17,8 +18,9 @@ THICKNESS = {"ss": 4.3e-9, "tt": 4.148e-9, "ff": 4.0e-9}
 VALUES = tuple(0.1 * index for index in range(1, 27))
 
 
-def line(tap=5, load="1E-05", vteg=0.2, values=VALUES):
-    return " ".join([str(tap), load, str(vteg)] + [f"{value:g}" for value in values])
+def line(tap=5, load="1E-05", vteg=0.2, converged=1, estimate=0.0005, level=1.6, values=VALUES):
+    return " ".join([str(tap), load, str(vteg), str(converged), str(estimate), str(level)]
+                    + [f"{value:g}" for value in values])
 
 
 @pytest.mark.parametrize("corners", [[TT, TT_COLD], [TT_COLD, TT]])
@@ -35,14 +37,15 @@ def test_folder_without_a_corner_fails(folder):
 
 
 def test_line_gives_its_row():
-    row, = start.parse(line(tap=4, load="1e-06"), TT_COLD, "case")
+    row, = start.parse(line(tap=4, load="1e-06", converged=-1, estimate=0.0021, level=1.4), TT_COLD, "case")
     assert row.key == ("tt", -20, 0.2, 4, 1e-6)
     assert row.values == pytest.approx(VALUES)
+    assert (row.level, row.estimate, row.converged) == (1.4, 0.0021, False)
 
 
 @pytest.mark.parametrize("text", [
-    "", "\n\n", line()[:-4], line() + " 1.0", line().replace("0.2", "two", 1), line().replace("1.6", "nan"),
-    line(tap=6), line(tap=4.5)])
+    "", "\n\n", line()[:-4], line() + " 1.0", line().replace("0.2", "two", 1), line(values=VALUES[:-1] + (math.nan,)),
+    line(tap=6), line(tap=4.5), line(converged=0), line(converged=2), line(estimate=-0.001)])
 def test_garbled_record_fails(text):
     with pytest.raises(start.TableError):
         start.parse(text, TT, "case")
@@ -80,6 +83,51 @@ def test_second_row_for_a_key_fails(tmp_path):
         start.collect(str(tmp_path / "runs"), [TT, TT_COLD])
 
 
+def row(level, estimate=0.0005, converged=True, tap=5):
+    return start.Row("tt", 27, 0.2, tap, 1e-5, VALUES, level, estimate, converged)
+
+
+@pytest.mark.parametrize("rows", [[row(1.6), row(1.6, converged=False, tap=4)],
+                                  [row(1.6, converged=False, tap=4), row(1.6)]])
+def test_unconverged_run_gives_no_row_in_either_order(rows):
+    kept, left = start.settled(rows)
+    assert [entry.tap for entry in kept] == [5] and [entry.tap for entry in left] == [4]
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("gap, refused", [(0.00103, True), (0.00101, False)])
+def test_level_that_moved_past_both_estimates_is_refused(sign, gap, refused):
+    # finding S2: a run that started from a row of an unconverged run stops short of its
+    # level with a small estimate of its own; 0.5 mV and 0.5 mV allow 1.02 mV with print
+    earlier = [row(1.6), row(1.3, tap=4)]
+    later = [row(1.6 + sign * gap), row(1.3, tap=4)]
+    assert bool(start.moved(later, earlier)) is refused
+    assert not start.moved(earlier, [])
+
+
+def test_committed_table_was_written_for_the_present_layout():
+    # finding S7: a table of another layout can cost more than time where a slow mode hides
+    with open(os.path.join(BENCHES, "start_table.inc")) as stream:
+        assert f"the digest {start.fingerprint()};" in stream.read()
+
+
+def test_digest_follows_the_layout_sources(tmp_path):
+    for entry in start.LAYOUT:
+        source = os.path.join(spice.ROOT, entry)
+        if os.path.isdir(source):
+            shutil.copytree(source, tmp_path / entry, ignore=shutil.ignore_patterns("__pycache__"))
+        else:
+            os.makedirs(os.path.dirname(tmp_path / entry), exist_ok=True)
+            shutil.copy(source, tmp_path / entry)
+    assert start.fingerprint(str(tmp_path)) == start.fingerprint()
+    with open(tmp_path / "gaulay" / "tech.py", "a") as stream:
+        stream.write("\n")
+    assert start.fingerprint(str(tmp_path)) != start.fingerprint()
+    os.remove(tmp_path / "gaulay" / "tech.py")
+    with pytest.raises(start.TableError):
+        start.fingerprint(str(tmp_path))
+
+
 def lookup(table, corner, thickness=None, tap=5, load=1e-5, vteg=0.2, folder=None):
     """What benches/start.inc finds in a table for a run at the given values."""
     path = os.path.join(folder, "table.inc")
@@ -98,11 +146,11 @@ def table():
     rows = [start.Row("ss", 27, 0.2, 5, 1e-5, VALUES), start.Row("tt", 27, 0.2, 5, 1e-5, tuple(reversed(VALUES))),
             start.Row("tt", 27, 0.2, 5, 1e-6, tuple(2 * value for value in VALUES)),
             start.Row("ff", -20, 0.2, 3, 1e-5, tuple(3 * value for value in VALUES))]
-    return start.text(rows, "0000000")
+    return start.text(rows, "0000000", "0123456789abcdef")
 
 
 def test_generated_table_names_its_layout(table):
-    assert "commit 0000000" in table
+    assert "commit 0000000," in table and "digest 0123456789abcdef;" in table
 
 
 @pytest.mark.parametrize("corner, tap, load, first, last", [

@@ -6,11 +6,11 @@ from gaulay.model import hand, study
 from gaulay.model.design import DESIGNS
 
 from conftest import bench
-from standins import tapped
+from standins import latched, tapped
 
 CORNER = spice.Corner("synthetic", "tt", 0.2, 27)
 LEVELS = {3: 1.0, 4: 1.2, 5: 1.5}
-STEP = 0.8e-9
+STEP = 0.9e-9
 LOAD = 1e-6
 # vout is printed to six digits
 PRINTED = 1e-5
@@ -36,6 +36,15 @@ def test_drift_is_the_worst_plateau_in_either_order(slow):
 
 def test_quick_plateaus_within_six_chunks_pass():
     assert stepped(tapped(LEVELS), chunks=6)["drift"] <= 1.0
+
+
+def test_four_stage_level_is_the_one_a_trim_reaches():
+    # finding S1: a pump whose 4-stage level is 1.45 V after a trim from tap 5 and 1.35 V
+    # from a cold start; each plateau must be reached by a trim from the one before
+    figures = stepped(latched({3: 1.2, 5: 1.5}, low=1.35, high=1.45, set_above=1.45, clear_below=1.3))
+    assert figures["vout4"] == pytest.approx(1.45, abs=1e-4)
+    assert figures["d54"] == pytest.approx(0.05, abs=1e-4)
+    assert figures["d43"] == pytest.approx(0.25, abs=1e-4)
 
 
 @pytest.fixture(scope="module")

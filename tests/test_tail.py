@@ -2,7 +2,7 @@ import pytest
 
 from gaulay import spice
 
-from standins import following
+from standins import following, hidden
 from test_bench import load_bench
 
 CORNER = spice.Corner("synthetic", "tt", 0.2, 27)
@@ -51,3 +51,13 @@ def test_wobble_under_the_noise_floor_passes():
 def test_steady_ramp_either_side_of_the_noise_floor(slope, passed):
     figures = run(f"1.3 + {slope:.6g} * time")
     assert (figures["drift"] <= 1.0) is passed
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss (finding S3): a node that the clocks pump with a 1 ms time "
+                                       "constant keeps vout 20 mV under its level, and its changes of a few "
+                                       "microvolts every 2 us fall under the 50 uV noise floor, so the run stops at "
+                                       "6.1 us with a drift of 0.68 mV")
+def test_mode_slower_than_the_estimator_bound_fails():
+    figures = spice.run(load_bench(), hidden({3: 1.0, 4: 1.2, 5: 1.5}, size=0.02, slow=1e-3), CORNER, {"stages": 5},
+                        models=False, timeout=300)
+    assert figures["drift"] > 1.0 or 1.5 - figures["vout"] <= figures["drift"] * 1e-3 + PRINTED

@@ -1,4 +1,5 @@
 import argparse
+import hashlib
 import math
 import os
 import subprocess
@@ -34,6 +35,9 @@ class Row:
     tap: int
     load: float
     values: tuple
+    level: float = 0.0
+    estimate: float = 0.0
+    converged: bool = True
 
     @property
     def key(self):
@@ -48,26 +52,34 @@ def corner_of(folder, corners):
     return max(matches, key=lambda corner: len(corner.name))
 
 
+FIELDS = 6 + len(NODES)
+
+
 def parse(text, corner, source):
     rows = []
     for number, line in enumerate(text.splitlines(), start=1):
         fields = line.split()
         if not fields:
             continue
-        if len(fields) != 3 + len(NODES):
-            raise TableError(f"{source} line {number} holds {len(fields)} fields, not {3 + len(NODES)}")
+        if len(fields) != FIELDS:
+            raise TableError(f"{source} line {number} holds {len(fields)} fields, not {FIELDS}")
         try:
             numbers = [float(field) for field in fields]
         except ValueError:
             raise TableError(f"{source} line {number} holds a field that is not a number") from None
         if not all(math.isfinite(value) for value in numbers):
             raise TableError(f"{source} line {number} holds a value that is not finite")
-        tap, load, vteg = numbers[:3]
+        tap, load, vteg, converged, estimate, level = numbers[:6]
         if tap not in (3, 4, 5):
             raise TableError(f"{source} line {number} gives tap {fields[0]}, not 3, 4 or 5")
+        if converged not in (1, -1):
+            raise TableError(f"{source} line {number} gives {fields[3]} for whether the run converged, not 1 or -1")
+        if estimate < 0:
+            raise TableError(f"{source} line {number} gives a negative remaining error")
         if corner.process not in PROCESSES:
             raise TableError(f"{source} is at process {corner.process}, which the benches cannot tell apart")
-        rows.append(Row(corner.process, corner.temp, vteg, int(tap), load, tuple(numbers[3:])))
+        rows.append(Row(corner.process, corner.temp, vteg, int(tap), load, tuple(numbers[6:]), level, estimate,
+                        converged == 1))
     if not rows:
         raise TableError(f"{source} holds no line")
     return rows
@@ -95,13 +107,31 @@ def collect(out, corners):
     return [rows[key] for key in sorted(rows)]
 
 
-def text(rows, layout):
+def settled(rows):
+    """The rows of converged runs, and the runs that did not converge, which the table leaves out."""
+    return [row for row in rows if row.converged], [row for row in rows if not row.converged]
+
+
+def moved(rows, earlier):
+    """Rows whose level moved, since the pass that the run started from, by more than both runs' remaining errors.
+
+    Such a run stopped short of its level, however small its own estimate, so the table refuses it.
+    """
+    before = {row.key: row for row in earlier}
+    # six printed digits of a level near 1.5 V
+    printed = 2e-5
+    return [row for row in rows if row.key in before
+            and abs(row.level - before[row.key].level) > row.estimate + before[row.key].estimate + printed]
+
+
+def text(rows, layout, sources):
     lines = [
         "* Converged node voltages of the extracted pump, from which every steady-state run starts.",
-        f"* Written by make start-table from the sign-off runs of the layout of commit {layout};",
-        "* rewrite it with the command, not by hand. A row gives the process (1 ss, 0 tt, -1 ff),",
-        "* the temperature, the TEG voltage, the tap and the load, then v1 to v5, vout, a1, b1 to",
-        "* a5, b5 and ga1, gb1 to ga5, gb5 in volts, at the clocks' starting phase.",
+        f"* Written by make start-table from the sign-off runs of the layout of commit {layout},",
+        f"* whose sources have the digest {sources}; rewrite it with the command, not by hand.",
+        "* A row gives the process (1 ss, 0 tt, -1 ff), the temperature, the TEG voltage, the tap",
+        "* and the load, then v1 to v5, vout, a1, b1 to a5, b5 and ga1, gb1 to ga5, gb5 in volts,",
+        "* at the clocks' starting phase.",
     ]
     for row in rows:
         lines += [f"if process = {PROCESSES[row.process]} & celsius = {row.temp:g} & abs(vteg - {row.vteg:g}) < 1e-6 "
@@ -110,6 +140,26 @@ def text(rows, layout):
                   "  let found = 1",
                   "end"]
     return "\n".join(lines) + "\n"
+
+
+def fingerprint(root=spice.ROOT):
+    """A digest of the layout's sources, by which a test tells a table written for other sources."""
+    digest = hashlib.sha256()
+    paths = []
+    for entry in LAYOUT:
+        path = os.path.join(root, entry)
+        if os.path.isdir(path):
+            paths += [os.path.join(folder, name) for folder, _, names in os.walk(path) for name in names
+                      if name.endswith((".py", ".csv"))]
+        elif os.path.isfile(path):
+            paths.append(path)
+        else:
+            raise TableError(f"the layout source {entry} is missing")
+    for path in sorted(paths):
+        digest.update(os.path.relpath(path, root).encode() + b"\0")
+        with open(path, "rb") as stream:
+            digest.update(stream.read() + b"\0")
+    return digest.hexdigest()[:16]
 
 
 def layout():
@@ -149,17 +199,26 @@ def main(argv=None):
         parser.error("--passes must be 1 or more")
     try:
         commit = layout()
+        earlier = []
         for _ in range(1 if options.collect else options.passes):
             if not options.collect:
                 simulate(options.out, options.cores)
-            rows = collect(options.out, spice.corners())
+            rows, unconverged = settled(collect(options.out, spice.corners()))
+            for row in unconverged:
+                print(f"start table: the run at {row.key} did not converge, so the table has no row for it",
+                      file=sys.stderr)
+            shifted = moved(rows, earlier)
+            if shifted:
+                raise TableError(f"{len(shifted)} runs moved by more than their remaining errors since the pass "
+                                 f"before, first {shifted[0].key}: {shifted[0].level:.6g} V")
             with open(options.table, "w") as stream:
-                stream.write(text(rows, commit))
+                stream.write(text(rows, commit, fingerprint()))
             print(f"start table: {len(rows)} rows written to {os.path.relpath(options.table, spice.ROOT)}", flush=True)
+            earlier = rows
     except (OSError, TableError, spice.SimulationError) as error:
         print(f"start table: {error}", file=sys.stderr)
         return 2
-    return 0
+    return 1 if unconverged else 0
 
 
 if __name__ == "__main__":

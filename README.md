@@ -95,10 +95,14 @@ The whole pump is drawn by one call, which `make xcp5.gds` runs. It writes `buil
 | `benches/load.sp` | rows vout5, ripple, load_drift and efficiency: the TEG through 50 Ω, fixed sine clocks, a 10 µA sink and 20 pF |
 | `benches/steps.sp` | rows step54, step43 and steps_drift: 1 µA and 20 pF at 5, 4 and 3 stages in one run |
 | `benches/settle.sp` | rows settle and settle_drift: 1 µA and 20 pF, trimmed from 5 to 3 stages and back in one run |
-| `benches/startup.sp` | the stretch row startup: 1 µA and 20 pF at 5 stages from every node at 0 V |
+| `benches/startup.sp` | the stretch row startup: 1 µA and 20 pF at 5 stages from every node at 0 V, until vout passes 0.75 V |
 | `benches/stress.sp` | the stress check's run: VTEG 0.3 V at tap 3, tap 5 and tap 3 again |
 
-The steady-state benches run in 2 µs chunks until the tail estimator, `benches/tail.inc`, which each of them includes, holds the remaining error under its limit. The page Benches of xcp5 gives the estimator's rule, each bench's procedure and their figures at nine corners.
+The steady-state benches start from the extracted pump's state at their corner, which `benches/start_table.inc` holds, and run in 2 µs chunks until the tail estimator, `benches/tail.inc`, which each of them includes, holds the remaining error under its limit. The page Benches of xcp5 gives the table, the estimator's rule, each bench's procedure and their figures at nine corners.
+
+| command | what it does |
+|---|---|
+| `make start-table` | rewrites `benches/start_table.inc` from runs of the extracted pump's load and steps benches at every corner, about 30 CPU minutes, and refuses while the layout's sources differ from the last commit |
 
 `python -m gaulay.checks.timestep BENCH --step 0.8e-9` reruns the typical point at half the bench's maximum step and fails when a reading differs by more than 2 mV. `--figure NAME` names a voltage that the bench prints, vout unless given, and may be repeated, and `--vteg V` replaces the corner's TEG voltage.
 
