@@ -7,9 +7,10 @@ corner's voltage through 50 Ω with antiphase sine clocks from 0 V to twice
 that voltage at 100 MHz, and loads vout with a current sink and 20 pF. The
 tap selects come from ideal sources referred to v5, because the select logic
 belongs to the next release. The steps and settle benches draw this circuit
-from ``benches/trimmed.inc``, whose selects the control script moves by
-rewriting three piecewise-linear sources. Every bench runs at a maximum step
-of 0.8 ns.
+from ``benches/trimmed.inc``, whose selects start at the tap that the
+parameter ``tap`` gives and which the control script moves by rewriting three
+piecewise-linear sources. Every bench runs at a maximum step of 0.9 ns, and
+every steady-state bench starts from the start table.
 
 .. list-table::
    :header-rows: 1
@@ -30,7 +31,7 @@ of 0.8 ns.
    * - ``benches/startup.sp``
      - 1 µA at 5 stages, every node at 0 V, TEG and clocks switched on
        together
-     - vout, drift, settled_us
+     - vout, and t_start once vout passes 0.75 V
    * - ``benches/stress.sp``
      - 10 µA, VTEG 0.3 V, tap 3, tap 5 and tap 3 again
      - the raw file of the stress check
@@ -82,14 +83,62 @@ samples, a ratio of 0.95 or more, a ratio at or below zero above the floor, and
 a sample that is not a number never converge. A bench that runs out of chunks
 prints ``unsettled`` as its drift, which fails the drift rows.
 
+Start table
+-----------
+
+A run that starts at its converged state stops at the estimator's fourth
+sample, so the load, steps and settle benches start from the state that the
+extracted pump reaches at their corner. ``benches/start_table.inc`` holds a
+row for each process, temperature, TEG voltage, tap and load that the
+sign-off simulates: the load bench's 27 corner points at 10 µA and the first
+plateau of the steps bench, at 5 stages and 1 µA, at nine corners, 36 rows in
+all. The settle bench starts from the same 5-stage rows. A row gives the
+26 nodes that fix the pump's state: v1 to v5, vout, the top plates a1 to b5
+and the boost nodes ga1 to gb5. Each is the node's value at the end of a
+converged run, where both clocks are back at the phase they start from.
+
+``benches/start.inc``, included by each of the three benches before its run,
+finds the row. The control script knows the temperature, the tap, the load
+and the TEG voltage, and tells the process from the kit's thin-oxide
+thickness ``sw_tox_lv_corner``, which is 4.300 nm at ss, 4.148 nm at tt and
+4.000 nm at ff. A found row replaces the bench's start values through
+``alterparam``, and the run is reset to take them. A run with no row, at
+another TEG voltage or a corner outside the specification, starts from the
+bench's own estimate. Mismatch samples and the topology study's other designs
+start from their corner's row. A row that does not fit the pump lengthens
+the run, because the estimator still decides when it ends, but where the pump
+holds a mode slower than the estimator's bound of r = 0.95 every 2 µs, a start
+near the level can end a run within its drift limit and short of its level
+(findings S2, S3 and S7 of the design review). The generator therefore keeps
+no row of a run that did not converge, and a test fails when the table was
+written for other layout sources than the present ones.
+
+``make start-table`` runs ``python -m gaulay.model.start``, which simulates
+the load bench at its 27 points and the steps bench at nine corners with
+``signoff sim`` on the extraction, reads the line each run appends to
+``start.txt`` in its folder (``benches/record.inc``), and writes the table
+with the commit of the layout and a digest of its sources in its first lines.
+A run's line holds whether it converged, its remaining error and its level
+besides its state. The generator does this twice, the second time starting
+from the first table, because a run that stops at its drift limit leaves up
+to a millivolt of a slow tail in its state. It leaves out the rows of runs
+that did not converge, and exits with status 1 when there are any. It stops
+with status 2, and writes nothing more, when a run's level moved from the
+first pass to the second by more than the two runs' remaining errors, because
+that run stopped short of its level. It refuses to run while the layout's
+sources differ from the commit.
+
 Steps
 -----
 
-The steps bench converges at 5 stages, moves the tap to 4 with a 10 ns select
-edge, converges again, and does the same to 3 stages. Each plateau may take 40
-chunks. d54 is the 5-stage level less the 4-stage level, d43 the 4-stage level
-less the 3-stage level, and drift the largest remaining error of the three
-plateaus.
+The steps bench starts at 5 stages from the start table's row, converges,
+moves the tap to 4 with a 10 ns select edge, converges again, and does the same
+to 3 stages. Each plateau may take 40 chunks. d54 is the 5-stage level less the
+4-stage level, d43 the 4-stage level less the 3-stage level, and drift the
+largest remaining error of the three plateaus. Each lower plateau is reached by
+a trim from the one above, as the pump is used, because a pump whose level
+depends on the way it got there would read another step from a start of its
+own (finding S1 of the design review).
 
 Settle
 ------
@@ -111,8 +160,15 @@ Start-up
 
 The start-up bench begins with every node at 0 V. The TEG rises to its
 voltage in 10 ns, and both clocks grow from 0 V to their full swing over the
-same 10 ns. The bench reads vout once converged, or at the end of 40 chunks,
-and prints the drift it has left. The specification runs it at 0.17 V.
+same 10 ns. The run stops once vout passes 0.75 V, which is all that the
+startup row asks. From the first time point over 0.75 V, windows of 100 ns
+follow one another until one's average passes 0.75 V too, so that a ripple
+peak or a spike over 0.75 V is no start. The bench prints that window's
+average as vout and its start as ``t_start`` in µs. A pump whose windows never
+pass runs for 80 µs and prints vout averaged over its last 100 ns, with no
+``t_start``. A pump that passes 0.75 V and then falls back under it passes the
+row, which stays a listed miss (finding S4). The specification runs it at
+0.17 V.
 
 Branch balance
 --------------
@@ -238,8 +294,8 @@ the run, with the waveform taken as straight between the raw file's points and
 each step integrated exactly. The uneven steps of a tran run therefore need no
 resampling, and a constant level adds nothing. Straight lines between points h
 apart scale a sine of frequency f by the square of sin(πfh)/(πfh). At the
-bench's steps of 0.8 ns that flattens the ripple at 2f by 8 % and the ripple at
-f by 2 %, which reads the ratio 6.6 % high. A node that is still
+bench's steps of 0.9 ns that flattens the ripple at 2f by 10 % and the ripple
+at f by 3 %, which reads the ratio 8.5 % high. A node that is still
 settling adds a slope, which the check does not remove, so it reads a
 converged run.
 
@@ -483,16 +539,35 @@ Stand-in pumps of a few behavioural sources test what the benches measure.
      - the load bench on the 14 µs tail of R16, the two tails of R17, the
        wobble of R18 and a steady ramp either side of the noise floor
    * - ``tests/test_steps.py``
-     - levels of 1.5, 1.2 and 1.0 V read as d54 0.3 V and d43 0.2 V, and a
-       slow plateau at 4 stages or at 3 stages fails drift
+     - levels of 1.5, 1.2 and 1.0 V read as d54 0.3 V and d43 0.2 V, a slow
+       plateau at 4 stages or at 3 stages fails drift, and a pump whose
+       4-stage level is 1.45 V after a trim from 5 stages and 1.35 V from a
+       start of its own reads d54 as 0.05 V (S1)
    * - ``tests/test_settle.py``
      - ramps that enter the band 45 and 49 µs after the trim pass and one at
        51 µs fails, t_down and t_up of 30 and 40 µs in either order report
        40 µs, the 14 µs tail of R16 fails, the slow mode of R19 reads 53 µs
        and fails, and a step that never settles fails
    * - ``tests/test_startup.py``
-     - a quick start converges, and a start still rising at the end of its
-       window prints a failing drift
+     - a start that passes 0.75 V at ln 2 µs is timed there, levels that
+       settle 0.5 mV either side of 0.75 V pass and fail, with 0.5 mV of
+       ripple levels of 0.7497 V fail and 0.7505 and 0.7520 V pass, a 30 ns
+       spike over 0.75 V is no start, a start still below 0.75 V at the end
+       of its span prints its level and no time, and a start that falls back
+       under 0.75 V is a listed miss (S4)
+   * - ``tests/test_start_table.py``
+     - a run takes its own row of a written table and no other, a TEG voltage
+       2 µV either side of the row's and another tap, load, temperature or
+       process find none, thicknesses either side of each threshold tell the
+       process, run folders name their corners in either order, a missing,
+       garbled or doubled record and a missing table fail, an unconverged
+       run gives no row whichever comes first, a level that moved 1.03 mV
+       between passes against estimates of 0.5 mV each is refused either way
+       and one of 1.01 mV is kept (S2), the committed table carries the
+       digest of the present layout sources and a changed or missing source
+       changes or stops the digest (S7), and a load run at tt started from a
+       table 0.3 V too high reaches the level of a run from the committed
+       table within their drifts
    * - ``tests/test_balance.py``
      - ratios 1 % either side of the limit, a weak branch at v3 named worst
        whether v3 comes first or second, a packet pump of one branch whose
@@ -509,10 +584,10 @@ Stand-in pumps of a few behavioural sources test what the benches measure.
        drawn stage
 
 The same files run each bench on the pump's schematic at tt, once at the
-bench's 0.8 ns step and once at 0.4 ns, and require every level to agree
-within 2 mV. At the earlier step of 0.4 ns, against 0.2 ns, the steps, settle
-and start-up levels agreed within 0.22 mV in ``python -m gaulay.checks.timestep``
-runs at b66c7ef. The page xcp5 gives the same comparison on the extraction.
+bench's 0.9 ns step and once at 0.45 ns, and require every level to agree
+within 2 mV, t_settle within 0.1 µs and t_start within 10 ns. At the earlier
+step of 0.4 ns, against 0.2 ns, the steps, settle and start-up levels agreed
+within 0.22 mV in ``python -m gaulay.checks.timestep`` runs at b66c7ef. The page xcp5 gives the same comparison on the extraction.
 
 .. list-table::
    :header-rows: 1
@@ -531,11 +606,13 @@ runs at b66c7ef. The page xcp5 gives the same comparison on the extraction.
      - 0.3127 V
      - 0.3128 V
      - As d54, for the fourth stage.
-   * - start-up vout at 0.17 V
-     - 1.4619 V
-     - 1.4619 V
-     - The load bench at 1 µA, started below its converged state with every
-       boost node set. The test allows 2 mV.
+   * - start-up t_start at 0.17 V
+     - 0.7991 µs
+     - 0.8018 µs
+     - The same bench at half the step, in the half-step rerun of
+       ``tests/test_startup.py`` with the benches of commit 18da349. The
+       test allows 10 ns. A stand-in whose output passes 0.75 V at ln 2 µs reads
+       0.6931 µs.
    * - t_down
      - 1.18 µs
      - 12.5 µs

@@ -7,8 +7,9 @@ R21 to R25, from simulations of the chosen design made outside this
 repository, and R26 to R28, from the review of the whole pump as drawn and
 extracted. The first table keeps each finding with the test or run that
 covers it here. A finding is closed only when everything its row of the
-review asks for is covered. The second table holds the review of the stage's
-gate drive that the topology study changed.
+review asks for is covered. The second table holds the review of the start
+table and the shorter runs that R28 brought, and the third the review of the
+stage's gate drive that the topology study changed.
 
 Findings of the plan
 --------------------
@@ -337,9 +338,109 @@ Findings of the plan
    * - R28
      - high
      - ``.ci/run`` on 2 cores took 48.6 and 69.0 minutes at 39948c5 before
-       the calib bench.
-     - Open. No start table, merged trim bench or shorter start-up run is
-       built yet. The README gives the measured minutes.
+       the calib bench, and a tt load run of the extraction 3.6 s of one core
+       per simulated µs.
+     - Open in part. Every load run and the first plateau of every steps and
+       settle run start from the start table of the extracted pump's state
+       (page Benches of xcp5, section Start table). In the second pass of
+       ``make start-table`` that wrote the committed table every load run
+       and every first plateau stopped at its fourth sample, 6.1 µs, where
+       in the sign-off run of commit 34b4aad the load runs at ss −20 °C had
+       taken 10.1 µs. The start-up run stops once vout passes 0.75 V, at
+       0.97 µs at tt and 11.9 µs at ss −20 °C in the CI run of commit
+       050d32a, where the run at ss −20 °C had gone on for 78 µs. Every bench
+       runs at 0.9 ns, confirmed against 0.45 ns on the schematic in the
+       tests and once on the extraction at tt (page xcp5, section Simulation
+       cost). ``make test`` runs the sign-offs, the tests and the layout
+       checks at once, each sign-off one job a core, and pytest lists each
+       module's minutes. Even so ``.ci/run`` on a clean clone of commit
+       18da349 took 56.4 minutes on 2 cores, over the 45 that this finding
+       asks for (page xcp5, section CI budget). The steps and settle
+       benches are not merged into one trim run 5 → 3 → 5 → 4, because the
+       locked limits name d54, d43 and the steps drift under the bench steps
+       and t_settle and the settle drift under the bench settle, and one run
+       prints under one bench's name. The calib bench is not built.
+
+Review of the start table and the shorter runs
+----------------------------------------------
+
+A fresh reviewer was given the specification, the plan's sections on the
+benches' measurement and on the CI budget with findings R16 to R19, and the
+benches of commit 050d32a: the start table, the steps bench running each
+plateau as a run of its own from the table, the settle bench starting from the
+table, and the start-up bench stopping at 0.75 V. It worked failing cases on
+stand-in pumps and on the schematic at tt, with no extraction, and found:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 40 45
+
+   * - Finding
+     - Severity
+     - Failing case
+     - State in this repository
+   * - S1
+     - high
+     - A pump whose 4-stage level is 1.45 V after a trim from 5 stages and
+       1.35 V from a start of its own read d54 as 0.150 V and passed step54,
+       because each steps plateau started from its own row.
+     - Closed. The steps bench trims from 5 to 4 and 3 stages in one run
+       again, starting from the table's 5-stage row, and reads that pump's
+       d54 as 0.05 V in ``tests/test_steps.py``.
+   * - S2
+     - high
+     - A pump holding a node that relaxes with a 1 ms time constant failed
+       its drift honestly from the bench's start (5.14 mV at 78.1 µs), but
+       ``make start-table`` kept that run's state as a row, and the second
+       pass read 0.948 mV at 40.1 µs with the level 24.9 mV low.
+     - Closed in part. The generator keeps no row of a run that did not
+       converge, and stops when a level moved between its two passes by
+       more than both runs' remaining errors; ``tests/test_start_table.py``
+       holds both cases. A mode that both passes stop short of alike is S3.
+   * - S3
+     - medium
+     - A node that the clocks pump from 0 V with a 1 ms time constant and no
+       row holds keeps vout 20 mV low. The load run stops at 6.1 µs with a
+       drift of 0.68 mV, because changes of a few microvolts lie under the
+       noise floor. This held before the start table too.
+     - Open, a listed miss in ``tests/test_tail.py``. The reviewer's remedy,
+       a rerun of each steady-state bench at tt and ss −20 °C for ten times
+       its span that must agree within its drift, is not built.
+   * - S4
+     - medium
+     - A start that passes 0.75 V at 0.86 µs and falls back to 0.55 V prints
+       0.763 V and passes the startup row.
+     - Open, a listed miss in ``tests/test_startup.py``. The row asks that
+       vout passes 0.75 V, and a hold after the pass long enough to see such
+       a fall would bring back the run's length.
+   * - S5
+     - low
+     - With 0.5 mV of ripple, a level of 0.7505 V first passed 0.75 V on a
+       ripple peak and printed 0.74955 V, failing, and a level of 0.7497 V
+       printed a t_start.
+     - Closed. The run times the first 100 ns window whose average passes,
+       and ``tests/test_startup.py`` holds 0.7497, 0.7505 and 0.7520 V and a
+       30 ns spike.
+   * - S6
+     - low
+     - A steps plateau with no row kept the plateau before's start, because
+       alterparam values outlive a reset.
+     - Closed with S1: no bench resets within a run.
+   * - S7
+     - low
+     - Nothing checked that the table fits the layout, and rows 0.3 V off on
+       a pump with a 14 µs tail printed a drift of 19.9 mV at 78.1 µs a
+       plateau, where the right rows passed at 6.1 µs.
+     - Closed. The table carries a digest of the layout's sources, and
+       ``tests/test_start_table.py`` fails when it differs from the present
+       one.
+
+The reviewer found the benches right in the other cases it worked: stale
+rows, rows of the wrong tap and no rows at all gave the same d54, d43, load
+level and settling times, the cases of R16 to R19 read through the changed
+benches as the review asks, and on the schematic at tt the steps bench from
+the table read d54 0.313461 V and d43 0.313437 V, within 4 µV of the bench
+that trims within one run.
 
 Review of the changed gate drive
 --------------------------------

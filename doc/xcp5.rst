@@ -548,6 +548,92 @@ its B sources, or with shunts, and ran to its end with shunts. The sign-off
 therefore shunts every node with 1e12 Ω, which left the tt load figures as
 they were to the last digit.
 
+An extracted run costs in proportion to its time points, and at 0.8 ns it
+takes one at each maximum step, so the benches now run at 0.9 ns. Runs at tt
+of the sign-off's decks on the extraction of commit 45ee865's layout, made
+outside the repository at 0.9 ns and at 0.45 ns, agreed within 1.14 mV in the
+load level, 1.07 mV in the steps levels with d54 and d43 within 0.23 mV,
+1.07 mV in the settle levels with t_settle 10 ns apart, and 4.7 ns in
+t_start. The ripple reads 8.6 % lower at 0.9 ns (1.839 against 2.011 mV),
+because the coarser points miss more of each peak. A maximum step of 1 ns
+took 22 % less time than 0.8 ns in a tt load run of the extraction, but it
+failed the half-step rerun on the schematic at tt: vout differed by 2.11 mV
+from the run at 0.5 ns, and the efficiency read 35.4 % against 41.1 %,
+because at exactly ten points a period every period is sampled at the same
+phases.
+
+CI budget
+~~~~~~~~~
+
+The checks of CI and the sign-offs run side by side on two cores, and CI must
+end within 60 minutes, and within 45 before the calib bench. ``.ci/run`` on a
+clean clone of commit 18da349, pinned with ``taskset`` to two cores of an
+8-core machine that ran nothing else, with an empty environment, took
+56.4 minutes of wall time and 107.5 CPU minutes, 190 % of one core. It is
+over the 45 minutes. The items overlap in time, so the table gives what
+each took of wall time while it shared the two cores: the check times that
+``signoff`` printed, pytest's own time, and for each bench the time of its
+runs summed over their folders' file times. None of these is a CPU time of
+its own; only the whole run's is.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Item
+     - Runs
+     - Minutes while sharing
+   * - pytest
+     - 1,172 cases, the stress run on the extraction 13.7 of them
+     - 28.8
+   * - primitives' DRC, LVS, PEX and spec
+     - 81 cells, the mirror bench
+     - 10.9, 7.6, 8.1 and 3.4
+   * - primitives' faults
+     - 3, two of them a whole DRC again
+     - 17.5
+   * - pump's DRC, LVS and PEX
+     - 7 cells
+     - 1.0, 1.1 and 1.3
+   * - load, summed
+     - 27 corner points and 40 samples, each 6.1 µs
+     - 66.9
+   * - steps, summed
+     - 9, the first plateau 6.1 µs
+     - 14.5
+   * - settle, summed
+     - 9
+     - 12.6
+   * - startup, summed
+     - 9, at most 12.0 µs
+     - 1.9
+   * - pump's spec check
+     - 
+     - 49.4
+   * - pump's faults
+     - 4
+     - 5.9
+   * - calib bench, reserved
+     - 9 corners, at least 162 points
+     - at most 12 on two cores
+   * - whole run
+     -
+     - 56.4
+
+Against the run of commit 34b4aad, whose load runs at ss −20 °C took
+10.1 µs and at ss 27 °C and tt −20 °C 8.1 µs, every load run now stops at
+6.1 µs, and the steps run at ss −20 °C at 28.1 µs against 36.1 µs. The
+start-up runs end between 0.58 µs at ff_room and 12.0 µs at ss −20 °C, where
+the run at ss −20 °C had gone on to 78.1 µs, and together take 1.9 minutes
+against 10.4 in the issue's measurement. These cuts did not bring the whole
+run down, because the CPU time of each run grows with what shares its cores:
+the run of commit 050d32a, with the start table and the 0.8 ns step, took
+55.4 minutes and 103.7 CPU minutes while other simulations ran on the
+machine's other cores. What remains is the load bench's 67 runs of at least
+6.1 µs each, the steps and settle benches' six plateaus a corner, which the
+locked limits keep as two runs (finding R28 of the design review), and the
+primitives' two DRC faults, each of which reruns the DRC of every cell.
+
 Rows after extraction
 ---------------------
 

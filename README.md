@@ -9,18 +9,9 @@ Two commands, run from a clone of the repository, do everything. Each creates th
 | command | what it does | minutes on 2 cores |
 |---|---|---|
 | `make signoff` | builds the primitives, the stage cells, the pump and its schematics into `build/` and signs them off with `signoff/xcp5.toml` and `signoff/prims.toml` | not measured since the pump's extraction |
-| `make test` | builds the same, runs the tests, the ring and common-centroid checks and both sign-offs side by side, and prints the open items of `signoff/pending` | 62.4, run by `.ci/run` |
+| `make test` | builds the same, runs the tests, the ring and common-centroid checks and both sign-offs side by side on every core it finds, and prints the open items of `signoff/pending` | 56.4, run by `.ci/run` |
 
-CI runs `.ci/run`, which installs what is missing and calls `make test` with an empty home folder. The minutes are wall time of `.ci/run` on a fresh clone of commit 4a25bf5 on 2026-12-21, pinned with `taskset` to two cores of an 8-core machine while other work ran on the other six, with an empty environment and the Python environment built from nothing. That is over the hour that CI allows. Two of the pump's four faults stopped early in that run, so a run whose faults all simulate takes some minutes more. The CI service has run this project faster than this machine measured: it took 15.1 minutes for commit 965b4a0, which this machine measured at 26.1. In the run of 4a25bf5 the builds took about 5 minutes, pytest 14.8 and the pump's spec check 60.5, the last two beside each other and beside the primitives' sign-off. Within the spec check, the pump's benches took these minutes, summed over their runs from the file times of each run's folder, while their runs shared the two cores with the tests:
-
-| bench | runs | minutes |
-|---|---|---|
-| load | 27 corner points and 40 samples | 63.5 |
-| steps | 9 corners | 23.1 |
-| settle | 9 corners | 16.7 |
-| startup | 9 corners, of which ss_cold runs its whole 80 µs | 13.8 |
-
-The page xcp5, section Simulation cost, gives what the extraction costs and what was done to cut it.
+CI runs `.ci/run`, which installs what is missing and calls `make test` with an empty home folder. The minutes are wall time of `.ci/run` on a fresh clone of commit 18da349 on 2026-12-22, pinned with `taskset` to two cores of an 8-core machine that ran nothing else, with an empty environment and the Python environment built from nothing. That is within the hour that CI allows and over the 45 minutes that finding R28 of the design review sets before the calib bench. The CI service has run this project faster than this machine measured: it took 19.9 minutes for commit 45ee865, which this machine measured at 55.8. The page xcp5, section CI budget, gives each item's share of that run, and pytest prints each test module's minutes at its end.
 
 ## What the machine needs
 
