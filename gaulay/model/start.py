@@ -56,6 +56,8 @@ FIELDS = 6 + len(NODES)
 
 
 def parse(text, corner, source):
+    if corner.process not in PROCESSES:
+        raise TableError(f"{source} is at process {corner.process}, which the benches cannot tell apart")
     rows = []
     for number, line in enumerate(text.splitlines(), start=1):
         fields = line.split()
@@ -76,8 +78,6 @@ def parse(text, corner, source):
             raise TableError(f"{source} line {number} gives {fields[3]} for whether the run converged, not 1 or -1")
         if estimate < 0:
             raise TableError(f"{source} line {number} gives a negative remaining error")
-        if corner.process not in PROCESSES:
-            raise TableError(f"{source} is at process {corner.process}, which the benches cannot tell apart")
         rows.append(Row(corner.process, corner.temp, vteg, int(tap), load, tuple(numbers[6:]), level, estimate,
                         converged == 1))
     if not rows:
